@@ -1,0 +1,52 @@
+# Skorect build, simulation and test targets
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/skorect.toml
+CORNER ?= tt
+
+.PHONY: all deps rtl rtl-bench sim test signoff pending field-on act-edge field-loss blocks clean
+
+all: test
+
+# Python packages that the measurement code and its tests import
+deps: build/.deps
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
+
+-include rtl/rtl.mk
+
+# The whole circuit at typical with 10 mA at VREG
+sim: deps rtl
+	signoff sim $(CONFIG) top --corner $(CORNER) --samples 0 --at iload=0.01
+
+# Logic testbench figures for the rtl bench of the configuration
+rtl-bench: $(RTL_BUILD)/skorect_ctrl_tb.vvp $(RTL_BUILD)/skorect_ctrl_reset_tb.vvp
+	vvp -n $(RTL_BUILD)/skorect_ctrl_tb.vvp
+	vvp -n $(RTL_BUILD)/skorect_ctrl_reset_tb.vvp
+
+# Measurement and logic tests
+test: deps rtl
+	$(MAKE) --no-print-directory rtl-test
+	$(PYTHON) -m pytest -q tests
+
+# Every check of the configuration, with the open items
+signoff: deps rtl
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# Runs for the design review, recorded in doc/runs
+field-on act-edge field-loss: deps rtl
+	bash scripts/review_run.sh $@
+
+# Block testbenches at one corner
+blocks: deps rtl
+	signoff sim scripts/blocks.toml cmp_delay --corner $(CORNER) --samples 0
+	signoff sim scripts/blocks.toml ldo_dc --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf build

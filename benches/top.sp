@@ -1,0 +1,101 @@
+* Skorect whole circuit on the 13.56 MHz link
+
+.include ../ip/skorect.sp
+.include link.inc
+
+.param iload=0.01
+.param vin=2.55
+
+* schedule: reset release, level hold, measurement window of 14 whole cycles
+.param t_rst=0.3u
+.param t_hold=11u
+.param t_meas=11.5u
+.param t_stop={t_meas+14*period}
+
+.param vrect0=2.0
+.param vreg0=1.8
+.param t_clk=20n
+.param ki=5m
+.param kp=1
+.param t_off=1
+.param t_on=2
+.param a0={vin*(0.6+0.42*sqrt(iload*1e3))}
+
+
+.save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(ampl) v(done) v(rst_n) v(xdut.act_h) i(viac) i(lrect) i(lreg)
++ v(xdut.xcore.g1) v(xdut.xcore.g2) @r.xdut.xcore.xbridge.xrvrect.r1[i]
++ @r.xdut.xcore.xbridge.xrvss1.r1[i] @r.xdut.xcore.xbridge.xrvss2.r1[i]
+* System-level accuracy, with the default trtol kept for the XSPICE bridges (ngspice drops it to 1
+* for them, which costs a factor of about 1.4 in run time). The block testbenches keep the
+* tighter setting of the configuration.
+.option reltol=1e-3 xtrtol=7
+.tran 1n {t_stop} uic
+
+.csparam vin={vin}
+.csparam iload={iload}
+.csparam t_meas={t_meas}
+.csparam t_stop={t_stop}
+.csparam t_last={t_stop-1n}
+
+.control
+run
+
+* timing of calibration
+meas tran t_rst_s when v(rst_n)=0.5 rise=1
+meas tran t_act_s when v(xdut.act_h)=1.0 rise=1
+let t_active_us = (t_act_s - t_rst_s)*1e6
+
+* input and output power over whole cycles
+let pin_w = (v(ac1)-v(ac2))*i(viac)
+let irect = @r.xdut.xcore.xbridge.xrvrect.r1[i]
+let vin_abs = abs(v(ac1)-v(ac2))
+meas tran pin_avg avg pin_w from=$&t_meas to=$&t_stop
+meas tran vrect_avg avg v(vrect) from=$&t_meas to=$&t_stop
+meas tran irect_avg avg irect from=$&t_meas to=$&t_stop
+meas tran icrect_avg avg i(lrect) from=$&t_meas to=$&t_stop
+meas tran icreg_avg avg i(lreg) from=$&t_meas to=$&t_stop
+let pce_pct = 100*vrect_avg*irect_avg/pin_avg
+
+* share of the switch charge that flows while a switch's gate is off, through its body diode
+let isw1 = -@r.xdut.xcore.xbridge.xrvss1.r1[i]
+let isw2 = -@r.xdut.xcore.xbridge.xrvss2.r1[i]
+let qall = isw1*(isw1 gt 0) + isw2*(isw2 gt 0)
+let qbody = isw1*(isw1 gt 0)*(v(xdut.xcore.g1) lt 0.4) + isw2*(isw2 gt 0)*(v(xdut.xcore.g2) lt 0.4)
+meas tran qall_avg avg qall from=$&t_meas to=$&t_stop
+meas tran qbody_avg avg qbody from=$&t_meas to=$&t_stop
+let body_share_pct = 100*qbody_avg/qall_avg
+
+* regulation and ripple
+meas tran vreg_max max v(vreg) from=$&t_meas to=$&t_stop
+meas tran vreg_min min v(vreg) from=$&t_meas to=$&t_stop
+let vreg_err_pct = 100*abs(vreg_max-1.8)/1.8
+if abs(vreg_min-1.8) > abs(vreg_max-1.8)
+  let vreg_err_pct = 100*abs(vreg_min-1.8)/1.8
+end
+let ripple_mv = (vreg_max-vreg_min)*1e3
+
+* quiescent current: draw from VRECT less the load and both capacitors
+let iq_ua = (irect_avg - icrect_avg - icreg_avg - iload)*1e6
+
+* input amplitude, the mean of the half-cycle peaks, and VRECT drift over the window
+meas tran vin_pk_v avg v(pk) from=$&t_meas to=$&t_stop
+meas tran vin_max_v max vin_abs from=$&t_meas to=$&t_stop
+meas tran vrect_start find v(vrect) at=$&t_meas
+meas tran vrect_end find v(vrect) at=$&t_last
+let vrect_v = vrect_avg
+let vin_err_pct = 100*abs(vin_pk_v - vin)/vin
+let vrect_drift_mv = 1e3*abs(vrect_end - vrect_start)
+
+let drive_v = v(ampl)[length(v(ampl))-1]
+wrdata top_window.txt v(vrect) v(vreg) v(ac1) v(ac2) v(pk) v(ampl)
+print t_active_us pce_pct vreg_err_pct ripple_mv iq_ua vin_pk_v vin_max_v vrect_v body_share_pct vin_err_pct vrect_drift_mv drive_v
+
+* refuse a point off its amplitude or with VRECT still moving
+if vin_err_pct > 1
+  echo "Error: AC1-AC2 peak $&vin_pk_v V is more than 1 % from its corner value $&vin V"
+end
+if vrect_drift_mv > 20
+  echo "Error: VRECT moved by $&vrect_drift_mv mV across the measurement window"
+end
+.endc
+.end

@@ -1,0 +1,172 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the
+specification and the plan. A second review of the same plan added cases R2-1 to R2-4.
+Each row gives the failing case, its severity, the fix, the test or run that covers it,
+and its status in this release. Figures named here come from the runs listed in
+``doc/runs/`` and from the CI log, and are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 25 18 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - ss_hot, 2.3 Vp, 10 mA. The conduction window is 9 to 12 ns. A comparator and driver
+       that take 5 to 8 ns let the nMOS body diode clamp first and keep the switch closed after
+       the current reverses, so VRECT falls to about 1.6 V and PCE to about 70 %.
+     - high
+     - Delay budget of 1.5 ns on and 2 ns off from the sense crossing to the gate threshold at
+       ss_hot, VRECT budget of 2.05 V, loss split recomputed.
+     - ``top`` prints ``vrect_v`` and ``body_share_pct`` at every corner (rows pce, function, vreg);
+       ``cmp_delay`` prints the delays
+     - Open. The ``cmp_delay`` testbench gives 1.78 ns on and 1.92 ns off at tt, 2.22 ns and 2.26 ns at ss_hot, over the budget; a 3 uA turn-off lead is in. ``top`` reports a body-diode share below 0.2 % at every corner that it ran.
+   * - 2
+     - ss_cold, 2.3 Vp, 1 mA, ACT low. Through the body diodes VRECT reaches only 1.52 V, below
+       the 1.6 V reset release, so calibration never starts.
+     - high
+     - With ACT low each nMOS gate is driven from the opposite coil terminal, so the passive
+       bridge drops only I R.
+     - field-on run from 0 V (``make field-on``)
+     - Open. The fix was reverted by S-1. The field-on run at tt, 2.3 Vp, 1 mA with a fixed drive reached VRECT of 1.41 V after 25 us, so reset was never released (``doc/runs/field_on.txt``).
+   * - 3
+     - Field-on. The logic decided the MSB before the bias had started, and a SAR never
+       revisits a bit, so the residual offset could reach 32 mV.
+     - high
+     - The bias gives RDY, and the logic waits for RDY and 8 clocks. Benches start the bias
+       from zero current.
+     - ``calib`` and ``top`` start with the bias at zero current (rows offset_residual, cal_time)
+     - Fixed. RDY rises 0.9 us after the start at tt, and calibration ends 50 clocks (3.69 us) after reset release.
+   * - 4
+     - End of calibration. CAL fell and ACT rose on one edge while a shorted comparator's
+       output could be high, so MNx could close while ACx was near VRECT (0.8 A, an 80 mV dip).
+     - high
+     - ACT follows the fall of CAL by 2 clocks, and an enable latch in the VRECT domain arms only
+       after the comparator's output has been low with ACT high.
+     - ACT-edge run that sweeps the clock phase against the field (``make act-edge``)
+     - Fixed. The ACT-edge run at tt, 10 mA, eight clock phases across the field cycle (``doc/runs/act_edge.txt``) found at most 0.20 mA through a switch while its terminal was above 0.5 V. VRECT at the pin fell by 66 to 72 mV within 300 ns of ACT at every phase alike, which includes the spikes of the 1 nH lead, so no phase shows a shoot-through.
+   * - 5
+     - tt, no load. An nMOS switch sized for 1 ohm at ss_hot has 4.3 to 6.1 pF of gate, and the
+       gate drive alone takes 290 to 410 uA, so the quiescent current exceeds 500 uA.
+     - high
+     - MN sized for 2.5 ohm at ss_hot with at most 2.8 pF of gate, gate drive budgeted at 250 uA.
+     - row iq; ``top`` prints ``gate_drive_ua``
+     - Fixed in the sizing (MN 1200 um, 2.2 pF, 2.27 ohm at ss_hot). The quiescent current is judged by row iq.
+   * - 6
+     - 10 mA. A pass device for 200 mV of dropout has 8 to 10 pF of gate, and a symmetrical OTA
+       needs 160 to 215 uA to keep that pole above twice the unity-gain frequency.
+     - high
+     - A source-follower buffer drives the pass gate. LDO budget of 70 uA, gm/I taken at 85 C.
+     - row ldo_pm at 0.1 and 10 mA, -20 and 85 C; row iq
+     - Fixed. Row ldo_pm is met, 61.6 degrees at worst.
+   * - 7
+     - A SAR that sees only the sign truncates, so the residual reaches a whole LSB. Comparator
+       outputs near mid-rail pass unknowns into the logic, and a code of 0 or 31 ends silently.
+     - medium
+     - Half an LSB in the opposite branch during the search, two flip-flops on C1 and C2 with
+       the decision taken on the last clock of each bit, SAT for a final code of 0 or 31.
+     - row offset_residual (12 samples a corner); the logic's self-checking testbench
+     - Fixed. The logic testbench reports 0 failures, and the residual offset is 1.33 mV at worst over 12 samples at each corner (row offset_residual).
+   * - 8
+     - CI. Searching the drive level with 3 to 4 runs a point takes 17 to 23 minutes for the
+       ``top`` bench alone.
+     - medium
+     - A level control on the primary drive settles during calibration and is held before the
+       window, so each point is one run, at most 5 minutes on one core.
+     - the CI log prints its times; the README gives the time of one ``top`` point
+     - Open. A ``top`` point runs 12.5 us of simulated time and took 15 to 19 minutes when twelve points shared 8 cores, over the 5-minute budget, and VRECT needs longer still to settle.
+   * - R2-1
+     - Capacitance-only extraction hides the strap and bus resistance in the coil legs, VRECT
+       and VSS. One ohm a leg drops 0.11 V at the 55 mA peak and moves VRECT below 2.0 V,
+       while the extracted netlist still passes.
+     - high
+     - The schematic carries estimated strap resistances (kit ``Rparasitic``) in AC1, AC2, VRECT
+       and VSS, with a budget line. The drawn core must carry extracted or calculated
+       resistance in the netlist that the rows simulate.
+     - rows pce, function and vreg on the schematic with straps; the layout is not drawn yet
+     - Open (listed). The schematic carries 0.15 ohm a coil leg, 0.1 ohm in VRECT and 0.1 ohm a VSS strap; extraction of resistance waits for the layout.
+   * - R2-2
+     - After a field loss with the host rail and RST_N still up, ACT stays high. On the field's
+       return the enable latches and comparators start undefined and both switches can close,
+       so VRECT never recovers.
+     - high
+     - The logic drops ACT and CAL as soon as RDY falls and recalibrates when RDY returns.
+       The shifters are driven from the VDD side, so ACT_H comes up low with VRECT, and the
+       enable latches are cleared while ACT_H is low.
+     - field-loss run without a reset (``make field-loss``); the logic's testbench
+     - Fixed in the logic (CAL and ACT are gated by RDY, and the testbench covers RDY loss and return). The field-loss run is a make target that has not been run yet.
+   * - R2-3
+     - The phase-margin bench breaks the loop at the OTA input, which removes the pole of the
+       divider resistance with the OTA input capacitance (about 21 degrees at 10 mA).
+     - high
+     - The loop is broken between VREG and the top of the divider (VSNS), where the source
+       impedance is low and the divider keeps its real load.
+     - row ldo_pm (``ldo_loop``)
+     - Fixed. ``ldo_loop`` breaks the loop between VREG and VSNS.
+   * - R2-4
+     - Nothing checks that a ``top`` point runs at its amplitude. With the drive held from the
+       end of calibration, VRECT and the AC1-AC2 peak keep rising, so function, vreg and pce pass
+       at the wrong amplitude.
+     - high
+     - The level control runs after ACT until VRECT settles and is held only before the window.
+       The ``top`` testbench reports an error unless the peak is within 1 % of ``vin`` and VRECT
+       moves by less than 20 mV (1 %) across the window.
+     - rows vin_held and vrect_steady of the project's configuration
+     - Fixed in the testbench. Rows vin_held and vrect_steady judge every ``top`` point, and the testbench refuses a point that misses either. They show that VRECT has not settled at 10 of 12 points, so the rows of ``top`` stay open.
+   * - S-1
+     - Found in simulation at tt, 2.55 Vp, 10 mA with a fixed drive. The passive drive of case 2
+       makes a fully cross-coupled bridge. While |AC1-AC2| is below VRECT, MP of one leg and MN
+       of the other conduct together, and the mean rectifier current is -15 mA.
+     - high
+     - Each nMOS gate is held at VSS until its enable latch arms, and the body diodes carry the
+       passive current (+4.5 mA at the same drive). This reopens case 2.
+     - ``top`` at every corner (calibration runs on the passive bridge); field-on run
+     - Fixed. The passive path is now the body diodes.
+   * - R3-1
+     - Review of the change S-1. At 10 mA the passive floor of VRECT is about 1.44 V at ss_cold
+       and 1.51 V at tt (estimates), so calibration at 10 mA runs with VRECT below the 1.6 V
+       working range, and the offset is trimmed at a lower VRECT than it is used at.
+     - major
+     - None in this release. The ``top`` testbench holds the amplitude at ``vin`` through
+       calibration, and the latched host reset lets calibration finish; the offset's dependence
+       on VRECT is not yet measured.
+     - ``top`` rows function, vreg and pce at 10 mA at every corner
+     - Open.
+   * - R3-2
+     - The coil side of each CAL disconnect switch now goes to -Vd (-0.6 to -0.85 V) every
+       cycle, which can turn the off switch on and leak a fraction of an LSB into the sense
+       node during calibration. The ``calib`` testbench has no coil waveform during CAL.
+     - major
+     - Not fixed yet: a T-switch with its midpoint clamped to VSS, and a coil waveform on the
+       sense inputs of ``calib`` during CAL.
+     - none yet
+     - open (listed)
+   * - R3-3
+     - Substrate injection of the body diodes (15 to 60 mA peaks) during the passive phase can
+       shift comparator and DAC nodes and start latch-up between the bridge and the core.
+     - major for silicon
+     - Layout rules for the drawn core: a VSS p+ ring around each MN array and a VRECT n-well
+       collector between the bridge and the comparators. Not visible in simulation.
+     - layout review of ``rect_core`` (not drawn yet)
+     - open (listed)
+   * - R3-4
+     - Reverse recovery of the body diodes returns charge from VRECT through the other leg's
+       pMOS, about 45 pC a half cycle against 387 pC delivered at 10 mA, if the kit's junctions
+       store charge.
+     - risk
+     - To be stated in the datasheet once measured.
+     - none yet
+     - open (listed)
+   * - R3-5
+     - The model's parameters do not include the body diode, yet the field-on row is judged on
+       the model, so the model can pass where the transistors fail.
+     - minor
+     - Extract the diode I-V at each corner temperature into the model.
+     - row model_startup (model not built yet)
+     - open (listed)

@@ -1,0 +1,1 @@
+"""Skorect measurement and model code."""

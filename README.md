@@ -1,0 +1,120 @@
+# Skorect
+
+Skorect is the power front end of a 13.56 MHz inductive power receiver in IHP SG13G2. A gate
+cross-coupled active rectifier charges the rectified rail VRECT from the receiving coil, and an
+LDO regulates VRECT to 1.8 V for a load of up to 10 mA. The rectifier's two nMOS switches are
+driven by common-gate comparators, whose input offsets are trimmed at start-up by a
+successive-approximation search in a small state machine, so that each switch opens and closes
+at the true zero crossing of its coil terminal. Every analog device is an `sg13_hv` transistor
+of the kit, and the calibration logic runs on the host's 1.2 V rail.
+
+```
+ 50 ohm --C-- Lp )) k = 0.25 (( Ls 476 nH, Q 60 || Ct          host: VREF, VDD (1.2 V), CLK, RST_N
+                                  AC1  AC2                          |
+ +--------------------- rect_core ---------------------+    +------------------+
+ | rect_bridge  MP1/MP2 cross-coupled to VRECT           |    | skorect_ctrl     |
+ |              MN1/MN2 switches from AC1/AC2 to VSS     |<---| T1, T2 (5 bits)  |<-- 12 x lvl_up
+ | cmp_cg x2    common gate, enable latch, gate driver   |<---| CAL, ACT         |    (VDD to VRECT)
+ | trim_dac x2  5-bit offset-binary current DAC          |--->| C1, C2, RDY      |
+ +---------------------------+---------------------------+    +------------------+
+        VRECT -- 100 nF      | bias currents, RDY
+ bias (beta multiplier) -----+----> ldo (symmetrical OTA, buffer, pMOS pass) --> VREG -- 220 nF -- load
+```
+
+## Results
+
+A `top` point is refused by its own testbench unless the AC1-AC2 peak is within 1 % of the
+corner's amplitude and VRECT moves by less than 20 mV across the window. In this release VRECT
+has not settled by the window at most points, because at a fixed drive the link charges the
+100 nF capacitor through a source of about 150 ohm, so most rows of the `top` testbench are
+still open. The figures of refused points are given only as a guide.
+
+The figures below are schematic simulations of the whole circuit or of one block, made by
+`signoff sim` with the testbench named in each row. The full set, at every corner and with the
+mismatch samples, comes from `make signoff`, whose table is written to
+`build/signoff/skorect/spec/table.md`. Rows that are not met yet are listed, with their best
+figure, in `signoff/pending`.
+
+| Quantity | Limit | Figure | Testbench and corner |
+|---|---|---|---|
+| VREG error at 10 mA, tt (function_tt) | 3 % | 0.62 %, but the point is refused: VRECT still rose by 76 mV in the window | `top`, tt, 10 mA |
+| PCE at 10 mA | at least 70 % | 88.4 % (ss_hot) to 93.9 % (ff_hot), points refused as above | `top`, four corners, 10 mA |
+| VREG error, 0 and 1 mA | 3 % | 2.76 % and 0.61 % | `top`, tt |
+| Quiescent current, no load | 500 uA | 556 uA | `top`, tt, 0 mA |
+| Reset release to ACT | 8 us | 3.63 us | `top`, every run |
+| Residual offset, 12 mismatch samples | 3 mV | 1.33 mV at worst (ss_hot) | `calib`, four corners |
+| Offset before trim (comparator 1) | reported | 0.1 to 12.9 mV, sigma 3.9 mV over 12 samples (mean 6.9 mV) | `calib`, tt |
+| LDO phase margin, 0.1 and 10 mA, -20 and 85 C | at least 45 deg | 61.6 deg at worst | `ldo_loop`, four corners |
+| Bias start-up, 100 us and 1 us ramps | 5 us | 0.37 to 0.46 us | `bias_start`, four corners |
+| Comparator delay on and off | 1.5 ns and 2 ns (budget) | 1.78 and 1.92 ns at tt, 2.22 and 2.26 ns at ss_hot | `cmp_delay`, tt and ss_hot |
+| Calibration logic | 0 failures, 0 unknowns | 0 and 0 | `rtl` (Icarus) |
+
+One `top` point simulates 12.5 us (reset release, calibration, level settling and a window of
+14 field cycles) and took 15 to 19 minutes at each of the twelve points, which ran together on 8 cores, measured as the
+wall time of `signoff sim` on the `top` testbench, one command a corner with the three loads,
+while the four commands shared the machine. This is over the 5-minute budget of the plan. A whole CI run is expected to
+take about 60 minutes on 8 cores, and prints its own times.
+
+## Getting started
+
+Two commands do all the set-up on a fresh machine and run the design:
+
+```
+make sim     # the whole circuit at typical with 10 mA at VREG (one top point, schematic)
+make test    # the offset-measurement tests and the logic testbenches
+```
+
+Both install the Python packages of `requirements.txt` and build the logic first. The project
+needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog (`iverilog`
+and `vvp`), GNU make, Python 3 with pip, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
+sign-off command of this workplace. `signoff run signoff/skorect.toml` (`make signoff`) runs every
+check of the project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list of open items,
+`signoff/pending`, which CI prints.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make signoff` | every row of the specification at every corner, with mismatch where the rows ask for it |
+| `make field-on` | field-on run from VRECT at 0 V through reset release to regulation, recorded in `doc/runs/` |
+| `make act-edge` | ACT edge swept across the field cycle, recorded in `doc/runs/` |
+| `make field-loss` | field loss and return with reset held high, recorded in `doc/runs/` |
+| `make blocks` | the block testbenches `cmp_delay` and `ldo_dc` at `CORNER` (default tt) |
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| AC1, AC2 | inout | coil | receiving coil terminals, with the tuning capacitor across them |
+| VRECT | output | | rectified rail, 100 nF off chip |
+| VREG | output | | regulated 1.8 V, 220 nF off chip, up to 10 mA |
+| VREF | input | | 1.2 V reference from the host |
+| VDD | supply | 1.2 V | logic rail of the host |
+| VSS | ground | | |
+| CLK | input | VDD | 13.56 MHz clock of the calibration logic |
+| RST_N | input | VDD | active-low reset; release it once VRECT is above 1.6 V |
+| DONE | output | VDD | calibration finished and active switching enabled |
+| SAT | output | VDD | a trim code ended at 0 or 31 |
+
+## Start-up
+
+With ACT low the bridge is passive. Each pMOS conducts to VRECT, and each nMOS gate is driven from
+the opposite coil terminal, so the passive path drops I R rather than a diode. After reset
+release the logic waits for RDY from the bias and 8 more clocks, asserts CAL, and searches both
+trim codes in parallel, MSB first, at 8 clocks a bit. CAL then falls and ACT follows 2 clocks
+later. From reset release to ACT takes 50 clocks (3.69 us). If RDY falls at any time, because the
+field was lost, ACT and CAL drop at once and the logic calibrates again when RDY returns.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `ip/` | one SPICE subcircuit a block; `skorect.sp` is the top level |
+| `rtl/` | the calibration logic, its cosimulation wrapper and its testbenches |
+| `benches/` | the ngspice testbenches |
+| `skorect/` | the offset measurement that the `calib` testbench runs |
+| `signoff/` | the configuration, the locked limits and corners, and the open items |
+| `scripts/` | configurations and scripts of the review runs and block testbenches |
+| `doc/` | design review, design notes, datasheet and recorded runs |
+| `tests/` | tests of the measurement code; `tests/cases/` holds the inputs that they write |

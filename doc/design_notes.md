@@ -1,0 +1,125 @@
+# Design notes
+
+Each entry is a design failure met while building Skorect, with its cause and the fix.
+Figures are from schematic simulations with `signoff sim` unless an entry says otherwise.
+
+## Bias
+
+**RDY tripped at 5 % of the nominal current on a slow ramp.** The first bias-good detector
+took its pMOS side from the core's pMOS gate. At low VRECT one core pMOS is in triode, so that
+side overstated the current. Both sides of the detector are now derived from the nMOS gate,
+with the nMOS side 16 times the pMOS copy.
+
+**The detector tripped at 27 % of the nominal current, or never.** Its resistor had been sized
+with the weak-inversion relation, but the core runs in strong inversion. With the
+strong-inversion relation the resistor is 7.6 times the core's, and the detector trips near
+60 % of the nominal current at every corner.
+
+## LDO
+
+**2 to 7 degrees of phase margin at 10 mA.** The OTA gain of about 45 dB put the crossover at
+3.3 MHz, between a 4 MHz pass-gate pole (20 uA follower) and a 5 MHz OTA pole. The OTA gain was
+lowered, the follower runs at 30 uA and is wider, and the pass device length is 0.4 um.
+
+**A long output nMOS made the loop unstable.** It was added to improve line regulation (the OTA
+output device's drain follows VRECT), and cut the DC error at 2.9 V from 1.4 % to 0.56 %, but
+it raised the gain and the output capacitance, and the phase margin fell to between -10 and -30
+degrees. It was reverted. The DC error at VRECT of 2.9 V is therefore 1.4 % at tt and 1.8 % at
+ff_hot with no load, over the 1 % budget and within the 3 % limit of the specification.
+
+**The loop-gain operating point failed at some corners.** After a change to a bias mirror,
+ngspice fell back to a transient operating point and then stopped with "timestep too small",
+because the beta multiplier also has a zero-current solution. The `ldo_loop` testbench sets a
+`.nodeset` on VREG, VSNS and the bias core's nMOS gate and start-up node.
+
+**A false DC solution at ss_cold, 2.9 V, no load.** An operating point that fell back to a
+transient reported VREG = 2.03 V, a point that breaks Kirchhoff's current law. The DC check uses
+a continued `.dc` sweep instead of `op`.
+
+## Rectifier core
+
+**The kit's wire resistance model could not be used in a schematic.** The sign-off command
+stops with "has no .subckt Rparasitic" because it does not count the kit's `Rparasitic` as a
+device. The bridge therefore defines `wire_res`, with the same aluminium temperature
+coefficient and the kit's `res_rpara` corner factor, for the strap estimates in the coil legs,
+VRECT and VSS.
+
+**Turn-on took 2.5 ns.** The sense branch output (TRB) idled at VRECT and had to slew 1.8 V on
+10 uA. TRB is now clamped on both sides, and the second stage is push-pull.
+
+**Turn-off took 4 ns.** TRB fell to the sense voltage during conduction, and the mirror of the
+push-pull stage was slow to recover. The low clamp on TRB, a small keep-alive sink on the
+mirror node, a smaller mirror device and a turn-off lead (3 uA into TRB while the switch is on
+under ACT, about 10 mV) brought it to 1.92 ns at tt and 2.26 ns at ss_hot. The budget of 2 ns at
+ss_hot is still missed, and on a sine the switch opens about 0.6 ns after the current reverses.
+
+**The LSB was three times too large.** The DAC unit current did not match its share of the
+reference diode because their finger widths differed, and the narrow-width effect moved the
+threshold voltage. The reference diode is now built from fingers of the unit width.
+
+**The logic chain cost 1 ns.** The first inverter after the comparator drove a fanout of about
+17. The inverters and predrivers are now tapered.
+
+## Calibration logic and the calib testbench
+
+**Both coil terminals at VRECT closed both switches.** With the passive drive each nMOS gate
+follows the other terminal, so the first stimulus drew about 226 mA a terminal. The idle
+terminal now waits at 0.15 V, and each ramp starts by swapping which terminal is high.
+
+**The reset test counted 14 unknown outputs.** An `rst_n` that starts at 0 gives Icarus no
+falling edge, so the asynchronous reset never ran. The test now drives `rst_n` from X to 0.
+
+**The ramp slope biased the offset.** At 40 mV/us the comparator delay shifted the measured
+trip point by about 0.4 mV at ss_hot, always negative. The ramps after calibration run at about
+10 mV/us, which leaves about 0.1 mV.
+
+**The turn-off lead oscillates on a slow ramp.** Once the switch closes the threshold drops by
+about 10 mV, so on a ramp of a few mV/us the comparator and switch cycle every 15 ns until the
+terminal is well below the trip point. Such a run was stopped by the 10-minute limit. After
+calibration the slow ramp now stops at -3 mV and steps to -30 mV. A trip below -3 mV is taken on
+the step and reads more negative, so the check can only become stricter.
+
+## Passive bridge
+
+**The passive drive from the opposite terminal made the bridge run backwards.** The plan drove
+each nMOS gate from the other coil terminal while ACT was low, so that the passive path would
+drop only I R. With MP sized for 1 ohm and MN for 2.5 ohm this makes a fully cross-coupled
+four-transistor bridge. While |AC1-AC2| is below VRECT, the pMOS of one leg and the nMOS of the
+other are both on, and current flows from VRECT back through the coil to VSS. At tt, 2.55 Vp, a
+fixed drive and 10 mA, the mean rectifier current was -15 mA and VRECT fell to 1.67 V. A
+pull-down on the nMOS gate from the sense terminal, which stops the crowbar at the crossing,
+left it at -16 mA. With the gates held at VSS until the enable latch arms, the mean current was
++4.5 mA at the same drive and VRECT stayed at 1.92 V. The gates are now held at VSS, and the
+body diodes carry the passive current. This reopens review case 2 (passive VRECT at ss_cold,
+2.3 Vp, 1 mA), which the design review table lists as open.
+
+## Top level
+
+**1 ns spikes of 80 mV on VREG.** The 1 nH lead of each off-chip capacitor turned the fast
+edges of the switch current into spikes of about 0.2 V on VRECT, which the pass device coupled
+to VREG, so the worst-case VREG error at tt and 1 mA was 4.4 % with VREG at 1.801 V between the
+edges. 200 pF of MIM decoupling at the pMOS sources and 100 pF at VREG were added.
+
+## Testbenches
+
+**The level control wound the drive up or down until the point was lost.** A peak detector
+with a slow decay kept reading an old peak after VRECT had stopped clamping, so the integrator
+took the drive down to 0.5 V. A half-cycle sample taken in a 0.2 V window around each zero
+crossing was stepped over by the simulator, so the integrator saw no peak and took the drive up
+to 25 V. The detector now follows the peak through each field cycle and is sampled and cleared
+by pulse sources, on whose edges the simulator always places a time point. The control is
+proportional and integral, starts from a drive estimated for the load, and its integrator
+stops at half and twice that estimate, because the passive bridge clamps the peak during
+calibration.
+
+**A top point took 14 minutes.** ngspice drops trtol from 7 to 1 when a circuit holds XSPICE
+devices, which gave about 500 time points a field cycle. The `top` and review testbenches set
+`xtrtol=7` and `reltol=1e-3`, and the schedule was shortened to a 14-cycle window after the
+level control is held at 7.5 us.
+
+**VRECT had not settled by the window.** At a fixed drive the link charges the 100 nF capacitor
+through a source of about 150 ohm, so VRECT settles over some 15 us, and a level control that
+integrates fast enough to hold the peak moves the rail on after it is held. With the peak held
+within about 1 % through the last 7 us, VRECT still moved by 13 to 93 mV across the window at
+10 of 12 points, and the testbench refused them. This is open: the schedule needs a longer
+settling time, or a level control that sets the rail and the peak together.
