@@ -7,8 +7,9 @@
 .param iload=0.01
 .param vin=2.55
 .param a0={vin*(0.6+0.42*sqrt(iload*1e3))}
-.param ki=4m
+.param ki=4e6
 .param kp=3
+.param kip=0 kaid=0 gaid=0
 .param t_hold=1
 .param t_off=1
 .param t_on=2

@@ -7,8 +7,9 @@
 .param iload=0.01
 .param vin=2.55
 .param a0={vin*(0.6+0.42*sqrt(iload*1e3))}
-.param ki=4m
+.param ki=4e6
 .param kp=3
+.param kip=2e6 kaid=8e8 gaid=2
 .param t_hold=5.5u
 .param t_off=6u
 .param t_on=25u

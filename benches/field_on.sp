@@ -9,6 +9,7 @@
 .param drive=3.0
 .param a0={drive}
 .param ki=0
+.param kip=0 kaid=0 gaid=0
 .param kp=0
 .param t_hold=1
 .param t_off=1

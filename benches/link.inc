@@ -10,7 +10,7 @@
 * primary drive through 50 ohm, series tuned
 * field envelope: on from the start, off between t_off and t_on
 VENV env 0 PWL(0 1 {t_off} 1 {t_off+100n} 0 {t_on} 0 {t_on+100n} 1)
-BDRV drv 0 V={max(v(ampl)+v(run)*kp*(vin-v(pk)),0)*v(env)*sin(2*3.14159265*freq*time)}
+BDRV drv 0 V={v(ampl)*v(env)*sin(2*3.14159265*freq*time)}
 RSRC drv p1 50
 CSER p1 p2 {ctune}
 LPRI p2 p3 {lcoil}
@@ -38,31 +38,50 @@ CPK1 pk1 0 1n
 BPK 0 pk I={10*v(smp)*(v(pk1)-v(pk))}
 CPK pk 0 1n IC={vin}
 
-* drive amplitude: proportional and integral on the error until t_hold, then held
-VHOLD run 0 PWL(0 1 {t_hold} 1 {t_hold+10n} 0)
-* The integrator runs through calibration on the passive bridge, which takes far less current
-* at the same drive. When DONE rises it is set to a0, the drive estimated for active switching,
-* and runs three times faster. At a fixed drive the link charges VRECT through a source of about
-* 150 ohm, which settles over some 15 us, while with the peak held at vin VRECT settles within
-* a few microseconds. It stops at 0.3 and 2 times a0.
-BDLY donedly 0 V={v(done)}
-RDLY donedly doned 10k
-CDLY doned 0 10p
-BINT 0 ampl I={v(run)*ki*(1+2*(v(done) > 0.5))*(vin-v(pk))*max(v(ampl) < 2*a0, v(pk) > vin)*max(v(ampl) > 0.3*a0, v(pk) < vin)
-+ + (v(done) > 0.5)*(v(doned) < 0.5)*(a0-v(ampl))}
-CINT ampl 0 1n IC={a0}
+* drive amplitude
+* Until DONE the drive is a PI on vin - peak, with the bridge passive through calibration.
+* From DONE to t_hold a settling aid holds VRECT at a set-point vt through 0.5 ohm: vt integrates
+* vin - peak, and the drive integrates the aid's share of the chip's current (the aid's current
+* less the currents into the capacitors at VRECT and VREG; at ss_hot the LDO is near dropout and
+* VREG follows VRECT, and without the second term the charge of the VREG capacitor wound the
+* drive up and the loops rang), so that the link alone carries the chip when the aid lets go. At a fixed
+* drive the link is close to a current source (about 2.5 mA per volt of drive), so without the aid
+* VRECT would settle over some 15 us. At t_hold the aid lets go and the drive is held; the window
+* then shows whether the point is steady on the link alone.
+VHOLD run 0 PWL(0 1 {t_hold} 1 {t_hold+20n} 0)
+* the aid waits 1 us, so that a glitch of DONE while the rails come up cannot start it
+BAID aid 0 V={v(run)*(time > 1u)*(v(done) > 0.5*vdd)}
+RVF vrect vf 50
+CVF vf 0 1n IC={vrect0}
+BVT 0 vt I={1n*(v(aid)*kip*(vin-v(pk)) + (v(done) < 0.5*vdd)*1e8*(v(vf)-v(vt)))}
+CVT vt 0 1n IC={vrect0}
+BAIDI 0 vrect I={gaid*v(aid)*(v(vt)-v(vrect))}
+BERR e0 0 V={gaid*v(aid)*(v(vt)-v(vrect)) - i(vcapi) - i(vcregi)}
+RERR e0 ef 100
+CERR ef 0 1n
+* the drive is pulled back hard outside 0 to 4 a0; a clamp that switched the integrator off
+* with comparisons stopped ngspice with "timestep too small"
+BINT 0 ampl0 I={1n*(v(run)*((v(done) > 0.5*vdd)*kaid*v(ef) + (v(done) < 0.5*vdd)*ki*(vin-v(pk)))
++ - 1e9*(max(v(ampl0)-4*a0,0) - max(-v(ampl0),0)))}
+CINT ampl0 0 1n IC={a0}
+BPRP ampl1 0 V={v(ampl0)+v(run)*(v(done) < 0.5*vdd)*kp*(vin-v(pk))}
+BAMP ampl 0 V={min(max(v(ampl1),0),4*a0)}
 
 * off-chip capacitor at VRECT, 100 nF with ESR and ESL
 CRECT vrect n1 100n IC={vrect0}
-.ic v(vrect)={vrect0}
+* the coil terminals start at VRECT, where the bridge is off; from 0 V the pMOS would charge the
+* tuning capacitor from VRECT in the first picoseconds, which stopped ngspice at ss_hot
+.ic v(vrect)={vrect0} v(ac1)={vrect0} v(ac2)={vrect0}
 RRECT n1 n2 10m
-LRECT n2 0 1n
+LRECT n2 n2i 1n
+VCAPI n2i 0 0
 
 * off-chip capacitor at VREG, 220 nF with ESR and ESL, and the load
 CREG vreg n3 220n IC={vreg0}
 .ic v(vreg)={vreg0}
 RREG n3 n4 10m
-LREG n4 0 1n
+LREG n4 n4i 1n
+VCREGI n4i 0 0
 * constant current above 1.7 V, resistive below, so that a collapsing VREG stays positive
 BLOAD vreg 0 I={iload*min(max(v(vreg),0)/1.7,1)}
 

@@ -6,25 +6,32 @@
 .param iload=0.01
 .param vin=2.55
 
-* schedule: reset release, level hold, measurement window of 14 whole cycles
+* schedule: reset release, calibration (DONE near 3.9 us), settling aid until t_hold, then a
+* measurement window of 14 whole cycles on the link alone
 .param t_rst=0.3u
-.param t_hold=11u
-.param t_meas=11.5u
+.param t_hold=6.0u
+.param t_meas=6.3u
 .param t_stop={t_meas+14*period}
 
 .param vrect0=2.0
 .param vreg0=1.8
 .param t_clk=20n
-.param ki=5m
+* level control: PI on the peak until DONE (ki in 1/s, kp), then the settling aid (kip in 1/s,
+* kaid in V/(A s), gaid in S)
+.param ki=5e6
 .param kp=1
+.param kip=4e6
+.param kaid=8e8
+.param gaid=2
 .param t_off=1
 .param t_on=2
 .param a0={vin*(0.6+0.42*sqrt(iload*1e3))}
 
 
-.save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(ampl) v(done) v(rst_n) v(xdut.act_h) i(viac) i(lrect) i(lreg)
+.save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(ampl) v(vt) v(aid) v(done) v(rst_n) v(xdut.act_h) i(viac) i(lrect) i(lreg)
 + v(xdut.xcore.g1) v(xdut.xcore.g2) @r.xdut.xcore.xbridge.xrvrect.r1[i]
 + @r.xdut.xcore.xbridge.xrvss1.r1[i] @r.xdut.xcore.xbridge.xrvss2.r1[i]
++ @n.xdut.xcore.xcmp1.xmpf.nsg13_hv_pmos[ids] @n.xdut.xcore.xcmp2.xmpf.nsg13_hv_pmos[ids]
 * System-level accuracy, with the default trtol kept for the XSPICE bridges (ngspice drops it to 1
 * for them, which costs a factor of about 1.4 in run time). The block testbenches keep the
 * tighter setting of the configuration.
@@ -34,8 +41,10 @@
 .csparam vin={vin}
 .csparam iload={iload}
 .csparam t_meas={t_meas}
+.csparam t_hold={t_hold}
 .csparam t_stop={t_stop}
-.csparam t_last={t_stop-1n}
+.csparam t_c1={t_meas+period}
+.csparam t_c2={t_stop-period}
 
 .control
 run
@@ -65,6 +74,13 @@ meas tran qall_avg avg qall from=$&t_meas to=$&t_stop
 meas tran qbody_avg avg qbody from=$&t_meas to=$&t_stop
 let body_share_pct = 100*qbody_avg/qall_avg
 
+* gate drive: channel current of the two output pMOS that charge the switch gates from VRECT
+let igd1 = @n.xdut.xcore.xcmp1.xmpf.nsg13_hv_pmos[ids]
+let igd2 = @n.xdut.xcore.xcmp2.xmpf.nsg13_hv_pmos[ids]
+meas tran igd1_avg avg igd1 from=$&t_meas to=$&t_stop
+meas tran igd2_avg avg igd2 from=$&t_meas to=$&t_stop
+let gate_drive_ua = (abs(igd1_avg) + abs(igd2_avg))*1e6
+
 * regulation and ripple
 meas tran vreg_max max v(vreg) from=$&t_meas to=$&t_stop
 meas tran vreg_min min v(vreg) from=$&t_meas to=$&t_stop
@@ -76,21 +92,30 @@ let ripple_mv = (vreg_max-vreg_min)*1e3
 
 * quiescent current: draw from VRECT less the load and both capacitors
 let iq_ua = (irect_avg - icrect_avg - icreg_avg - iload)*1e6
+let gate_share_pct = 100*gate_drive_ua/iq_ua
 
-* input amplitude, the mean of the half-cycle peaks, and VRECT drift over the window
+* input amplitude, the mean of the per-cycle peaks, and VRECT drift over the window: the change
+* of its mean from the first whole cycle to the last, so that the switching ripple and the
+* capacitor's ESL spikes are not counted as movement
 meas tran vin_pk_v avg v(pk) from=$&t_meas to=$&t_stop
 meas tran vin_max_v max vin_abs from=$&t_meas to=$&t_stop
-meas tran vrect_start find v(vrect) at=$&t_meas
-meas tran vrect_end find v(vrect) at=$&t_last
+meas tran vrect_start avg v(vrect) from=$&t_meas to=$&t_c1
+meas tran vrect_end avg v(vrect) from=$&t_c2 to=$&t_stop
 let vrect_v = vrect_avg
 let vin_err_pct = 100*abs(vin_pk_v - vin)/vin
 let vrect_drift_mv = 1e3*abs(vrect_end - vrect_start)
 
 let drive_v = v(ampl)[length(v(ampl))-1]
 wrdata top_window.txt v(vrect) v(vreg) v(ac1) v(ac2) v(pk) v(ampl)
-print t_active_us pce_pct vreg_err_pct ripple_mv iq_ua vin_pk_v vin_max_v vrect_v body_share_pct vin_err_pct vrect_drift_mv drive_v
+wrdata top_trace.txt v(vrect) v(vreg) v(pk) v(ampl) v(vt) v(aid)
+print t_active_us pce_pct vreg_err_pct ripple_mv iq_ua gate_drive_ua gate_share_pct vin_pk_v vin_max_v vrect_v body_share_pct vin_err_pct vrect_drift_mv drive_v
 
-* refuse a point off its amplitude or with VRECT still moving
+* refuse a point off its amplitude, with VRECT still moving, or whose calibration ended too late
+* for the settling aid to run its 1.5 us before the hold
+let t_done_max = $&t_hold - 1.5e-6
+if t_act_s > t_done_max
+  echo "Error: ACT came at $&t_act_s s, later than the schedule allows ($&t_done_max s)"
+end
 if vin_err_pct > 1
   echo "Error: AC1-AC2 peak $&vin_pk_v V is more than 1 % from its corner value $&vin V"
 end

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
-specification and the plan. A second review of the same plan added cases R2-1 to R2-4.
+specification and the plan. A second review of the same plan added cases R2-1 to R2-4, a
+review of the passive-bridge change added R3-1 to R3-5, and a review of the settling aid of the
+``top`` testbench added R4-1 to R4-7.
 Each row gives the failing case, its severity, the fix, the test or run that covers it,
 and its status in this release. Figures named here come from the runs listed in
 ``doc/runs/`` and from the CI log, and are schematic figures.
@@ -170,3 +172,59 @@ and its status in this release. Figures named here come from the runs listed in
      - Extract the diode I-V at each corner temperature into the model.
      - row model_startup (model not built yet)
      - open (listed)
+   * - R4-1
+     - The settling aid and the window run on a fixed schedule. A calibration that ends late (the
+       plan allows ACT up to 5.7 us after reset release) leaves the aid no time, and the window
+       falls on a passive or unsettled bridge.
+     - high
+     - The ``top`` testbench refuses a point whose ACT comes later than 1.5 us before the hold.
+     - every ``top`` point
+     - Fixed in the testbench. ACT came 3.63 us after reset release at every point.
+   * - R4-2
+     - A drift of 20 mV over the window allows about 2 mA into or out of the 100 nF capacitor,
+       21 % of a 10 mA load and twice a 1 mA load, so a light-load point can be far from the
+       fixed-drive equilibrium that it stands for.
+     - high
+     - PCE takes the rectifier's whole output current, the capacitor's included, so charge into
+       the capacitor counts as output. The limit of the row vrect_steady is kept at 20 mV; the
+       measured drifts are given in the release notes, and the worst are at 1 mA, where VRECT
+       only feeds the LDO and the rows at that load (vreg, cal_time) are insensitive to it.
+     - row vrect_steady
+     - Open risk. Measured drift 0.2 to 10.5 mV over the window (see ``signoff/pending`` and the
+       README for the run).
+   * - R4-3
+     - PCE could be off by some 13 points if the output power left out the capacitor's share.
+     - high
+     - Already so: the output current is the current through the VRECT strap, which feeds both
+       the chip and the capacitor.
+     - row pce
+     - Already handled.
+   * - R4-4
+     - At ss_hot, 2.3 Vp and 10 mA the LDO is near dropout, so the 1 % tolerance on the peak
+       reaches VREG almost one to one and can decide the row.
+     - major
+     - The set-point loop now integrates at 4e6 /s, so that the peak settles well inside the
+       tolerance, and the point's peak error is printed with it.
+     - rows function and vreg at ss_hot, row vin_held
+     - Open risk: the peak is held to the 1 % row, not tighter.
+   * - R4-5
+     - The testbench assumes body diodes in the passive bridge, against the plan's passive drive.
+     - major
+     - This is the design change S-1; the plan's passive drive ran the bridge backwards.
+     - case S-1 and case 2
+     - Already handled (case 2 stays open).
+   * - R4-6
+     - The aid holds VRECT through 0.5 ohm while switching hands over, which would hide the dip
+       at the ACT edge.
+     - minor
+     - None in ``top``: DONE rises on the same clock edge as ACT, so the aid does hold VRECT
+       through the hand-over. The dip at the ACT edge is taken from the ACT-edge run, which has
+       no aid. The aid sits at the board node outside the IP and is off in the window.
+     - ``make act-edge``
+     - Already handled.
+   * - R4-7
+     - cal_time is an event before the window and cannot be taken in it.
+     - minor
+     - It is taken from reset release to ACT in the same run, before the aid starts.
+     - row cal_time
+     - Already handled.

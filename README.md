@@ -99,8 +99,10 @@ Other targets:
 
 ## Start-up
 
-With ACT low the bridge is passive. Each pMOS conducts to VRECT, and each nMOS gate is driven from
-the opposite coil terminal, so the passive path drops I R rather than a diode. After reset
+With ACT low the bridge is passive. Each pMOS conducts to VRECT, and each nMOS gate is held at
+VSS until its enable latch arms, so the nMOS body diodes carry the return current. (Driving each
+nMOS gate from the opposite coil terminal, as first planned, let the bridge conduct backwards
+while the coil voltage was below VRECT; see the design review.) After reset
 release the logic waits for RDY from the bias and 8 more clocks, asserts CAL, and searches both
 trim codes in parallel, MSB first, at 8 clocks a bit. CAL then falls and ACT follows 2 clocks
 later. From reset release to ACT takes 50 clocks (3.69 us). If RDY falls at any time, because the

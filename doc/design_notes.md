@@ -117,9 +117,35 @@ devices, which gave about 500 time points a field cycle. The `top` and review te
 `xtrtol=7` and `reltol=1e-3`, and the schedule was shortened to a 14-cycle window after the
 level control is held at 7.5 us.
 
-**VRECT had not settled by the window.** At a fixed drive the link charges the 100 nF capacitor
-through a source of about 150 ohm, so VRECT settles over some 15 us, and a level control that
-integrates fast enough to hold the peak moves the rail on after it is held. With the peak held
-within about 1 % through the last 7 us, VRECT still moved by 13 to 93 mV across the window at
-10 of 12 points, and the testbench refused them. This is open: the schedule needs a longer
-settling time, or a level control that sets the rail and the peak together.
+**VRECT had not settled by the window.** At a fixed drive the link is close to a current
+source, about 2.5 mA per volt of drive at tt, so the 100 nF capacitor settles over some 15 us.
+With the peak held at `vin` it still settles over about 3 us, because the rectifier's output
+resistance at a fixed peak is some 30 ohm. With the peak held within about 1 % through the last
+7 us, VRECT moved by 13 to 93 mV across the window at 10 of 12 points, and the testbench refused
+them. Fix: from DONE to the hold, a settling aid outside the IP holds VRECT at a set-point
+through 0.5 ohm; the set-point integrates `vin` less the peak, and the drive integrates the
+aid's share of the chip's current (the aid's current less the capacitor's), so that when the aid
+lets go the link alone carries the chip. The loops were tuned on a behavioural bridge (ideal
+switches of 1.3 and 3 ohm, body diodes of 0.65 V), where all nine amplitude and load pairs
+settled within 1.5 us of DONE to under 1 mV of drift and 0.15 % of peak error. The hold moved
+from 11 us to 6.0 us and a point now simulates 7.3 us.
+
+**The drift check counted the switching ripple.** VRECT was sampled at the first and the last
+instant of the window, and at the chip's pin the 1 nH lead of the capacitor adds spikes of some
+30 mV to the ripple. The drift is now the change of the mean of VRECT from the first whole
+cycle of the window to the last.
+
+**The settling aid stopped ngspice.** With the aid in place, some points stopped with
+"timestep too small": the tt points 0.6 to 1 us after DONE, with gear and with the
+trapezoidal method alike, and three corners within the first nanosecond. The first came from
+the drive integrator's clamp, which switched the integrator off with comparisons of two nodes
+that are equal once DONE is high; a run without the clamp passed the same point. The drive is
+now pulled back by a steep but continuous term outside 0 to 4 times its estimate. The second
+came from a glitch of DONE while the rails come up, which started the aid at the first step;
+the aid now waits 1 us.
+
+**The settling loops rang at ss_hot with 10 mA.** There VRECT settles near 1.85 V, the LDO is
+near dropout and VREG follows VRECT, so the charge of the 220 nF VREG capacitor looked to the
+drive integrator like load current and wound the drive up, and the drive and set-point loops
+rang with a period of about 1.6 us. The integrator now takes the aid's current less the
+currents into both off-chip capacitors.
