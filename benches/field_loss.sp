@@ -9,7 +9,7 @@
 .param a0={vin*(0.6+0.42*sqrt(iload*1e3))}
 .param ki=4e6
 .param kp=3
-.param kip=2e6 kaid=8e8 gaid=2
+.param kip=2e6 kaid=8e8 gaid=1
 .param t_hold=5.5u
 .param t_off=6u
 .param t_on=25u
@@ -29,13 +29,15 @@ run
 * first calibration, field loss, return
 meas tran t_act1_us when v(xdut.act_h)=1.0 rise=1
 meas tran vrect_low_v min v(vrect) from=6u to=25u
-meas tran rdy_low_us when v(xdut.rdy)=0.5 fall=1
+meas tran rdy_low_us when v(xdut.rdy)=0.5 fall=1 td=6u
 meas tran t_act2_us when v(xdut.act_h)=1.0 rise=2
 meas tran vreg_end_v find v(vreg) at=44.9u
 meas tran vreg_min_end min v(vreg) from=42u to=44.9u
+meas tran vrect_end_v find v(vrect) at=44.9u
 let t_act1_us = t_act1_us*1e6
 let rdy_low_us = rdy_low_us*1e6
+print t_act1_us rdy_low_us vrect_low_v vrect_end_v vreg_end_v vreg_min_end
 let t_act2_us = t_act2_us*1e6
-print t_act1_us rdy_low_us vrect_low_v t_act2_us vreg_end_v vreg_min_end
+print t_act2_us
 .endc
 .end

@@ -40,7 +40,9 @@ CPK pk 0 1n IC={vin}
 
 * drive amplitude
 * Until DONE the drive is a PI on vin - peak, with the bridge passive through calibration.
-* From DONE to t_hold a settling aid holds VRECT at a set-point vt through 0.5 ohm: vt integrates
+* From DONE to t_hold a settling aid pulls VRECT to a set-point vt with 1 A/V, taken from VRECT
+* filtered over 50 ns so that the aid leaves the switching ripple alone (an aid that also
+* flattened the ripple moved the AC1-AC2 peak by about 1 % when it let go). vt integrates
 * vin - peak, and the drive integrates the aid's share of the chip's current (the aid's current
 * less the currents into the capacitors at VRECT and VREG; at ss_hot the LDO is near dropout and
 * VREG follows VRECT, and without the second term the charge of the VREG capacitor wound the
@@ -55,8 +57,8 @@ RVF vrect vf 50
 CVF vf 0 1n IC={vrect0}
 BVT 0 vt I={1n*(v(aid)*kip*(vin-v(pk)) + (v(done) < 0.5*vdd)*1e8*(v(vf)-v(vt)))}
 CVT vt 0 1n IC={vrect0}
-BAIDI 0 vrect I={gaid*v(aid)*(v(vt)-v(vrect))}
-BERR e0 0 V={gaid*v(aid)*(v(vt)-v(vrect)) - i(vcapi) - i(vcregi)}
+BAIDI 0 vrect I={gaid*v(aid)*(v(vt)-v(vf))}
+BERR e0 0 V={gaid*v(aid)*(v(vt)-v(vf)) - 1e3*(v(n2i)-v(n2j)) - 1e3*(v(n4i)-v(n4j))}
 RERR e0 ef 100
 CERR ef 0 1n
 * the drive is pulled back hard outside 0 to 4 a0; a clamp that switched the integrator off
@@ -72,16 +74,20 @@ CRECT vrect n1 100n IC={vrect0}
 * the coil terminals start at VRECT, where the bridge is off; from 0 V the pMOS would charge the
 * tuning capacitor from VRECT in the first picoseconds, which stopped ngspice at ss_hot
 .ic v(vrect)={vrect0} v(ac1)={vrect0} v(ac2)={vrect0}
-RRECT n1 n2 10m
+RRECT n1 n2 9m
 LRECT n2 n2i 1n
-VCAPI n2i 0 0
+* 1 mohm of the 10 mohm ESR senses the current for the settling aid; a branch current in its
+* expression stopped ngspice
+RCAPI n2i n2j 1m
+VCAPI n2j 0 0
 
 * off-chip capacitor at VREG, 220 nF with ESR and ESL, and the load
 CREG vreg n3 220n IC={vreg0}
 .ic v(vreg)={vreg0}
-RREG n3 n4 10m
+RREG n3 n4 9m
 LREG n4 n4i 1n
-VCREGI n4i 0 0
+RCREGI n4i n4j 1m
+VCREGI n4j 0 0
 * constant current above 1.7 V, resistive below, so that a collapsing VREG stays positive
 BLOAD vreg 0 I={iload*min(max(v(vreg),0)/1.7,1)}
 

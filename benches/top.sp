@@ -9,8 +9,8 @@
 * schedule: reset release, calibration (DONE near 3.9 us), settling aid until t_hold, then a
 * measurement window of 14 whole cycles on the link alone
 .param t_rst=0.3u
-.param t_hold=6.0u
-.param t_meas=6.3u
+.param t_hold=6.4u
+.param t_meas=6.7u
 .param t_stop={t_meas+14*period}
 
 .param vrect0=2.0
@@ -20,9 +20,9 @@
 * kaid in V/(A s), gaid in S)
 .param ki=5e6
 .param kp=1
-.param kip=4e6
+.param kip=2e6
 .param kaid=8e8
-.param gaid=2
+.param gaid=1
 .param t_off=1
 .param t_on=2
 .param a0={vin*(0.6+0.42*sqrt(iload*1e3))}
@@ -33,9 +33,11 @@
 + @r.xdut.xcore.xbridge.xrvss1.r1[i] @r.xdut.xcore.xbridge.xrvss2.r1[i]
 + @n.xdut.xcore.xcmp1.xmpf.nsg13_hv_pmos[ids] @n.xdut.xcore.xcmp2.xmpf.nsg13_hv_pmos[ids]
 * System-level accuracy, with the default trtol kept for the XSPICE bridges (ngspice drops it to 1
-* for them, which costs a factor of about 1.4 in run time). The block testbenches keep the
-* tighter setting of the configuration.
-.option reltol=1e-3 xtrtol=7
+* for them, which costs a factor of about 1.4 in run time), and the trapezoidal method: with gear
+* and the settling aid the tt points stopped with "timestep too small" 0.6 to 1.4 us after DONE,
+* whatever the bridges' hysteresis and delay, while trap ran them through in two thirds of the
+* time. The block testbenches keep the tighter setting of the configuration.
+.option reltol=1e-3 xtrtol=7 method=trap
 .tran 1n {t_stop} uic
 
 .csparam vin={vin}

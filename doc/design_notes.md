@@ -135,14 +135,25 @@ instant of the window, and at the chip's pin the 1 nH lead of the capacitor adds
 30 mV to the ripple. The drift is now the change of the mean of VRECT from the first whole
 cycle of the window to the last.
 
-**The settling aid stopped ngspice.** With the aid in place, some points stopped with
-"timestep too small": the tt points 0.6 to 1 us after DONE, with gear and with the
-trapezoidal method alike, and three corners within the first nanosecond. The first came from
-the drive integrator's clamp, which switched the integrator off with comparisons of two nodes
-that are equal once DONE is high; a run without the clamp passed the same point. The drive is
-now pulled back by a steep but continuous term outside 0 to 4 times its estimate. The second
-came from a glitch of DONE while the rails come up, which started the aid at the first step;
-the aid now waits 1 us.
+**The settling aid stopped ngspice.** With the aid in place, points stopped with "timestep too
+small" while the aid ran, 0.6 to 1.9 us after DONE, at tt, ss_cold and ff_hot, and others within
+the first nanosecond. Each cause was found by runs that differed in one element only:
+
+- The drive integrator's clamp switched the integrator off with comparisons of two nodes that
+  are equal once DONE is high. It is now a steep but continuous pull-back outside 0 to 4 times
+  the drive's estimate.
+- The aid's expression took the capacitors' currents as branch currents of zero-volt sources.
+  With 1 mohm of each ESR as a sense resistor instead, the failing ss_cold and ff_hot points ran
+  through.
+- A glitch of DONE while the rails came up started the aid at the first step. The aid now
+  waits 1 us.
+- From coil terminals at 0 V the cross-coupled pMOS charged the tuning capacitor from VRECT in
+  the first picoseconds (ss_hot, no load). The terminals now start at VRECT, where the bridge
+  is off.
+
+With gear, the tt 10 mA point also stopped whatever the hysteresis and delay of the logic's
+input bridges, while the trapezoidal method ran it through in two thirds of the time, so `top`
+uses the trapezoidal method.
 
 **The settling loops rang at ss_hot with 10 mA.** There VRECT settles near 1.85 V, the LDO is
 near dropout and VREG follows VRECT, so the charge of the 220 nF VREG capacitor looked to the
