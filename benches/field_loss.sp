@@ -20,7 +20,7 @@
 .param t_stop=45u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(rst_n) v(xdut.rdy) v(xdut.act_h) v(done)
-.option reltol=1e-3 xtrtol=7
+.option reltol=1e-3 xtrtol=7 method=trap
 .tran 1n {t_stop} uic
 
 .control

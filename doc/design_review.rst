@@ -28,7 +28,7 @@ and its status in this release. Figures named here come from the runs listed in
        ss_hot, VRECT budget of 2.05 V, loss split recomputed.
      - ``top`` prints ``vrect_v`` and ``body_share_pct`` at every corner (rows pce, function, vreg);
        ``cmp_delay`` prints the delays
-     - Open. The ``cmp_delay`` testbench gives 1.78 ns on and 1.92 ns off at tt, 2.22 ns and 2.26 ns at ss_hot, over the budget; a 3 uA turn-off lead is in. ``top`` reports a body-diode share below 0.2 % at every corner that it ran.
+     - Open. The ``cmp_delay`` testbench gives 1.78 ns on and 1.92 ns off at tt, 2.22 ns and 2.26 ns at ss_hot, over the budget; a 3 uA turn-off lead is in. ``make signoff`` gives a body-diode share of 0.14 % (tt) to 0.30 % (ss_hot, ff_hot) of the switch charge at 10 mA, and up to 3.3 % at light load, where the charge a cycle is small; VRECT at 10 mA is 1.87 V at ss_hot, below the 2.05 V budget.
    * - 2
      - ss_cold, 2.3 Vp, 1 mA, ACT low. Through the body diodes VRECT reaches only 1.52 V, below
        the 1.6 V reset release, so calibration never starts.
@@ -82,7 +82,7 @@ and its status in this release. Figures named here come from the runs listed in
      - A level control on the primary drive settles during calibration and is held before the
        window, so each point is one run, at most 5 minutes on one core.
      - the CI log prints its times; the README gives the time of one ``top`` point
-     - Open. A ``top`` point runs 12.5 us of simulated time and took 15 to 19 minutes when twelve points shared 8 cores, over the 5-minute budget, and VRECT needs longer still to settle.
+     - Fixed. With the settling aid (R2-4) a ``top`` point simulates 7.7 us and took 3.5 minutes of one core (``make sim``, tt, 10 mA); ``make signoff`` took 24 minutes on 8 cores.
    * - R2-1
      - Capacitance-only extraction hides the strap and bus resistance in the coil legs, VRECT
        and VSS. One ohm a leg drops 0.11 V at the 55 mA peak and moves VRECT below 2.0 V,
@@ -120,7 +120,7 @@ and its status in this release. Figures named here come from the runs listed in
        The ``top`` testbench reports an error unless the peak is within 1 % of ``vin`` and VRECT
        moves by less than 20 mV (1 %) across the window.
      - rows vin_held and vrect_steady of the project's configuration
-     - Fixed in the testbench. Rows vin_held and vrect_steady judge every ``top`` point, and the testbench refuses a point that misses either. They show that VRECT has not settled at 10 of 12 points, so the rows of ``top`` stay open.
+     - Fixed in the testbench. Rows vin_held and vrect_steady judge every ``top`` point, and the testbench refuses a point that misses either. With the settling aid every point of ``make signoff`` met both: peak error 0.47 % at worst, drift 9.3 mV at worst.
    * - S-1
      - Found in simulation at tt, 2.55 Vp, 10 mA with a fixed drive. The passive drive of case 2
        makes a fully cross-coupled bridge. While |AC1-AC2| is below VRECT, MP of one leg and MN
@@ -190,8 +190,8 @@ and its status in this release. Figures named here come from the runs listed in
        measured drifts are given in the release notes, and the worst are at 1 mA, where VRECT
        only feeds the LDO and the rows at that load (vreg, cal_time) are insensitive to it.
      - row vrect_steady
-     - Open risk. Measured drift 0.2 to 10.5 mV over the window (see ``signoff/pending`` and the
-       README for the run).
+     - Open risk. ``make signoff`` measured 0.1 to 0.25 mV at no load and 10 mA and 0.7 to 9.3 mV at
+       1 mA.
    * - R4-3
      - PCE could be off by some 13 points if the output power left out the capacitor's share.
      - high
@@ -203,10 +203,11 @@ and its status in this release. Figures named here come from the runs listed in
      - At ss_hot, 2.3 Vp and 10 mA the LDO is near dropout, so the 1 % tolerance on the peak
        reaches VREG almost one to one and can decide the row.
      - major
-     - The set-point loop now integrates at 4e6 /s, so that the peak settles well inside the
-       tolerance, and the point's peak error is printed with it.
+     - The aid runs until 6.4 us, 2.5 us after DONE, and acts on VRECT filtered over 50 ns, so
+       that letting go does not move the peak; the point's peak error is printed with it.
      - rows function and vreg at ss_hot, row vin_held
-     - Open risk: the peak is held to the 1 % row, not tighter.
+     - Open risk: the peak is held to the 1 % row, not tighter. At ss_hot with 10 mA the peak was
+       0.47 % high and VREG 3.13 % low, so the row function is open.
    * - R4-5
      - The testbench assumes body diodes in the passive bridge, against the plan's passive drive.
      - major

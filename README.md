@@ -23,37 +23,41 @@ of the kit, and the calibration logic runs on the host's 1.2 V rail.
 
 ## Results
 
-A `top` point is refused by its own testbench unless the AC1-AC2 peak is within 1 % of the
-corner's amplitude and VRECT moves by less than 20 mV across the window. In this release VRECT
-has not settled by the window at most points, because at a fixed drive the link charges the
-100 nF capacitor through a source of about 150 ohm, so most rows of the `top` testbench are
-still open. The figures of refused points are given only as a guide.
-
-The figures below are schematic simulations of the whole circuit or of one block, made by
-`signoff sim` with the testbench named in each row. The full set, at every corner and with the
-mismatch samples, comes from `make signoff`, whose table is written to
-`build/signoff/skorect/spec/table.md`. Rows that are not met yet are listed, with their best
-figure, in `signoff/pending`.
+The figures below are schematic simulations, of the whole circuit (`top`) or of one block, made
+by `make signoff` (`signoff run signoff/skorect.toml`) on 2026-12-23 unless a row says otherwise.
+Its table is written to `build/signoff/skorect/spec/table.md`. Rows that are not met yet are
+listed, with their figures, in `signoff/pending`.
 
 | Quantity | Limit | Figure | Testbench and corner |
 |---|---|---|---|
-| VREG error at 10 mA, tt (function_tt) | 3 % | 0.62 %, but the point is refused: VRECT still rose by 76 mV in the window | `top`, tt, 10 mA |
-| PCE at 10 mA | at least 70 % | 88.4 % (ss_hot) to 93.9 % (ff_hot), points refused as above | `top`, four corners, 10 mA |
-| VREG error, 0 and 1 mA | 3 % | 2.76 % and 0.61 % | `top`, tt |
-| Quiescent current, no load | 500 uA | 556 uA | `top`, tt, 0 mA |
-| Reset release to ACT | 8 us | 3.63 us | `top`, every run |
+| VREG error at 10 mA, tt (function_tt) | 3 % | 0.84 % | `top`, tt, 10 mA |
+| VREG error at 10 mA, every corner (function) | 3 % | 0.84 % (tt) to 3.13 % (ss_hot, not met) | `top`, four corners, 10 mA |
+| VREG error, 0 to 10 mA (vreg) | 3 % | 0.39 % to 3.13 % (ss_hot, 10 mA, not met) | `top`, four corners, three loads |
+| PCE at 10 mA | at least 70 % | 88.5 % (ss_hot) to 92.8 % (ff_hot) | `top`, four corners, 10 mA |
+| VRECT at 10 mA | reported | 1.87 V (ss_hot) to 2.43 V (ff_hot) | `top`, four corners, 10 mA |
+| Quiescent current, no load | 500 uA | 596 uA (not met), of which about 60 % is gate drive | `top`, tt, 0 mA |
+| Reset release to ACT | 8 us | 3.63 us | `top`, every point |
+| Share of switch charge through body diodes | reported | 0.14 % at tt, 10 mA | `top` |
+| AC1-AC2 peak error in the window (vin_held) | 1 % | 0.47 % at worst | `top`, every point |
+| VRECT drift across the window (vrect_steady) | 20 mV | 9.3 mV at worst (1 mA points) | `top`, every point |
 | Residual offset, 12 mismatch samples | 3 mV | 1.33 mV at worst (ss_hot) | `calib`, four corners |
-| Offset before trim (comparator 1) | reported | 0.1 to 12.9 mV, sigma 3.9 mV over 12 samples (mean 6.9 mV) | `calib`, tt |
+| Offset before trim (comparator 1) | reported | sigma 3.9 mV over 12 samples | `calib`, tt |
 | LDO phase margin, 0.1 and 10 mA, -20 and 85 C | at least 45 deg | 61.6 deg at worst | `ldo_loop`, four corners |
 | Bias start-up, 100 us and 1 us ramps | 5 us | 0.37 to 0.46 us | `bias_start`, four corners |
-| Comparator delay on and off | 1.5 ns and 2 ns (budget) | 1.78 and 1.92 ns at tt, 2.22 and 2.26 ns at ss_hot | `cmp_delay`, tt and ss_hot |
+| VREG ripple at 10 mA (stretch) | 1 mV | 26 mV (tt) to 70 mV (ss_hot), not met | `top`, four corners |
+| Comparator delay on and off | 1.5 ns and 2 ns (budget) | 1.78 and 1.92 ns at tt, 2.22 and 2.26 ns at ss_hot (earlier run of `make blocks`) | `cmp_delay`, tt and ss_hot |
 | Calibration logic | 0 failures, 0 unknowns | 0 and 0 | `rtl` (Icarus) |
 
-One `top` point simulates 12.5 us (reset release, calibration, level settling and a window of
-14 field cycles) and took 15 to 19 minutes at each of the twelve points, which ran together on 8 cores, measured as the
-wall time of `signoff sim` on the `top` testbench, one command a corner with the three loads,
-while the four commands shared the machine. This is over the 5-minute budget of the plan. A whole CI run is expected to
-take about 60 minutes on 8 cores, and prints its own times.
+A `top` point starts with VRECT at 2.0 V and VREG at 1.8 V and the bias at zero, and a level
+control outside the IP holds the AC1-AC2 peak at the corner's amplitude. From DONE until the
+hold at 6.4 us a settling aid on the board node VRECT brings the rail to its steady value, and
+the drive is then held for a window of 14 field cycles on the link alone. The testbench refuses
+a point whose peak is more than 1 % off or whose VRECT moves by 20 mV or more across the window.
+
+One `top` point simulates 7.7 us and took 3 minutes 27 seconds of one core (`make sim`, tt,
+10 mA, timed with `time`, while one other simulation ran on the machine), within the plan's
+budget of 5 minutes. `make signoff` took 24 minutes on 8 cores, while a review run shared the
+machine. CI prints the times of its own run.
 
 ## Getting started
 

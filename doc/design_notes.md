@@ -160,3 +160,16 @@ near dropout and VREG follows VRECT, so the charge of the 220 nF VREG capacitor 
 drive integrator like load current and wound the drive up, and the drive and set-point loops
 rang with a period of about 1.6 us. The integrator now takes the aid's current less the
 currents into both off-chip capacitors.
+
+## Whole circuit
+
+**VREG misses its band at ss_hot with 10 mA.** With the window now on a settled rail, the
+`top` point at ss_hot, 2.3 Vp and 10 mA settles VRECT at 1.87 V, 0.44 V under the peak, against
+the plan's 2.05 V. The LDO is then near dropout, VRECT's ripple reaches VREG, and VREG dips to
+3.13 % under 1.8 V (`make signoff`). The drop comes from the switch and strap resistance and
+from comparators that are slower than their budget (2.22 ns on, 2.26 ns off at ss_hot). Open:
+faster comparators or a lower-resistance bridge within the gate-charge budget.
+
+**The quiescent current is 596 uA at tt.** About 60 % of it is the channel current of the two
+gate drivers' output pMOS, which is more than the 143 uA that charging two 2.2 pF gates to
+2.4 V at 13.56 MHz needs, so crowbar current in the drivers is the first suspect. Open.
