@@ -9,7 +9,8 @@
 .param a0={vin*(0.6+0.42*sqrt(iload*1e3))}
 .param ki=4e6
 .param kp=3
-.param kip=2e6 kaid=8e8 gaid=1
+* no settling aid: the run is about the return of the field, not a steady point
+.param kip=0 kaid=0 gaid=0
 .param t_hold=5.5u
 .param t_off=6u
 .param t_on=25u

@@ -102,7 +102,7 @@ and its status in this release. Figures named here come from the runs listed in
        The shifters are driven from the VDD side, so ACT_H comes up low with VRECT, and the
        enable latches are cleared while ACT_H is low.
      - field-loss run without a reset (``make field-loss``); the logic's testbench
-     - Fixed in the logic (CAL and ACT are gated by RDY, and the testbench covers RDY loss and return). The field-loss run is a make target that has not been run yet.
+     - Open (listed). The logic drops CAL and ACT when RDY falls, and its testbench covers RDY loss and return. In the field-loss run at tt and 10 mA (``make field-loss``) VRECT fell only to 1.31 V in the 19 us without field, so RDY did not fall, and 20 us after the return VRECT was 1.41 V and VREG 0.97 V, with no recovery yet.
    * - R2-3
      - The phase-margin bench breaks the loop at the OTA input, which removes the pole of the
        divider resistance with the OTA input capacitance (about 21 degrees at 10 mA).

@@ -54,9 +54,8 @@ hold at 6.4 us a settling aid on the board node VRECT brings the rail to its ste
 the drive is then held for a window of 14 field cycles on the link alone. The testbench refuses
 a point whose peak is more than 1 % off or whose VRECT moves by 20 mV or more across the window.
 
-One `top` point simulates 7.7 us and took 3 minutes 27 seconds of one core (`make sim`, tt,
-10 mA, timed with `time`, while one other simulation ran on the machine), within the plan's
-budget of 5 minutes. `make signoff` took 24 minutes on 8 cores, while a review run shared the
+One `top` point simulates 7.7 us and took 3 minutes 38 seconds of one core (`make sim`, tt,
+10 mA, timed with `time`), within the plan's budget of 5 minutes. `make signoff` took 24 minutes on 8 cores, while a review run shared the
 machine. CI prints the times of its own run.
 
 ## Getting started
@@ -68,7 +67,10 @@ make sim     # the whole circuit at typical with 10 mA at VREG (one top point, s
 make test    # the offset-measurement tests and the logic testbenches
 ```
 
-Both install the Python packages of `requirements.txt` and build the logic first. The project
+Both install the Python packages of `requirements.txt` and build the logic first. `make sim`
+prints the figures of the point and judges every row of the `top` testbench on it, and it exits
+with status 1 while any of them is missed there (in this release the stretch row ripple, and
+iq, whose own point is the one with no load). The project
 needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog (`iverilog`
 and `vvp`), GNU make, Python 3 with pip, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
 sign-off command of this workplace. `signoff run signoff/skorect.toml` (`make signoff`) runs every

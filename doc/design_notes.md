@@ -151,7 +151,8 @@ the first nanosecond. Each cause was found by runs that differed in one element 
   the first picoseconds (ss_hot, no load). The terminals now start at VRECT, where the bridge
   is off.
 
-With gear, the tt 10 mA point also stopped whatever the hysteresis and delay of the logic's
+The field-loss run still stopped while the aid ran, with either method, so it runs without
+the aid. With gear, the tt 10 mA point also stopped whatever the hysteresis and delay of the logic's
 input bridges, while the trapezoidal method ran it through in two thirds of the time, so `top`
 uses the trapezoidal method.
 
