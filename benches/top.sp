@@ -34,7 +34,7 @@
 + @n.xdut.xcore.xcmp1.xmpf.nsg13_hv_pmos[ids] @n.xdut.xcore.xcmp2.xmpf.nsg13_hv_pmos[ids]
 * System-level accuracy, with the default trtol kept for the XSPICE bridges (ngspice drops it to 1
 * for them, which costs a factor of about 1.4 in run time), and the trapezoidal method: with gear
-* and the settling aid the tt points stopped with "timestep too small" 0.6 to 1.4 us after DONE,
+* and the settling aid the tt points stopped with "timestep too small" 0.6 to 1.9 us after DONE,
 * whatever the bridges' hysteresis and delay, while trap ran them through in two thirds of the
 * time. The block testbenches keep the tighter setting of the configuration.
 .option reltol=1e-3 xtrtol=7 method=trap

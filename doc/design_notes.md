@@ -122,13 +122,15 @@ source, about 2.5 mA per volt of drive at tt, so the 100 nF capacitor settles ov
 With the peak held at `vin` it still settles over about 3 us, because the rectifier's output
 resistance at a fixed peak is some 30 ohm. With the peak held within about 1 % through the last
 7 us, VRECT moved by 13 to 93 mV across the window at 10 of 12 points, and the testbench refused
-them. Fix: from DONE to the hold, a settling aid outside the IP holds VRECT at a set-point
-through 0.5 ohm; the set-point integrates `vin` less the peak, and the drive integrates the
-aid's share of the chip's current (the aid's current less the capacitor's), so that when the aid
-lets go the link alone carries the chip. The loops were tuned on a behavioural bridge (ideal
-switches of 1.3 and 3 ohm, body diodes of 0.65 V), where all nine amplitude and load pairs
-settled within 1.5 us of DONE to under 1 mV of drift and 0.15 % of peak error. The hold moved
-from 11 us to 6.0 us and a point now simulates 7.3 us.
+them. Fix: from DONE to the hold, a settling aid outside the IP pulls VRECT (filtered over
+50 ns) to a set-point with 1 A/V; the set-point integrates `vin` less the peak, and the drive
+integrates the aid's share of the chip's current (the aid's current less the capacitors'), so
+that when the aid lets go the link alone carries the chip. The loops were first tuned in a
+scratch deck, not kept, on a behavioural bridge (ideal switches of 1.3 and 3 ohm, body diodes of
+0.65 V), where all nine amplitude and load pairs settled within 1.5 us of DONE to under 1 mV of
+drift and 0.35 % of peak error. The hold moved from 11 us to 6.4 us and a point now simulates
+7.7 us; in `make signoff` every point met both checks (peak error 0.47 % and drift 9.3 mV at
+worst).
 
 **The drift check counted the switching ripple.** VRECT was sampled at the first and the last
 instant of the window, and at the chip's pin the 1 nH lead of the capacitor adds spikes of some
