@@ -14,6 +14,10 @@ OTHER_HIGH_V = 0.5
 MIN_RAMP_TIME_S = 100e-9
 MIN_RAMP_SWING_V = 0.01
 
+# Slope of the slow ramp, between a hold and an edge
+SLOW_SLOPE_MIN_V_S = 1e3
+SLOW_SLOPE_MAX_V_S = 1e6
+
 REQUIRED_COLUMNS = ("time", "ac1", "ac2", "c1", "c2", "vdd")
 RAMPS_PER_TERMINAL = 2
 
@@ -105,19 +109,48 @@ def ramp_swing(sense):
     return float(np.mean(sense[-quarter:]) - np.mean(sense[:quarter]))
 
 
+def slow_ramp(time, sense, start, stop):
+    """Index range of the longest run inside a window that falls at the slow ramp's rate."""
+    slope = np.gradient(sense[start:stop], time[start:stop])
+    slow = (slope <= -SLOW_SLOPE_MIN_V_S) & (slope >= -SLOW_SLOPE_MAX_V_S)
+    edges = np.diff(np.concatenate(([0], slow.astype(int), [0])))
+    begins = np.flatnonzero(edges == 1)
+    ends = np.flatnonzero(edges == -1)
+    if begins.size == 0:
+        raise WaveformError(f"no slow ramp in the window from {time[start]:.4g} s to {time[stop - 1]:.4g} s")
+    longest = int(np.argmax(ends - begins))
+    ramp_start, ramp_stop = start + begins[longest], start + ends[longest]
+    if time[ramp_stop - 1] - time[ramp_start] < MIN_RAMP_TIME_S:
+        raise WaveformError(f"no slow ramp of at least {MIN_RAMP_TIME_S:.3g} s from {time[start]:.4g} s")
+    return ramp_start, ramp_stop
+
+
 def trip_voltage(time, sense, output, threshold, start, stop):
-    """Sense voltage where the output first turns on along a falling ramp."""
+    """Sense voltage where the output first turns on along a falling ramp.
+
+    A comparator that is on before the slow ramp begins, on the edge into the window or on the
+    hold before the ramp, has its offset beyond the ramp's span, and the sense voltage at that
+    moment says nothing of it, so such a ramp is refused.
+    """
     if ramp_swing(sense[start:stop]) > 0:
         raise WaveformError(f"the ramp at {time[start]:.4g} s rises; the bench ramps down through zero")
+    ramp_start, _ = slow_ramp(time, sense, start, stop)
     on = output[start:stop] > threshold[start:stop]
-    if on[0]:
-        raise WaveformError(f"comparator already on at the start of the ramp at {time[start]:.4g} s")
-    turns_on = np.flatnonzero(on[1:] & ~on[:-1])
-    if turns_on.size == 0:
+    first_on = np.flatnonzero(on)
+    if first_on.size == 0:
         raise WaveformError(f"no trip on the ramp from {time[start]:.4g} s to {time[stop - 1]:.4g} s")
 
+    # Refuse a turn-on before the slow ramp
+    early = start + first_on[0]
+    if early <= ramp_start:
+        fast = early < ramp_start and abs(sense[early] - sense[ramp_start]) > 1e-4
+        where = "the edge into the window" if fast else "the hold"
+        raise WaveformError(
+            f"comparator on at {time[early]:.4g} s, on {where} before the slow ramp from "
+            f"{1e3 * sense[ramp_start]:+.1f} mV began: its offset lies beyond the ramp's span")
+
     # Interpolate the output crossing, then the sense voltage at that time
-    index = start + turns_on[0]
+    index = early - 1
     level = output[index:index + 2] - threshold[index:index + 2]
     fraction = level[0] / (level[0] - level[1])
     crossing = time[index] + fraction * (time[index + 1] - time[index])

@@ -43,14 +43,16 @@ def comparator(sense, trip_mv, edge_v=1e-3):
     return VDD * np.clip(0.5 + (trip - sense) / edge_v, 0.0, 1.0)
 
 
-def write_case(name, pre, res, directions=(-1, -1), codes=None, extra=None):
+def write_case(name, pre, res, directions=(-1, -1), codes=None, extra=None, delay=0.0):
     """Write a wrdata file with ramps before and after calibration."""
-    # Uneven time steps, as the simulator takes them
+    starts = {"pre1": 0.5e-6, "pre2": 2.6e-6, "res1": 8.0e-6, "res2": 10.1e-6}
+
+    # Uneven time steps, as the simulator takes them, and fine ones on the edges
     rng = np.random.default_rng(7)
     steps = rng.uniform(2e-9, 6e-9, size=3100)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-
-    starts = {"pre1": 0.5e-6, "pre2": 2.6e-6, "res1": 8.0e-6, "res2": 10.1e-6}
+    coarse = np.concatenate(([0.0], np.cumsum(steps)))
+    fine = [start + np.arange(-EDGE_TIME - 2e-9, 10e-9, 0.05e-9) for start in starts.values()]
+    time = np.unique(np.concatenate([coarse] + fine))
     ac1 = np.full_like(time, VRECT)
     ac2 = np.full_like(time, VRECT)
     c1 = np.zeros_like(time)
@@ -62,7 +64,9 @@ def write_case(name, pre, res, directions=(-1, -1), codes=None, extra=None):
             window = (time >= start - EDGE_TIME) & (time <= start + 2e-6)
             shaped = ramp(time, start, VRECT, direction)
             sense[window] = shaped[window]
-            output[window] = comparator(sense[window], offsets[comparator_index])
+            # Delay the output against the sense, as a real comparator does
+            delayed = np.interp(time[window] - delay, time, sense)
+            output[window] = comparator(delayed, offsets[comparator_index])
 
     columns = {"time": time, "v(ac1)": ac1, "v(ac2)": ac2, "v(xip.c1)": c1, "v(xip.c2)": c2,
                "vdd": np.full_like(time, VDD)}
@@ -97,11 +101,14 @@ def figures(stdout):
     return values
 
 
-def assert_fails(path):
+def assert_fails(path, says=None):
     result = run_script(path)
-    print(f"  exit {result.returncode}: {result.stderr.strip().splitlines()[-1]}")
+    message = result.stderr.strip().splitlines()[-1]
+    print(f"  exit {result.returncode}: {message}")
     assert result.returncode != 0
     assert "=" not in result.stdout
+    if says is not None:
+        assert says in message
 
 
 @pytest.mark.parametrize("pre, res", [
@@ -264,3 +271,35 @@ def test_missing_ramp():
 
     path = write_case("missing_ramp", (5.0, -5.0), (1.0, -1.0), extra=flat)
     assert_fails(path)
+
+
+def test_delayed_comparator_on_ramp():
+    # A comparator 2 ns late on a 50 mV/us ramp reads 0.1 mV low, well inside the tolerance
+    print("\ncase comparator with 2 ns of delay, offsets inside the span")
+    path = write_case("delayed_on_ramp", (9.0, -7.0), (1.3, -2.1), delay=2e-9)
+    measured = offset.measure(path)
+    print(f"  measured before {measured.pre_mv}, after {measured.res_mv}")
+    assert measured.pre_mv == pytest.approx((9.0, -7.0), abs=0.2)
+    assert measured.res_mv == pytest.approx((1.3, -2.1), abs=0.2)
+
+
+def test_trip_on_edge_refused():
+    # Offset of +70 mV, above the +40 mV hold: the output turns on while the edge falls through
+    # the window, and the sense voltage then is no offset
+    print("\ncase offset beyond the span, comparator on during the edge")
+    path = write_case("trip_on_edge", (70.0, -5.0), (1.0, -1.0), delay=0.1e-9)
+    assert_fails(path, says="on the edge into the window before the slow ramp")
+
+
+def test_trip_on_hold_refused():
+    # Offset of +60 mV with 5 ns of delay: the sense passes +60 mV on the edge and the output
+    # turns on while the terminal sits at the +40 mV hold, which would read as +40 mV
+    print("\ncase offset beyond the span, comparator on during the hold")
+    path = write_case("trip_on_hold", (60.0, -5.0), (1.0, -1.0), delay=5e-9)
+    assert_fails(path, says="on the hold before the slow ramp")
+
+
+def test_trip_on_hold_after_calibration_refused():
+    print("\ncase residual beyond the span, comparator 2 on during the hold")
+    path = write_case("trip_on_hold_residual", (5.0, -5.0), (1.0, 55.0), delay=5e-9)
+    assert_fails(path, says="on the hold before the slow ramp")
