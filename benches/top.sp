@@ -6,11 +6,11 @@
 .param iload=0.01
 .param vin=2.55
 
-* schedule: reset release, calibration (DONE near 3.9 us), settling aid until t_hold, then a
-* measurement window of 14 whole cycles on the link alone
+* schedule: reset release, uncalibrated switching until HI, calibration (DONE near 5 us),
+* settling aid until t_hold, then a measurement window of 14 whole cycles on the link alone
 .param t_rst=0.3u
-.param t_hold=6.4u
-.param t_meas=6.7u
+.param t_hold=7.4u
+.param t_meas=7.7u
 .param t_stop={t_meas+14*period}
 
 .param vrect0=2.0
@@ -51,10 +51,11 @@
 .control
 run
 
-* timing of calibration
+* reset release to calibrated switching (DONE)
+let t_done_s = 1
 meas tran t_rst_s when v(rst_n)=0.5 rise=1
-meas tran t_act_s when v(xdut.act_h)=1.0 rise=1
-let t_active_us = (t_act_s - t_rst_s)*1e6
+meas tran t_done_s when v(done)=0.5 rise=1
+let t_active_us = (t_done_s - t_rst_s)*1e6
 
 * input and output power over whole cycles
 let pin_w = (v(ac1)-v(ac2))*i(viac)
@@ -103,26 +104,32 @@ meas tran vin_pk_v avg v(pk) from=$&t_meas to=$&t_stop
 meas tran vin_max_v max vin_abs from=$&t_meas to=$&t_stop
 meas tran vrect_start avg v(vrect) from=$&t_meas to=$&t_c1
 meas tran vrect_end avg v(vrect) from=$&t_c2 to=$&t_stop
+meas tran vreg_start avg v(vreg) from=$&t_meas to=$&t_c1
+meas tran vreg_end avg v(vreg) from=$&t_c2 to=$&t_stop
 let vrect_v = vrect_avg
 let vin_err_pct = 100*abs(vin_pk_v - vin)/vin
 let vrect_drift_mv = 1e3*abs(vrect_end - vrect_start)
+let vreg_drift_mv = 1e3*abs(vreg_end - vreg_start)
 
 let drive_v = v(ampl)[length(v(ampl))-1]
 wrdata top_window.txt v(vrect) v(vreg) v(ac1) v(ac2) v(pk) v(ampl)
 wrdata top_trace.txt v(vrect) v(vreg) v(pk) v(ampl) v(vt) v(aid)
-print t_active_us pce_pct vreg_err_pct ripple_mv iq_ua gate_drive_ua gate_share_pct vin_pk_v vin_max_v vrect_v body_share_pct vin_err_pct vrect_drift_mv drive_v
+print t_active_us pce_pct vreg_err_pct ripple_mv iq_ua gate_drive_ua gate_share_pct vin_pk_v vin_max_v vrect_v body_share_pct vin_err_pct vrect_drift_mv vreg_drift_mv drive_v
 
-* refuse a point off its amplitude, with VRECT still moving, or whose calibration ended too late
-* for the settling aid to run its 1.5 us before the hold
+* refuse a point off its amplitude, with VRECT or VREG still moving, or whose calibration ended
+* too late for the settling aid to run its 1.5 us before the hold
 let t_done_max = $&t_hold - 1.5e-6
-if t_act_s > t_done_max
-  echo "Error: ACT came at $&t_act_s s, later than the schedule allows ($&t_done_max s)"
+if t_done_s > t_done_max
+  echo "Error: DONE came at $&t_done_s s, later than the schedule allows ($&t_done_max s)"
 end
 if vin_err_pct > 1
   echo "Error: AC1-AC2 peak $&vin_pk_v V is more than 1 % from its corner value $&vin V"
 end
 if vrect_drift_mv > 20
   echo "Error: VRECT moved by $&vrect_drift_mv mV across the measurement window"
+end
+if vreg_drift_mv >= 1
+  echo "Error: VREG moved by $&vreg_drift_mv mV across the measurement window"
 end
 .endc
 .end
