@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/skorect.toml
 CORNER ?= tt
 
-.PHONY: all deps rtl rtl-bench sim test signoff pending field-on act-edge field-loss sweep blocks clean
+.PHONY: all deps rtl rtl-bench sim test signoff pending field-on act-edge field-loss sweep crossings blocks clean
 
 all: test
 
@@ -46,6 +46,10 @@ field-on act-edge field-loss: deps rtl
 # The whole circuit at tt, 10 mA, over 2.3 to 2.8 Vp and -20 to 85 C, recorded in doc/runs
 sweep: deps rtl
 	bash scripts/sweep.sh
+
+# Each block's shortest testbench at the crossing corners, recorded in doc/runs
+crossings: deps rtl
+	bash scripts/crossings.sh
 
 # Block testbenches at one corner
 blocks: deps rtl
