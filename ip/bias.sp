@@ -1,6 +1,6 @@
-* Beta-multiplier bias with start-up and bias-good flag
+* Beta-multiplier bias with start-up, bias-good flag and VRECT detectors
 
-.subckt bias VRECT VSS VDD IB1 IB2 ID1 ID2 IBL RDY
+.subckt bias VRECT VSS VDD VREF IB1 IB2 ID1 ID2 IBL RDYH RDY HI
 
 * beta-multiplier core, 5 uA a branch at tt
 * Use rppd, not rhigh: with its near-zero TC, I x R and so the trim LSB (unit current over input gm)
@@ -40,11 +40,63 @@ XMI1N DETB DET VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI2P OK DETB VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
 XMI2N OK DETB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-* inverter pair at VDD, low whenever OK is low or VRECT is gone
-XMI3P OKB OK VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMI3N OKB OK VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMI4P RDY OKB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1  $ drives the logic input and its wire
-XMI4N RDY OKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* reference tap, VREF x 5/6 = 1.0 V
+* The detectors compare below VREF because the off-threshold lies under 1.2 V.
+XRR1 VREF VR VSS rhigh w=1u l=150u b=0               $ 1 uA from the host reference
+XRR2 VR VSS VSS rhigh w=1u l=750u b=0
+XCR VR VSS cap_cmim w=36u l=36u                      $ 2 pF, 0.3 us with the taps
+
+* RDY tap, 10/13 of VRECT until RDYH, 20/23 after it
+* XMSW shorts the lower 10 units while RDYH is low, so the trip point falls from 1.30 V to 1.15 V.
+XRD1 VRECT VXR VSS rhigh w=1u l=300u b=0
+XRD2 VXR VXL VSS rhigh w=1u l=1000u b=0
+XRD3 VXL VSS VSS rhigh w=1u l=1000u b=0
+XMSW VXL RDYHB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ a few kohm against 1.3 Mohm
+XCXR VXR VSS cap_cmim w=26u l=26u                    $ 1 pF, keeps the switching spikes out
+
+* HI tap, 4/7 of VRECT, 1.75 V
+XRH1 VRECT VXH VSS rhigh w=1u l=300u b=0
+XRH2 VXH VSS VSS rhigh w=1u l=400u b=0
+XCXH VXH VSS cap_cmim w=36u l=36u                    $ 2 pF, 0.45 us
+
+* on-threshold comparator
+* The reference side carries the output and half the tail is its load, so the output falls only to
+* the tail node, near 0.3 V, however high VRECT goes; a load on the VRECT side would let the low
+* level follow the tap up past the inverter's threshold.
+XMRT TR VN VSS VSS sg13_hv_nmos w=4u l=4u ng=1       $ a fifth of XM1, 1 uA
+XMR1 RO VR TR VSS sg13_hv_nmos w=10u l=2u ng=1
+XMR2 VRECT VXR TR VSS sg13_hv_nmos w=10u l=2u ng=1
+XMRL RO VP VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1   $ a tenth of XM4, half the tail
+
+* running-range comparator
+XMHT TH VN VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+XMH1 HO VR TH VSS sg13_hv_nmos w=10u l=2u ng=1
+XMH2 VRECT VXH TH VSS sg13_hv_nmos w=10u l=2u ng=1
+XMHL HO VP VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1
+
+* flags in the VRECT domain, each gated by bias good
+XMRA RDYHB OK VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
+XMRB RDYHB RO VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
+XMRC RDYHB OK RN VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMRD RN RO VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMRP RDYH RDYHB VRECT VRECT sg13_hv_pmos w=2u l=0.5u ng=1  $ drives the LDO enable
+XMRN RDYH RDYHB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMHA HIHB OK VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
+XMHB HIHB HO VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
+XMHC HIHB OK HN VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMHD HN HO VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMHP HIH HIHB VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
+XMHN HIH HIHB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* inverter pairs at VDD, low whenever a flag is low or VRECT is gone
+XMI3P RDYB RDYH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMI3N RDYB RDYH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMI4P RDY RDYB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1  $ drives the logic input and its wire
+XMI4N RDY RDYB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMI5P HIB HIH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMI5N HIB HIH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMI6P HI HIB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMI6N HI HIB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * wire loads
 XC1 VN VSS cparasitic c=20f
@@ -53,4 +105,10 @@ XC3 ST VSS cparasitic c=2f
 XC4 DET VSS cparasitic c=2f
 XC5 PD VSS cparasitic c=2f
 XC6 RDY VSS cparasitic c=10f
+XC7 HI VSS cparasitic c=10f
+XC8 RDYH VSS cparasitic c=20f
+XC9 RO VSS cparasitic c=2f
+XC10 HO VSS cparasitic c=2f
+XC11 TR VSS cparasitic c=2f
+XC12 TH VSS cparasitic c=2f
 .ends bias

@@ -1,6 +1,6 @@
 * LDO regulator, 1.8 V from VRECT
 
-.subckt ldo VRECT VREG VSNS VREF VSS IB
+.subckt ldo VRECT VREG VSNS VREF VSS IB EN
 
 * bias input and mirrors
 XMB0 IB IB VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1          $ takes the 5 uA from the bias block
@@ -39,6 +39,12 @@ XCD4 VREG VSS cap_cmim w=130u l=130u
 XR1 VSNS FB VSS rhigh w=1u l=150u b=0                       $ 3 uA, above the pass leakage at ff_hot
 XR2 FB FM VSS rhigh w=1u l=150u b=0
 XR3 FM VSS VSS rhigh w=1u l=150u b=0
+
+* enable
+* With EN low both pull-ups hold the buffer and the pass gate at VRECT, so the pass device is off
+* and VREG rises from below once EN goes high.
+XME1 PG EN VRECT VRECT sg13_hv_pmos w=4u l=0.45u ng=1       $ beats the buffer's 30 uA pull-up path at 1.1 V
+XME2 OUT EN VRECT VRECT sg13_hv_pmos w=2u l=0.45u ng=1      $ turns the follower off
 
 * wire loads
 XC1 PG VSS cparasitic c=50f

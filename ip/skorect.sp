@@ -9,11 +9,11 @@ XCORE AC1 AC2 VRECT VSS VDD IB1 IB2 ID1 ID2 CAL_H ACT_H
 + T1_0_H T1_1_H T1_2_H T1_3_H T1_4_H T2_0_H T2_1_H T2_2_H T2_3_H T2_4_H C1 C2 rect_core
 
 * bias and regulator
-XBIAS VRECT VSS VDD IB1 IB2 ID1 ID2 IBL RDY bias
-XLDO VRECT VREG VREG VREF VSS IBL ldo
+XBIAS VRECT VSS VDD VREF IB1 IB2 ID1 ID2 IBL RDYH RDY HI bias
+XLDO VRECT VREG VREG VREF VSS IBL RDYH ldo
 
 * calibration logic at VDD
-XCTRL CLK RST_N RDY C1 C2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 DONE SAT VDD VSS skorect_ctrl
+XCTRL CLK RST_N RDY HI C1 C2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 DONE SAT VDD VSS skorect_ctrl
 
 * shifters to VRECT
 XUCAL CAL CAL_H CAL_HB VDD VRECT VSS lvl_up

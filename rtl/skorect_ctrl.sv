@@ -5,6 +5,7 @@ module skorect_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       rdy,
+  input  logic       hi,
   input  logic       c1,
   input  logic       c2,
   output logic       cal,
@@ -17,15 +18,16 @@ module skorect_ctrl (
 
   localparam logic [4:0] RESET_CODE = 5'b10000;
 
-  // CAL rises on the 8th clock edge after RDY. The two synchroniser stages and
-  // the exit from WAIT_RDY take three of them.
-  localparam int SETTLE_CLOCKS = 8 - 3;
+  // CAL follows 8 consecutive clocks of HI, or the time-out after ACT first
+  // rose, so that a rail that never reaches the running range is still trimmed.
+  localparam int HI_CLOCKS = 8;
+  localparam int TIMEOUT_CLOCKS = 512;
   localparam int BIT_CLOCKS = 8;
   localparam int HANDOVER_CLOCKS = 2;
 
   typedef enum logic [2:0] {
     WAIT_RDY,
-    SETTLE,
+    UNCAL,
     SEARCH,
     HANDOVER,
     ACTIVE
@@ -34,12 +36,16 @@ module skorect_ctrl (
   state_t      state;
   logic [2:0]  count;
   logic [2:0]  bit_index;
+  logic [2:0]  hi_count;
+  logic [8:0]  timer;
   logic [1:0]  rdy_sync;
+  logic [1:0]  hi_sync;
   logic [1:0]  c1_sync;
   logic [1:0]  c2_sync;
   logic        cal_q;
   logic        act_q;
   logic        last_clock;
+  logic        start_cal;
 
   // Synchronise the analog inputs
   // Reset release needs no synchroniser of its own, because on the first edge
@@ -47,16 +53,20 @@ module skorect_ctrl (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rdy_sync <= 2'b00;
+      hi_sync  <= 2'b00;
       c1_sync  <= 2'b00;
       c2_sync  <= 2'b00;
     end else begin
       rdy_sync <= {rdy_sync[0], rdy};
+      hi_sync  <= {hi_sync[0], hi};
       c1_sync  <= {c1_sync[0], c1};
       c2_sync  <= {c2_sync[0], c2};
     end
   end
 
   assign last_clock = (count == 3'(BIT_CLOCKS - 1));
+  assign start_cal = (hi_sync[1] && hi_count == 3'(HI_CLOCKS - 1))
+                   || timer == 9'(TIMEOUT_CLOCKS - 1);
 
   // Sequence and SAR search
   // A high comparator output with the input shorted means that its threshold
@@ -67,6 +77,8 @@ module skorect_ctrl (
       state     <= WAIT_RDY;
       count     <= '0;
       bit_index <= '0;
+      hi_count  <= '0;
+      timer     <= '0;
       cal_q     <= 1'b0;
       act_q     <= 1'b0;
       t1        <= RESET_CODE;
@@ -77,6 +89,8 @@ module skorect_ctrl (
       state     <= WAIT_RDY;
       count     <= '0;
       bit_index <= '0;
+      hi_count  <= '0;
+      timer     <= '0;
       cal_q     <= 1'b0;
       act_q     <= 1'b0;
       t1        <= RESET_CODE;
@@ -86,20 +100,24 @@ module skorect_ctrl (
     end else begin
       case (state)
         WAIT_RDY: begin
-          state <= SETTLE;
-          count <= '0;
+          // Switch uncalibrated with the reset code
+          state    <= UNCAL;
+          act_q    <= 1'b1;
+          hi_count <= '0;
+          timer    <= '0;
         end
 
-        SETTLE: begin
-          if (count == 3'(SETTLE_CLOCKS - 1)) begin
+        UNCAL: begin
+          timer    <= timer + 1'b1;
+          hi_count <= hi_sync[1] ? hi_count + 1'b1 : '0;
+          if (start_cal) begin
             state     <= SEARCH;
             count     <= '0;
             bit_index <= 3'd4;
+            act_q     <= 1'b0;
             cal_q     <= 1'b1;
             t1        <= RESET_CODE;
             t2        <= RESET_CODE;
-          end else begin
-            count <= count + 1'b1;
           end
         end
 
