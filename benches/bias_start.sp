@@ -1,10 +1,10 @@
 * Bias start-up and VRECT detector thresholds
 
-* VRECT waveform: four corners of a PWL, set by each run below
-.param ta=100u va=2.0 tb=1 vb=2.0 tc={1+1u} vc=0 td=2 vd=0
+* VRECT waveform: five corners of a PWL, set by each run below
+.param ta=100u va=2.0 tb=1 vb=2.0 tc={1+1u} vc=0 td=2 vd=0 te=3 ve=0
 
 * supplies through their source resistance
-VSUP sup 0 pwl(0 0 {ta} {va} {tb} {vb} {tc} {vc} {td} {vd})
+VSUP sup 0 pwl(0 0 {ta} {va} {tb} {vb} {tc} {vc} {td} {vd} {te} {ve})
 RSUP sup vrect 10
 VLOG vlog 0 {vdd}
 RLOG vlog vdd 10
@@ -17,7 +17,9 @@ XBIAS vrect 0 vdd vref ib1 ib2 id1 id2 ibl rdyh rdy hi bias
 * consumers: diode-connected pMOS to VRECT, IB1 through an ammeter
 VAM1 nb1 ib1 0
 XL1 nb1 nb1 vrect vrect sg13_hv_pmos w=4u l=2u ng=1
-XL2 ib2 ib2 vrect vrect sg13_hv_pmos w=4u l=2u ng=1
+* IB2 feeds a consumer sized to work at the off-threshold, so that its current shows the bias alone
+VAM2 nb2 ib2 0
+XL2 nb2 nb2 vrect vrect sg13_hv_pmos w=40u l=2u ng=4
 XL3 id1 id1 vrect vrect sg13_hv_pmos w=2u l=2u ng=1
 XL4 id2 id2 vrect vrect sg13_hv_pmos w=2u l=2u ng=1
 XL5 ibl ibl vrect vrect sg13_hv_pmos w=2u l=2u ng=1
@@ -25,7 +27,7 @@ XCD rdy 0 cparasitic c=5f
 XCH hi 0 cparasitic c=5f
 XCE rdyh 0 cparasitic c=50f
 
-.save v(vrect) v(rdy) v(hi) v(rdyh) v(vdd) i(VAM1) i(VSUP)
+.save v(vrect) v(rdy) v(hi) v(rdyh) v(vdd) i(VAM1) i(VAM2) i(VSUP) @n.xbias.xm1.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -162,17 +164,16 @@ meas tran t_off when rdyn=0.5 fall=1 td=300u
 meas tran t_hi_off when hin=0.5 fall=1 td=300u
 meas tran rdy_top_v min v(rdy) from=290u to=300u
 meas tran hi_top_v min v(hi) from=290u to=300u
-if t_on < 0 | t_hi < 0 | t_off < 0 | t_hi_off < 0 | rdy_top_v < 0
+if t_on < 0 | t_hi < 0 | t_off < 0 | t_hi_off < 0 | rdy_top_v < 0 | hi_top_v < 0
   echo "Error: a threshold was not crossed on the ramps"
   set failed = 1
 end
-let vrect_on_v = 0.9 + 2.0 * (t_on - 90u) / 200u
 let vrect_on_v = 2.9 * t_on / 290u
 let vrect_hi_v = 2.9 * t_hi / 290u
 let vrect_off_v = 2.9 - 2.0 * (t_off - 300u) / 200u
 let vrect_hi_off_v = 2.9 - 2.0 * (t_hi_off - 300u) / 200u
-* both flags must hold at the top of the range
-let top_ok = (rdy_top_v > 0.9 * v(vdd)[0]) & (hi_top_v > 0.9 * v(vdd)[0])
+* check that both flags hold at the top of the range
+let top_ok = (rdy_top_v gt 0.9 * v(vdd)[0]) & (hi_top_v gt 0.9 * v(vdd)[0])
 if top_ok = 0
   echo "Error: RDY or HI was not high at 2.9 V"
   set failed = 1
@@ -185,41 +186,67 @@ end
 print vrect_on_v vrect_off_v vrect_hi_v vrect_hi_off_v rdy_top_v hi_top_v
 set vrect_off_v = "$&vrect_off_v"
 
-* reference current with VRECT held 50 mV under the off-threshold
-echo "bias_start: VRECT 50 mV under the off-threshold"
+* hold VRECT 50 mV over the off-threshold, then 50 mV under it
+* RDY must stay high on the first step and fall on the second, where the currents are measured
+echo "bias_start: VRECT 50 mV either side of the off-threshold"
+let vabove = $vrect_off_v + 0.05
 let vlow = $vrect_off_v - 0.05
 if vlow < 0.5
   let vlow = 0.5
 end
+set vabove = "$&vabove"
 set vlow = "$&vlow"
 alterparam ta=1u
 alterparam va=2.0
 alterparam tb=10u
 alterparam vb=2.0
 alterparam tc=12u
-alterparam vc=$vlow
-alterparam td=1
-alterparam vd=$vlow
+alterparam vc=$vabove
+alterparam td=30u
+alterparam vd=$vabove
+alterparam te=31u
+alterparam ve=$vlow
 reset
-tran 10n 30u
+tran 10n 50u
+let icore = @n.xbias.xm1.nsg13_hv_nmos[ids]
 let i3_high = -1
 let i3_low = -1
-meas tran i3_high avg i(VAM1) from=8u to=10u
-meas tran i3_low avg i(VAM1) from=25u to=30u
-if i3_high >= 0 | i3_low >= 0
-  echo "Error: the reference current was not measured under the off-threshold"
+let i3b_high = -1
+let i3b_low = -1
+let ic3_high = -1
+let ic3_low = -1
+let rdy_above_v = -1
+let rdy_below_v = 9
+meas tran i3_high avg i(VAM2) from=8u to=10u
+meas tran i3_low avg i(VAM2) from=45u to=50u
+meas tran i3b_high avg i(VAM1) from=8u to=10u
+meas tran i3b_low avg i(VAM1) from=45u to=50u
+meas tran ic3_high avg icore from=8u to=10u
+meas tran ic3_low avg icore from=45u to=50u
+meas tran rdy_above_v min v(rdy) from=12u to=30u
+meas tran rdy_below_v max v(rdy) from=40u to=50u
+if i3_high <= 0 | i3_low <= 0 | i3b_high <= 0 | i3b_low < 0 | ic3_high <= 0 | ic3_low <= 0
+  echo "Error: the bias currents were not measured around the off-threshold"
+  set failed = 1
+end
+if rdy_above_v < 0.9 * v(vdd)[0] | rdy_below_v > 0.1 * v(vdd)[0]
+  echo "Error: RDY did not hold above the off-threshold or did not fall under it"
   set failed = 1
 end
 let vrect_low_v = $vlow
+* output into a consumer that works there, the core alone, and the comparator-like consumer on IB1
 let ib_low_pct = 100 * i3_low / i3_high
+let icore_low_pct = 100 * ic3_low / ic3_high
+let ib1_low_pct = 100 * i3b_low / i3b_high
 if $failed = 1
   let ib_low_pct = 0
+  let icore_low_pct = 0
 end
 let t_start_us = $t_start_us
 if $failed = 1
   let t_start_us = 1e9
 end
-print vrect_low_v ib_low_pct t_start_us
+print vrect_low_v ib_low_pct icore_low_pct ib1_low_pct rdy_above_v rdy_below_v t_start_us
 .endc
 
 .end

@@ -7,8 +7,8 @@
 * rise about 28 % from -20 to 85 C, against about 60 % with rhigh.
 XM1 VN VN VSS VSS sg13_hv_nmos w=20u l=4u ng=2       $ strong inversion, long L for the mirrors
 XM2 VP VN VS VSS sg13_hv_nmos w=80u l=4u ng=8        $ K = 4, same finger as XM1
-XM3 VN VP VRECT VRECT sg13_hv_pmos w=10u l=4u ng=2
-XM4 VP VP VRECT VRECT sg13_hv_pmos w=10u l=4u ng=2
+XM3 VN VP VRECT VRECT sg13_hv_pmos w=80u l=2u ng=8    $ wide for 0.8 V VSG at ss_cold, so the core runs from 1.0 V
+XM4 VP VP VRECT VRECT sg13_hv_pmos w=80u l=2u ng=8
 XR1 VS VSS VSS rppd w=1u l=60u b=0                   $ about 16 kohm, sets 5 uA
 
 * start-up
@@ -28,8 +28,8 @@ XMBL IBL VN VSS VSS sg13_hv_nmos w=20u l=4u ng=2     $ 1 x XM1, 5 uA
 * Both sides follow VN alone: a pMOS side taken from VP would see XM3 in triode at low VRECT and trip early.
 * The degenerated nMOS side is 16 times the pMOS copy, four times K, so it wins at low current.
 XMG0 PD VN VSS VSS sg13_hv_nmos w=10u l=4u ng=1      $ half of XM1, 2.5 uA
-XMG4 PD PD VRECT VRECT sg13_hv_pmos w=20u l=4u ng=2
-XMG1 DET PD VRECT VRECT sg13_hv_pmos w=10u l=4u ng=1 $ a quarter of XM1, 1.25 uA
+XMG4 PD PD VRECT VRECT sg13_hv_pmos w=40u l=2u ng=4     $ same density as XM4
+XMG1 DET PD VRECT VRECT sg13_hv_pmos w=20u l=2u ng=2 $ half of XMG4, 1.25 uA
 XMG2 DET VN GS VSS sg13_hv_nmos w=80u l=4u ng=8      $ 4 x XM1 against a quarter of it
 XRG GS VSS VSS rppd w=1u l=455u b=0                  $ 7.6 x XR1, trips near 60 % of the nominal current
 XMG3 DET ST VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1    $ holds DET low while the core is off
@@ -66,13 +66,13 @@ XCXH VXH VSS cap_cmim w=36u l=36u                    $ 2 pF, 0.45 us
 XMRT TR VN VSS VSS sg13_hv_nmos w=4u l=4u ng=1       $ a fifth of XM1, 1 uA
 XMR1 RO VR TR VSS sg13_hv_nmos w=10u l=2u ng=1
 XMR2 VRECT VXR TR VSS sg13_hv_nmos w=10u l=2u ng=1
-XMRL RO VP VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1   $ a tenth of XM4, half the tail
+XMRL RO VP VRECT VRECT sg13_hv_pmos w=8u l=2u ng=1   $ a tenth of XM4, half the tail
 
 * running-range comparator
 XMHT TH VN VSS VSS sg13_hv_nmos w=4u l=4u ng=1
 XMH1 HO VR TH VSS sg13_hv_nmos w=10u l=2u ng=1
 XMH2 VRECT VXH TH VSS sg13_hv_nmos w=10u l=2u ng=1
-XMHL HO VP VRECT VRECT sg13_hv_pmos w=1u l=4u ng=1
+XMHL HO VP VRECT VRECT sg13_hv_pmos w=8u l=2u ng=1
 
 * flags in the VRECT domain, each gated by bias good
 XMRA RDYHB OK VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
