@@ -13,11 +13,18 @@ XMPC CALB CAL VRECT VRECT sg13_hv_pmos w=1u l=0.4u ng=1
 XMNC CALB CAL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * input short
-* The reference side gets the same switch as the sense side, always on, so both sources see one
-* on-resistance in running and in CAL. The off dummy matches the leakage of the opened sense switch.
-XSS SENSE CALB SI VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ 250 ohm, little degeneration of the input surge
-XSC SI CAL VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ matches XSS
-XSR REF VRECT VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ matches XSS
+* The sense switch is a T: in CAL its middle node is held at VSS, because the coil terminal
+* falls a diode under VSS while the bridge is passive, and a single switch with its gate at VSS
+* then conducts and pulls the shorted input with the coil. The reference side gets the same
+* series pair, always on, so both sources see one on-resistance in running and in CAL, and off
+* dummies match the leakage of the opened sense switch and of the shunt.
+XSS1 SENSE CALB SM VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ 125 ohm, the pair as the former single switch
+XSS2 SM CALB SI VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ as XSS1
+XSM SM CAL VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ holds SM within tens of mV of VSS against XSS1
+XSC SI CAL VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ ties the sense side to VSS in CAL
+XSR1 REF VRECT RM VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ matches XSS1
+XSR2 RM VRECT VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ matches XSS2
+XSRM RM VSS VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ off dummy, matches XSM
 XSD REF VSS VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ off dummy, matches XSC
 
 * common-gate input pair
