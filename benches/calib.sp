@@ -121,6 +121,7 @@ XDUT ac1 ac2 vrect vreg vref vdd 0 clk rst_n done sat skorect
 .csparam t_rst={t_rst}
 .csparam t_coil_on={t_coil_on}
 .csparam t_coil_off={t_coil_off}
+.csparam t_res2={t_res2}
 .csparam t_stop={t_stop}
 .csparam vin_used={vin}
 
