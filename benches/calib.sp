@@ -36,6 +36,7 @@
 .param t_hi2={t_step+0.5u}
 .param t_hi1={t_hi2+t_hold+t_ramp+0.1u}
 .param t_stop={t_hi1+t_hold+t_ramp+0.2u}
+.param t_vhi={t_stop-50n}
 
 * VRECT held by a stiff source at the corner's low value, then at its high value
 BVRS vrects 0 V = (vin > 2.7 ? vlo_ff_hot : vin > 2.5 ? vlo_tt : temper > 50 ? vlo_ss_hot : vlo_ss_cold)
@@ -123,6 +124,7 @@ XDUT ac1 ac2 vrect vreg vref vdd 0 clk rst_n done sat skorect
 .csparam t_coil_off={t_coil_off}
 .csparam t_res2={t_res2}
 .csparam t_stop={t_stop}
+.csparam t_vhi={t_vhi}
 .csparam vin_used={vin}
 
 .control
@@ -143,7 +145,7 @@ meas tran t_cal_s when v(xdut.cal)=0.5 rise=1
 meas tran t_cal_end_s when v(xdut.cal)=0.5 fall=1
 meas tran t_done_s when v(done)=0.5 rise=1
 meas tran vrect_low_v find v(vrect) at=$&t_res2
-meas tran vrect_high_v find v(vrect) at=$&t_stop
+meas tran vrect_high_v find v(vrect) at=$&t_vhi
 let t_rdy_us = t_rdy_s*1e6
 let t_done_us = (t_done_s - t_rst)*1e6
 print t_rdy_us t_done_us vrect_low_v vrect_high_v

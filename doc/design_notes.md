@@ -60,6 +60,16 @@ threshold voltage. The reference diode is now built from fingers of the unit wid
 **The logic chain cost 1 ns.** The first inverter after the comparator drove a fanout of about
 17. The inverters and predrivers are now tapered.
 
+**A single CAL switch on the sense input conducted while the bridge was passive.** With a coil
+on the terminals during calibration (calib at tt, nominal), the terminal fell to about -0.68 V,
+one body diode under VSS. The sense switch, with its gate at VSS in CAL, then had a gate-source
+voltage above its threshold and pulled the shorted input toward the coil. Comparator 2 trimmed
+to code 4 instead of 13 and its residual was -22.3 mV. The switch is now a T: two series devices
+whose middle node is held at VSS in CAL, so neither sees the negative terminal across its gate.
+The reference side carries the same series pair, always on, and off dummies for the shunt. The
+same run then trimmed both comparators to code 13, with residuals of 0.02 mV at the low and
+0.53 mV at the high VRECT.
+
 ## Calibration logic and the calib testbench
 
 **Both coil terminals at VRECT closed both switches.** With the passive drive each nMOS gate
