@@ -2,6 +2,11 @@
 
 .include ../ip/skorect.sp
 
+* Gear at a relative tolerance of 3e-4 gave the offsets of the header's 1e-4 within 0.01 mV at tt
+* in two thirds of the time. The trapezoidal rule at 1e-3 stopped on 'timestep too small' at the
+* first active edge of the pulsed gate driver.
+.option method=gear reltol=3e-4
+
 .param freq=13.56e6
 .param period={1/freq}
 .param t_clk=20n
@@ -9,7 +14,8 @@
 .param t_hold=100n
 .param t_ramp=1.5u
 .param v_pre=30m
-.param v_res=12m
+.param v_res=6m
+.param t_ramp_res=0.9u
 .param v_knee=3m
 .param vreg0=1.8
 .param v_idle=0.15
@@ -28,14 +34,16 @@
 .param t_pre2=2.2u
 .param t_pre1={t_pre2+t_hold+t_ramp+0.1u}
 .param t_rst={t_pre1+t_hold+t_ramp+0.2u}
-.param t_coil_on={t_rst+0.1u}
-.param t_coil_off={t_rst+5.2u}
+* The coil is switched at a zero crossing of its source, while no body diode conducts; cut in
+* the middle of a diode's conduction, the 3e-4 run stopped on 'timestep too small' at the VSS strap.
+.param t_coil_on={ceil((t_rst+0.1u)*2*freq)/(2*freq)}
+.param t_coil_off={ceil((t_rst+4.3u)*2*freq)/(2*freq)}
 .param t_res2={t_coil_off+0.3u}
-.param t_res1={t_res2+t_hold+t_ramp+0.1u}
-.param t_step={t_res1+t_hold+t_ramp+0.1u}
+.param t_res1={t_res2+t_hold+t_ramp_res+0.1u}
+.param t_step={t_res1+t_hold+t_ramp_res+0.1u}
 .param t_hi2={t_step+0.5u}
-.param t_hi1={t_hi2+t_hold+t_ramp+0.1u}
-.param t_stop={t_hi1+t_hold+t_ramp+0.2u}
+.param t_hi1={t_hi2+t_hold+t_ramp_res+0.1u}
+.param t_stop={t_hi1+t_hold+t_ramp_res+0.2u}
 .param t_vhi={t_stop-50n}
 
 * VRECT held by a stiff source at the corner's low value, then at its high value
@@ -65,17 +73,17 @@ RLOAD vreg 0 18k
 VM1 m1 0 PWL(0 1 {t_pre1} 1 {t_pre1+t_edge} 0 {t_rst+20n} 0 {t_rst+40n} 1
 + {t_res1} 1 {t_res1+t_edge} 0 {t_hi2} 0 {t_hi2+t_edge} 1 {t_hi1} 1 {t_hi1+t_edge} 0)
 VR1 r1 0 PWL(0 {v_pre} {t_pre1+t_hold} {v_pre} {t_pre1+t_hold+t_ramp} {-v_pre}
-+ {t_res1} {v_res} {t_res1+t_hold} {v_res} {t_res1+t_hold+t_ramp} {-v_knee}
-+ {t_res1+t_hold+t_ramp+t_edge} {-v_pre} {t_hi1} {v_res} {t_hi1+t_hold} {v_res}
-+ {t_hi1+t_hold+t_ramp} {-v_knee} {t_hi1+t_hold+t_ramp+t_edge} {-v_pre})
++ {t_res1} {v_res} {t_res1+t_hold} {v_res} {t_res1+t_hold+t_ramp_res} {-v_knee}
++ {t_res1+t_hold+t_ramp_res+t_edge} {-v_pre} {t_hi1} {v_res} {t_hi1+t_hold} {v_res}
++ {t_hi1+t_hold+t_ramp_res} {-v_knee} {t_hi1+t_hold+t_ramp_res+t_edge} {-v_pre})
 VM2 m2 0 PWL(0 0 {t_pre1} 0 {t_pre1+t_edge} 1 {t_rst+20n} 1 {t_rst+40n} 0
 + {t_res1} 0 {t_res1+t_edge} 1 {t_hi2} 1 {t_hi2+t_edge} 0 {t_hi1} 0 {t_hi1+t_edge} 1)
 VR2 r2 0 PWL(0 {v_idle}
 + {t_pre2} {v_idle} {t_pre2+t_edge} {v_pre} {t_pre2+t_hold} {v_pre} {t_pre2+t_hold+t_ramp} {-v_pre}
 + {t_rst+20n} {-v_pre} {t_rst+40n} {v_idle}
-+ {t_res2} {v_idle} {t_res2+t_edge} {v_res} {t_res2+t_hold} {v_res} {t_res2+t_hold+t_ramp} {-v_knee}
-+ {t_res2+t_hold+t_ramp+t_edge} {-v_pre} {t_hi2} {v_res} {t_hi2+t_hold} {v_res}
-+ {t_hi2+t_hold+t_ramp} {-v_knee} {t_hi2+t_hold+t_ramp+t_edge} {-v_pre})
++ {t_res2} {v_idle} {t_res2+t_edge} {v_res} {t_res2+t_hold} {v_res} {t_res2+t_hold+t_ramp_res} {-v_knee}
++ {t_res2+t_hold+t_ramp_res+t_edge} {-v_pre} {t_hi2} {v_res} {t_hi2+t_hold} {v_res}
++ {t_hi2+t_hold+t_ramp_res} {-v_knee} {t_hi2+t_hold+t_ramp_res+t_edge} {-v_pre})
 BAC1 ac1s 0 V = v(m1)*v(vrects) + (1-v(m1))*v(r1)
 BAC2 ac2s 0 V = v(m2)*v(vrects) + (1-v(m2))*v(r2)
 

@@ -89,6 +89,18 @@ terminal is well below the trip point. Such a run was stopped by the 10-minute l
 calibration the slow ramp now stops at -3 mV and steps to -30 mV. A trip below -3 mV is taken on
 the step and reads more negative, so the check can only become stricter.
 
+**calib took 17 to 19 minutes a run.** With a coil on the terminals during the uncalibrated
+phase and CAL, the header's gear method at a relative tolerance of 1e-4 spent about 10 minutes
+on the 5.1 us coil phase. The trapezoidal rule at 1e-3 stopped on 'timestep too small' at the
+first active edge of the pulsed gate driver, and so did gear at 1e-3. Gear at 3e-4 gave the same
+codes and offsets within 0.01 mV. The coil phase now ends 4.3 us after reset release, once DONE
+is high, the residual ramps start at 6 mV instead of 12 mV at the same 10 mV/us, and the coil is
+switched at a zero crossing of its source, because cutting it during a diode's conduction
+stopped the run at the VSS strap. A run at tt now takes about 10 minutes. The shorter ramp moved
+the residuals at tt from -0.67 to -0.32 mV (low VRECT) and from 0.38 to 0.14 mV (high VRECT),
+with the same code, so the measurement settles to within about 0.4 mV after the step onto the
+ramp, against the 3 mV limit.
+
 ## Passive bridge
 
 **The passive drive from the opposite terminal made the bridge run backwards.** The plan drove
