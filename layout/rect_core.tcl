@@ -1,0 +1,312 @@
+# Rectifier core layout
+
+# Run from build/layout with the kit's magicrc; every length is in um.
+set cells {}
+
+# paint a rectangle
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# grow a rectangle by d on every side
+proc grow {area d} {
+    lassign $area x1 y1 x2 y2
+    list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
+}
+
+# vias from metal lower to metal upper over one area
+# TopVia1 needs 0.42 um of TopMetal1 around its cuts, so TopMetal1 is grown around via5.
+proc stack {lower upper area} {
+    for {set n $lower} {$n < $upper} {incr n} {
+        rect via$n {*}$area
+        if {$n == 5} {rect m6 {*}[grow $area 0.32]}
+    }
+}
+
+# small via stack at a point, with pads big enough for the minimum metal area
+proc post {lower upper x y} {
+    set pad [list [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
+    for {set n $lower} {$n <= $upper} {incr n} {rect m$n {*}$pad}
+    stack $lower $upper [grow [list $x $y $x $y] 0.1]
+}
+
+# label a port on metal
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+# one kit device in a cell of its own
+proc device {name type params} {
+    load $name
+    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] $params]
+    save $name
+}
+
+# place a device or block cell with its origin at x y
+proc place {cell x y {orient 0}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0
+}
+
+# wire from x1 y1 to x2 y2, horizontal or vertical, of width w
+proc wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# strap wire, with its geometry printed for the top-level resistance (sheet values from the kit's metal resistors)
+array set sheet [list m6 [dict get [sg13g2::rm6_defaults] rho] m7 [dict get [sg13g2::rm7_defaults] rho]]
+proc strap {name layer w x1 y1 x2 y2} {
+    global sheet
+    set h [expr {$w / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2)}] [expr {$x1 + $h}] [expr {max($y1, $y2)}]
+    } else {
+        rect $layer [expr {min($x1, $x2)}] [expr {$y1 - $h}] [expr {max($x1, $x2)}] [expr {$y1 + $h}]
+    }
+    set length [expr {abs($x2 - $x1) + abs($y2 - $y1)}]
+    set squares [expr {$length / $w}]
+    puts [format "strap %s: %s %.1f um long, %.1f um wide, %.2f sq, %.4f ohm" \
+        $name [dict get {m6 TopMetal1 m7 TopMetal2} $layer] $length $w $squares \
+        [expr {$squares * $sheet($layer)}]]
+}
+
+# x of source/drain strip k of a multi-finger device centred at x
+proc strip {x k nf l} {
+    expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}
+}
+
+# ---------------------------------------------------------------- bridge
+
+# switch devices and decoupling array
+device mp_sw sg13_hv_pmos {w 20 l 0.4 nf 120 guard 1 conn_gates 1 viasrc 90 viadrn 90 doports 0}
+device mn_sw sg13_hv_nmos {w 10 l 0.45 nf 120 guard 1 conn_gates 1 viasrc 90 viadrn 90 doports 0}
+device cd_array cap_cmim {w 75 l 72 nx 3 ny 4 doports 0}
+
+# leg centre, nMOS row and the four pMOS rows
+set leg 60.0
+set yn 0.0
+set yp {23.0 45.72 68.44 91.16}
+set ytop [lindex $yp end]
+
+load rect_bridge
+foreach side {-1 1} {
+    set x [expr {$side * $leg}]
+    place mn_sw $x $yn
+    foreach y $yp {place mp_sw $x $y}
+}
+
+# connect the strips of one row: drains or sources (parity) in one half (+1 upper, -1 lower)
+proc band {x y nf l half parity top} {
+    set reach [expr {$half * 0.4}]
+    set y1 [expr {$y + $half * 0.4}]
+    set y2 [expr {$y + $half * $top}]
+    set ylo [expr {min($y1, $y2)}]
+    set yhi [expr {max($y1, $y2)}]
+    rect m3 [expr {[strip $x 0 $nf $l] - 0.15}] [expr {$ylo - 0.1}] [expr {[strip $x $nf $nf $l] + 0.15}] [expr {$yhi + 0.1}]
+    for {set k $parity} {$k <= $nf} {incr k 2} {
+        set xs [strip $x $k $nf $l]
+        rect via2 [expr {$xs - 0.1}] $ylo [expr {$xs + 0.1}] $yhi
+    }
+    list [strip $x 0 $nf $l] $ylo [strip $x $nf $nf $l] $yhi
+}
+
+# take a band up to TopMetal1, and on to TopMetal2 where asked
+proc riser {area upper} {
+    lassign $area x1 y1 x2 y2
+    stack 3 5 $area
+    set inner [list $x1 [expr {$y1 + 0.9}] $x2 [expr {$y2 - 0.9}]]
+    rect m5 {*}$area
+    stack 5 6 $inner
+    if {$upper == 7} {
+        stack 6 7 [list $x1 [expr {$y1 + 0.9}] $x2 [expr {$y2 - 0.9}]]
+    }
+    list $x1 [expr {$y1 + 0.58}] $x2 [expr {$y2 - 0.58}]
+}
+
+set sp_bands {}
+foreach side {-1 1} {
+    set x [expr {$side * $leg}]
+
+    # nMOS drains up to the AC plate, sources to the VSS strap on TopMetal1
+    riser [band $x $yn 120 0.45 1 0 4.3] 7
+    set s_band [riser [band $x $yn 120 0.45 -1 1 4.3] 6]
+    set s_band_$side $s_band
+
+    # pMOS drains and sources; the top row has its sources in the upper half
+    foreach y $yp {
+        set dhalf [expr {$y == $ytop ? -1 : 1}]
+        riser [band $x $y 120 0.4 $dhalf 0 8.7] 7
+        lappend sp_bands [riser [band $x $y 120 0.4 [expr {-$dhalf}] 1 8.7] 6]
+    }
+}
+
+# guard ring on a centre line; the tap is widened to 0.5 um for the thick-oxide marker width
+proc guard {kind x1 y1 x2 y2} {
+    set diff [dict get {n hvnsd p hvpsd} $kind]
+    tech unlock *
+    if {$kind eq "n"} {
+        foreach area [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
+            rect nwell {*}[grow $area 0.92]
+        }
+    }
+    foreach area [list [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2] [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2]] {
+        rect $diff {*}[grow $area 0.25]
+    }
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    sg13g2::guard_ring_draw [dict get {n hvnsc p hvpsc} $kind] $diff
+    tech revert
+}
+
+# body ties: each pMOS ring to its source band, through the left ring segment
+proc ring_tie {xr y1 y2} {
+    rect m1 [expr {$xr - 0.15}] $y1 [expr {$xr + 0.15}] $y2
+    rect via1 [expr {$xr - 0.1}] $y1 [expr {$xr + 0.1}] $y2
+    rect via2 [expr {$xr - 0.1}] $y1 [expr {$xr + 0.1}] $y2
+    rect m3 [expr {$xr - 0.15}] [expr {$y1 - 0.1}] [expr {$xr + 0.15}] [expr {$y2 + 0.1}]
+}
+
+foreach side {-1 1} {
+    set x [expr {$side * $leg}]
+    set x0 [strip $x 0 120 0.4]
+    set xn [strip $x 120 120 0.4]
+    foreach y $yp {
+        set shalf [expr {$y == $ytop ? 1 : -1}]
+        set ya [expr {$y + $shalf * 0.4}]
+        set yb [expr {$y + $shalf * 8.7}]
+        set ylo [expr {min($ya, $yb)}]
+        set yhi [expr {max($ya, $yb)}]
+        foreach xr [list [expr {$x0 - 0.51}] [expr {$xn + 0.51}]] {
+            ring_tie $xr $ylo $yhi
+            rect m3 [expr {min($xr, $x0) - 0.15}] [expr {$ylo - 0.1}] [expr {max($xr, $xn) + 0.15}] [expr {$yhi + 0.1}]
+        }
+    }
+
+    # guard rings: n-well ring around the nMOS switch, p+ ring around the pMOS well
+    guard n [expr {$x - 52.81}] [expr {$yn - 8.09}] [expr {$x + 52.81}] [expr {$yn + 8.09}]
+    guard p [expr {$x - 49.28}] [expr {[lindex $yp 0] - 12.56}] [expr {$x + 49.28}] [expr {$ytop + 12.56}]
+}
+
+# gate lines: nMOS from the lower bar, pMOS from the upper bar to the cross-coupling spines
+# MP1 takes AC2 from the top drain band of MP2 and MP2 takes AC1 from the bottom one of MP1,
+# so the two feeds cross the centre at different heights.
+foreach side {-1 1} {
+    set x [expr {$side * $leg}]
+    set x0 [strip $x 0 120 0.45]
+    set xn [strip $x 120 120 0.45]
+    rect via2 [expr {$x0 + 0.3}] [expr {$yn - 5.32}] [expr {$xn - 0.3}] [expr {$yn - 5.12}]
+    rect m3 $x0 [expr {$yn - 5.37}] $xn [expr {$yn - 5.07}]
+    set gate_$side [list $x0 [expr {$yn - 5.37}] $xn [expr {$yn - 5.07}]]
+
+    set x0 [strip $x 0 120 0.4]
+    set xn [strip $x 120 120 0.4]
+    set inner [expr {$side < 0 ? $xn : $x0}]
+    foreach y $yp {
+        rect via2 [expr {$x0 + 0.3}] [expr {$y + 10.12}] [expr {$xn - 0.3}] [expr {$y + 10.32}]
+        rect m3 $x0 [expr {$y + 10.07}] $xn [expr {$y + 10.37}]
+        wire m3 0.3 $inner [expr {$y + 10.22}] [expr {$side * 4.0}] [expr {$y + 10.22}]
+        post 3 4 [expr {$side * 4.0}] [expr {$y + 10.22}]
+    }
+}
+set y0 [lindex $yp 0]
+rect m3 -4.3 [expr {$ytop - 2.3}] 13.2 [expr {$ytop - 0.5}]
+post 3 4 -4.0 [expr {$ytop - 1.4}]
+wire m4 0.4 -4.0 [expr {$y0 + 10.22}] -4.0 [expr {$ytop + 10.22}]
+rect m3 -13.2 [expr {$y0 + 0.5}] 4.3 [expr {$y0 + 2.3}]
+post 3 4 4.0 [expr {$y0 + 1.4}]
+wire m4 0.4 4.0 [expr {$y0 + 1.4}] 4.0 [expr {$ytop + 10.22}]
+
+# decoupling arrays beside the legs, bottom plates joined on Metal5, top plates up to TopMetal2
+set mim_x 241.9
+set mim_y -43.3
+set mim_half {114.9 147.3}
+foreach side {-1 1} {
+    set xc [expr {$side * $mim_x}]
+    place cd_array $xc $mim_y
+    foreach dx {-38.4 38.4} {
+        rect m5 [expr {$xc + $dx - 1.0}] [expr {$mim_y - 140.0}] [expr {$xc + $dx + 1.0}] [expr {$mim_y + 140.0}]
+    }
+    foreach dy {-73.8 0.0 73.8} {
+        rect m5 [expr {$xc - 110.0}] [expr {$mim_y + $dy - 1.0}] [expr {$xc + 110.0}] [expr {$mim_y + $dy + 1.0}]
+    }
+}
+set mim_top [expr {$mim_y + [lindex $mim_half 1]}]
+set mim_bottom [expr {$mim_y - [lindex $mim_half 1]}]
+set mim_outer [expr {$mim_x + [lindex $mim_half 0]}]
+
+# bottom plates to the p+ ring of the pMOS well
+foreach side {-1 1} {
+    set xr [expr {$side * ($leg + 49.28)}]
+    post 1 5 $xr 102.0
+    wire m5 1.0 $xr 102.0 [expr {$side * ($mim_x - 110.0)}] 102.0
+}
+
+# pMOS sources on TopMetal1, joined across the centre and taken up to the SP plates
+foreach area $sp_bands {
+    lassign $area x1 y1 x2 y2
+    if {$x1 < 0} {
+        rect m6 -124.0 $y1 $x2 $y2
+        rect m6 $x2 $y1 [expr {-$x2}] $y2
+        stack 6 7 [list -123.5 [expr {$y1 + 0.5}] -114.5 [expr {$y2 - 0.5}]]
+    } else {
+        rect m6 $x1 $y1 124.0 $y2
+        stack 6 7 [list 114.5 [expr {$y1 + 0.5}] 123.5 [expr {$y2 - 0.5}]]
+    }
+}
+# TopMetal2 wider than 30 um needs slits, so the plates are 28 um stripes 3 um apart.
+foreach side {-1 1} {
+    set xc [expr {$side * $mim_x}]
+    for {set i 0} {$i < 8} {incr i} {
+        set xa [expr {$side * (111.8 + 31.0 * $i)}]
+        set xb [expr {$side * (139.8 + 31.0 * $i)}]
+        set sx1 [expr {min($xa, $xb)}]
+        set sx2 [expr {max($xa, $xb)}]
+        rect m7 $sx1 $mim_bottom $sx2 [expr {$ytop + 1.0}]
+        foreach dx {-76.8 0.0 76.8} {
+            set ux1 [expr {max($sx1, $xc + $dx - 35.0)}]
+            set ux2 [expr {min($sx2, $xc + $dx + 35.0)}]
+            if {$ux2 - $ux1 < 2.0} continue
+            foreach dy {-110.7 -36.9 36.9 110.7} {
+                stack 6 7 [list $ux1 [expr {$mim_y + $dy - 33.0}] $ux2 [expr {$mim_y + $dy + 33.0}]]
+            }
+        }
+    }
+}
+rect m7 [expr {-$mim_outer - 3.0}] [expr {$ytop + 1.0}] [expr {$mim_outer + 3.0}] [expr {$ytop + 8.6}]
+
+# AC plates over the drain risers
+foreach side {-1 1} {
+    set x [expr {$side * $leg}]
+    foreach dx {-47.3 -14.0 19.3} {
+        set xa [expr {$x + $side * $dx}]
+        set xb [expr {$x + $side * ($dx + 28.0)}]
+        rect m7 [expr {min($xa, $xb)}] [expr {$yn + 1.2}] [expr {max($xa, $xb)}] [expr {$ytop - 1.0}]
+    }
+}
+
+# straps to the pins at the core edge
+set core_top [expr {$ytop + 30.0}]
+set core_bottom $mim_bottom
+strap VRECT m7 28.0 0.0 [expr {$ytop + 8.6}] 0.0 $core_top
+foreach side {-1 1} n {1 2} {
+    set x [expr {$side * $leg}]
+    strap AC$n m7 20.0 $x [expr {$yn + 1.2}] $x $core_bottom
+    lassign [set s_band_$side] x1 y1 x2 y2
+    strap S$n m6 28.0 [expr {$side * 30.0}] $y2 [expr {$side * 30.0}] $core_bottom
+}
+
+# bridge pins
+pin SP m7 -14.0 [expr {$core_top - 2.0}] 14.0 $core_top
+foreach side {-1 1} n {1 2} {
+    set x [expr {$side * $leg}]
+    pin AC$n m7 [expr {$x - 10.0}] $core_bottom [expr {$x + 10.0}] [expr {$core_bottom + 2.0}]
+    pin S$n m6 [expr {$side * 30.0 - 14.0}] $core_bottom [expr {$side * 30.0 + 14.0}] [expr {$core_bottom + 2.0}]
+    pin G$n m3 {*}[set gate_$side]
+}
+pin VSS m1 [expr {-$leg - 49.36}] [expr {$y0}] [expr {-$leg - 49.2}] [expr {$y0 + 2.0}]
+save rect_bridge
