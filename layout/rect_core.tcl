@@ -310,3 +310,176 @@ foreach side {-1 1} n {1 2} {
 }
 pin VSS m1 [expr {-$leg - 49.36}] [expr {$y0}] [expr {-$leg - 49.2}] [expr {$y0 + 2.0}]
 save rect_bridge
+
+# ---------------------------------------------------------------- rows of small devices
+#
+# Each device has its gate contact on top only. Its source, drain and ring drop on Metal2 to
+# Metal3 tracks in the channel below its row, its gate rises on Metal2 to a track in the channel
+# above, and the tracks of one net are joined by a Metal4 spine to the right of the rows.
+
+set pitch 0.6
+array set geometry {}
+
+# a transistor cell for rows
+proc mos {name type w l {nf 1}} {
+    global geometry
+    device $name $type [list w $w l $l nf $nf guard 1 conn_gates 1 topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 100 doports 0 set_y_to_guard 0.62]
+    set geometry($name) [list $type $w $l $nf [expr {$nf / 2.0 * ($l + 0.38) + 0.51}] [expr {$w / 2.0 + 0.895}]]
+}
+
+# Metal2 line from y to a track at yt, with its via2 inside the track
+proc drop {x y yt} {
+    rect m2 [expr {$x - 0.1}] [expr {min($y, $yt) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $yt) + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+}
+
+# source or drain contact down to a track
+proc contact_drop {x y yt} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.29}] [expr {$x + 0.13}] [expr {$y + 0.01}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.24}] [expr {$x + 0.1}] [expr {$y - 0.04}]
+    drop $x [expr {$y - 0.14}] $yt
+}
+
+# place rows bottom-up; each row is a list of {cell D G S B} and a gap between devices
+proc rows {name rowlist {gap 1.0}} {
+    global geometry pitch tracks
+    array unset tracks
+    load $name
+
+    # channel nets of every row, source/drain below and gate above
+    set below {}
+    set above {}
+    foreach row $rowlist {
+        set sd {}
+        set g {}
+        foreach dev $row {
+            lassign $dev cell d gate s b
+            foreach n [list $d $s $b] {if {$n ni $sd} {lappend sd $n}}
+            if {$gate ni $g} {lappend g $gate}
+        }
+        lappend below $sd
+        lappend above $g
+    }
+
+    set y [expr {1.0 + [llength [lindex $below 0]] * $pitch}]
+    set xmax 0.0
+    set index 0
+    foreach row $rowlist sd $below g $above {
+        set height 0.0
+        foreach dev $row {
+            set height [expr {max($height, 2.0 * [lindex $geometry([lindex $dev 0]) 5])}]
+        }
+        set x 0.0
+        set is_p 0
+        foreach dev $row {
+            lassign $dev cell d gate s b
+            lassign $geometry($cell) type w l nf hx hy
+            if {$type eq "sg13_hv_pmos"} {set is_p 1}
+            set x [expr {$x + $hx}]
+            set yc [expr {$y + $hy}]
+            place $cell $x $yc
+
+            # source and drain strips, ring tie at the lower left corner
+            for {set k 0} {$k <= $nf} {incr k} {
+                set xs [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
+                set net [expr {$k % 2 ? $s : $d}]
+                set yt [expr {$y - 1.0 - [lsearch $sd $net] * $pitch}]
+                contact_drop $xs [expr {$yc - 0.095}] $yt
+                lappend tracks($net) [list $yt $xs]
+            }
+            set xr [expr {$x - $hx}]
+            set yt [expr {$y - 1.0 - [lsearch $sd $b] * $pitch}]
+            rect m1 [expr {$xr - 0.15}] [expr {$y - 0.15}] [expr {$xr + 0.15}] [expr {$y + 0.15}]
+            rect via1 [expr {$xr - 0.1}] [expr {$y - 0.1}] [expr {$xr + 0.1}] [expr {$y + 0.1}]
+            drop $xr $y $yt
+            lappend tracks($b) [list $yt $xr]
+
+            # gate up to the channel above the row
+            set yg [expr {$yc + $w / 2.0 + 0.125}]
+            set yt [expr {$y + $height + 1.0 + [lsearch $g $gate] * $pitch}]
+            drop $x $yg $yt
+            lappend tracks($gate) [list $yt $x]
+
+            set x [expr {$x + $hx + $gap}]
+        }
+        if {$is_p} {rect nwell -0.8 [expr {$y - 0.8}] [expr {$x - $gap + 0.8}] [expr {$y + $height + 0.8}]}
+        set xmax [expr {max($xmax, $x)}]
+
+        # next row above the gate channel and the next source/drain channel
+        incr index
+        set next [lindex $below $index]
+        set y [expr {$y + $height + 2.0 + ([llength $g] + [llength $next]) * $pitch + 0.6}]
+    }
+
+    # tracks to the spines, spines joined over every track of their net
+    set xs [expr {$xmax + 1.0}]
+    set spines {}
+    foreach net [lsort [array names tracks]] {
+        set ys {}
+        foreach use $tracks($net) {
+            lassign $use yt x
+            if {$yt ni $ys} {lappend ys $yt}
+            dict lappend start $net,$yt $x
+        }
+        foreach yt $ys {
+            set x0 [tcl::mathfunc::min {*}[dict get $start $net,$yt]]
+            wire m3 0.3 $x0 $yt $xs $yt
+            post 3 4 $xs $yt
+        }
+        set ys [lsort -real $ys]
+        wire m4 0.4 $xs [lindex $ys 0] $xs [lindex $ys end]
+        dict set spines $net [list $xs [lindex $ys 0] [lindex $ys end]]
+        set xs [expr {$xs + 0.8}]
+    }
+    return $spines
+}
+
+# ---------------------------------------------------------------- trim DAC
+
+mos u_dac sg13_hv_pmos 1 10
+mos p_sw sg13_hv_pmos 0.3 0.4
+mos p_inv sg13_hv_pmos 1 0.4
+mos n_inv sg13_hv_nmos 0.5 0.45
+
+# Unit sources in a common-centroid array: R the reference diode (16 units), 4 to 0 the bits,
+# C the rounding unit, with a dummy column at each end. The lower three rows turned by 180
+# degrees give the upper three, so every bit except the two single units shares one centroid.
+set plan {
+    {R 4 R 3 4 R 4 R}
+    {4 3 R 2 R 4 1 4}
+    {R 4 3 0 2 4 3 R}
+}
+foreach line [lreverse $plan] {
+    lappend plan [string map {0 C} [lreverse $line]]
+}
+set rowlist {}
+
+# inverters for the bit complements, then the switches
+set row {}
+foreach bit {0 1 2 3 4} {lappend row [list n_inv TB$bit T$bit VSS VSS]}
+lappend row [list n_inv CALB CAL VSS VSS]
+lappend rowlist $row
+set row {}
+foreach bit {0 1 2 3 4} {
+    lappend row [list p_inv TB$bit T$bit VRECT VRECT]
+    lappend row [list p_sw N$bit TB$bit TRA VRECT] [list p_sw N$bit T$bit TRB VRECT]
+}
+lappend row [list p_inv CALB CAL VRECT VRECT] [list p_sw NC CALB TRB VRECT]
+lappend rowlist $row
+foreach line $plan {
+    set row [list {u_dac VRECT VRECT VRECT VRECT}]
+    foreach unit $line {
+        set drain [dict get {R ID 4 N4 3 N3 2 N2 1 N1 0 N0 C NC} $unit]
+        lappend row [list u_dac $drain ID VRECT VRECT]
+    }
+    lappend row {u_dac VRECT VRECT VRECT VRECT}
+    lappend rowlist $row
+}
+set dac_spines [rows trim_dac $rowlist]
+foreach net {VRECT VSS ID TRA TRB CAL T0 T1 T2 T3 T4} {
+    lassign [dict get $dac_spines $net] x y1 y2
+    pin $net m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+save trim_dac
