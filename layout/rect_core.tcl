@@ -396,8 +396,12 @@ proc rows {name rowlist {gap 1.0}} {
             drop $xr $y $yt
             lappend tracks($b) [list $yt $xr]
 
-            # gate up to the channel above the row
+            # gate up to the channel above the row; a solid bar over the gate vias of several fingers
             set yg [expr {$yc + $w / 2.0 + 0.125}]
+            if {$nf > 1} {
+                set half [expr {$nf / 2.0 * ($l + 0.38)}]
+                rect m2 [expr {$x - $half}] [expr {$yg - 0.2}] [expr {$x + $half}] [expr {$yg + 0.2}]
+            }
             set yt [expr {$y + $height + 1.0 + [lsearch $g $gate] * $pitch}]
             drop $x $yg $yt
             lappend tracks($gate) [list $yt $x]
@@ -483,3 +487,88 @@ foreach net {VRECT VSS ID TRA TRB CAL T0 T1 T2 T3 T4} {
     pin $net m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 save trim_dac
+
+# ---------------------------------------------------------------- comparator
+
+mos n_in sg13_hv_nmos 5 0.45
+mos n_sw sg13_hv_nmos 8 0.45
+mos n_4 sg13_hv_nmos 4 0.45
+mos n_1 sg13_hv_nmos 1 0.45
+mos n_2 sg13_hv_nmos 2 0.45
+mos n_6 sg13_hv_nmos 6 0.45
+mos n_8x2 sg13_hv_nmos 8 0.45 2
+mos n_10 sg13_hv_nmos 10 0.45
+mos n_10x2 sg13_hv_nmos 10 0.45 2
+mos n_10x10 sg13_hv_nmos 10 0.45 10
+mos p_4l sg13_hv_pmos 4 2
+mos p_04l sg13_hv_pmos 0.4 2
+mos p_12l sg13_hv_pmos 1.2 2
+mos p_05 sg13_hv_pmos 0.5 0.4
+mos p_2 sg13_hv_pmos 2 0.4
+mos p_4 sg13_hv_pmos 4 0.4
+mos p_8 sg13_hv_pmos 8 0.4
+mos p_12x2 sg13_hv_pmos 12 0.4 2
+mos p_10x16 sg13_hv_pmos 10 0.4 16
+device c_hold cap_cmim {w 16 l 16 doports 0}
+
+# Input devices MA (A), MB (B) and MB2 (C) finger by finger in the order A B C C B A A B C C B A,
+# with a grounded dummy at each end.
+set inputs [list {n_in VSS VSS VSS VSS}]
+foreach unit {A B C C B A A B C C B A} {
+    lappend inputs [dict get {A {n_in TRA TRA REF VSS} B {n_in TRB TRA SI VSS} C {n_in D TRA SI VSS}} $unit]
+}
+lappend inputs {n_in VSS VSS VSS VSS}
+
+set cmp_rows [list \
+    {{p_inv CD CMP VDD VDD} {p_2 C CD VDD VDD}} \
+    {{n_8x2 PG CMP N10 VSS} {n_8x2 N10 EN VSS VSS} {n_sw NN CMPB N11 VSS} {n_sw N11 EN VSS VSS}
+     {n_10 NG NN VSS VSS} {n_10x10 GATE NG VSS VSS} {n_10x2 GATE ENB VSS VSS} {n_inv CD CMP VSS VSS}
+     {n_1 C CD VSS VSS}} \
+    {{n_sw SENSE CALB SI VSS} {n_sw SI CAL VSS VSS} {n_sw REF VRECT VSS VSS} {n_sw REF VSS VSS VSS}
+     {n_4 CLG CLG TRA VSS} {n_4 VRECT CLG TRB VSS} {n_1 TRB TRB VSS VSS} {n_2 D TRA VSS VSS}
+     {n_6 OUT TRB VSS VSS} {n_inv CALB CAL VSS VSS} {n_2 CMPB OUT VSS VSS} {n_4 CMP CMPB VSS VSS}
+     {n_1 ENB EN NACT VSS} {n_1 ENB CMPB NACT VSS} {n_1 NACT ACT VSS VSS} {n_inv EN ENB VSS VSS}} \
+    $inputs \
+    {{p_4l IB IB VRECT VRECT} {p_4l TRA IB VRECT VRECT} {p_4l TRB IB VRECT VRECT} {p_04l CLG IB VRECT VRECT}
+     {p_12l LD IB VRECT VRECT} {p_05 TRB PG LD VRECT} {p_inv CALB CAL VRECT VRECT} {p_4 D D VRECT VRECT}
+     {p_2 OUT D VRECT VRECT} {p_4 CMPB OUT VRECT VRECT} {p_8 CMP CMPB VRECT VRECT}
+     {p_inv ENB ACT VRECT VRECT} {p_inv PEN EN VRECT VRECT} {p_inv ENB CMPB PEN VRECT}
+     {p_inv EN ENB VRECT VRECT}} \
+    {{p_8 PG CMP VRECT VRECT} {p_8 PG EN VRECT VRECT} {p_4 NN CMPB VRECT VRECT} {p_4 NN EN VRECT VRECT}
+     {p_12x2 NG NN VRECT VRECT} {p_10x16 GATE PG VRECT VRECT}}]
+set cmp_spines [rows cmp_cg $cmp_rows]
+
+# spines extended over the whole cell, so the core can reach each one from above
+proc spine_span {spines top} {
+    dict for {net span} $spines {
+        lassign $span x y1 y2
+        wire m4 0.4 $x $y1 $x $top
+    }
+}
+
+# hold capacitor on TRA above the rows; its top plate comes down to the spine through TopMetal2
+box values 0 0 0 0
+select top cell
+set cmp_box [box values]
+set cmp_top [expr {[lindex $cmp_box 3] + 2.0}]
+lassign [dict get $cmp_spines TRA] x_tra
+lassign [dict get $cmp_spines VSS] x_vss
+set cap_x [expr {$x_tra - 14.0}]
+set cap_y [expr {$cmp_top + 10.0}]
+place c_hold $cap_x $cap_y
+stack 6 7 [list [expr {$cap_x - 2.0}] [expr {$cap_y - 2.0}] [expr {$cap_x + 2.0}] [expr {$cap_y + 2.0}]]
+rect m7 [expr {$cap_x - 2.0}] [expr {$cap_y - 1.0}] [expr {$x_tra + 1.2}] [expr {$cap_y + 1.0}]
+rect m6 [expr {$x_tra - 1.2}] [expr {$cap_y - 1.2}] [expr {$x_tra + 1.2}] [expr {$cap_y + 1.2}]
+stack 6 7 [list [expr {$x_tra - 1.0}] [expr {$cap_y - 1.0}] [expr {$x_tra + 1.0}] [expr {$cap_y + 1.0}]]
+stack 5 6 [list [expr {$x_tra - 0.4}] [expr {$cap_y - 0.4}] [expr {$x_tra + 0.4}] [expr {$cap_y + 0.4}]]
+stack 4 5 [list [expr {$x_tra - 0.1}] [expr {$cap_y - 0.4}] [expr {$x_tra + 0.1}] [expr {$cap_y + 0.4}]]
+rect m5 [expr {$x_tra - 0.6}] [expr {$cap_y - 0.6}] [expr {$x_tra + 0.6}] [expr {$cap_y + 0.6}]
+wire m5 1.0 [expr {$cap_x + 8.0}] [expr {$cap_y - 8.0}] $x_vss [expr {$cap_y - 8.0}]
+post 4 5 $x_vss [expr {$cap_y - 8.0}]
+set cmp_top [expr {$cap_y + 12.0}]
+spine_span $cmp_spines $cmp_top
+foreach net {SENSE VRECT VSS VDD IB TRA TRB CAL ACT GATE C} {
+    lassign [dict get $cmp_spines $net] x y1 y2
+    pin $net m4 [expr {$x - 0.2}] [expr {$cmp_top - 1.0}] [expr {$x + 0.2}] $cmp_top
+}
+save cmp_cg
