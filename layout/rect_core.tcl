@@ -222,7 +222,7 @@ post 3 4 4.0 [expr {$y0 + 1.4}]
 wire m4 0.4 4.0 [expr {$y0 + 1.4}] 4.0 [expr {$ytop + 10.22}]
 
 # decoupling arrays beside the legs, bottom plates joined on Metal5, top plates up to TopMetal2
-set mim_x 241.9
+set mim_x 264.9
 set mim_y -43.3
 set mim_half {114.9 147.3}
 foreach side {-1 1} {
@@ -261,7 +261,7 @@ foreach area $sp_bands {
 # TopMetal2 wider than 30 um needs slits, so the plates are 28 um stripes 3 um apart.
 foreach side {-1 1} {
     set xc [expr {$side * $mim_x}]
-    for {set i 0} {$i < 8} {incr i} {
+    for {set i 0} {111.8 + 31.0 * $i < $mim_outer} {incr i} {
         set xa [expr {$side * (111.8 + 31.0 * $i)}]
         set xb [expr {$side * (139.8 + 31.0 * $i)}]
         set sx1 [expr {min($xa, $xb)}]
@@ -289,23 +289,13 @@ foreach side {-1 1} {
     }
 }
 
-# straps to the pins at the core edge
-set core_top [expr {$ytop + 30.0}]
-set core_bottom $mim_bottom
-strap VRECT m7 28.0 0.0 [expr {$ytop + 8.6}] 0.0 $core_top
+# bridge pins at the inner ends of the straps
+pin SP m7 -14.0 [expr {$ytop + 6.6}] 14.0 [expr {$ytop + 8.6}]
 foreach side {-1 1} n {1 2} {
     set x [expr {$side * $leg}]
-    strap AC$n m7 20.0 $x [expr {$yn + 1.2}] $x $core_bottom
+    pin AC$n m7 [expr {$x - 10.0}] [expr {$yn + 1.2}] [expr {$x + 10.0}] [expr {$yn + 3.2}]
     lassign [set s_band_$side] x1 y1 x2 y2
-    strap S$n m6 28.0 [expr {$side * 30.0}] $y2 [expr {$side * 30.0}] $core_bottom
-}
-
-# bridge pins
-pin SP m7 -14.0 [expr {$core_top - 2.0}] 14.0 $core_top
-foreach side {-1 1} n {1 2} {
-    set x [expr {$side * $leg}]
-    pin AC$n m7 [expr {$x - 10.0}] $core_bottom [expr {$x + 10.0}] [expr {$core_bottom + 2.0}]
-    pin S$n m6 [expr {$side * 30.0 - 14.0}] $core_bottom [expr {$side * 30.0 + 14.0}] [expr {$core_bottom + 2.0}]
+    pin S$n m6 [expr {$side * 86.0 - 14.0}] $y1 [expr {$side * 86.0 + 14.0}] $y2
     pin G$n m3 {*}[set gate_$side]
 }
 pin VSS m1 [expr {-$leg - 49.36}] [expr {$y0}] [expr {-$leg - 49.2}] [expr {$y0 + 2.0}]
@@ -572,3 +562,146 @@ foreach net {SENSE VRECT VSS VDD IB TRA TRB CAL ACT GATE C} {
     pin $net m4 [expr {$x - 0.2}] [expr {$cmp_top - 1.0}] [expr {$x + 0.2}] $cmp_top
 }
 save cmp_cg
+
+# ---------------------------------------------------------------- core
+
+# The comparators and DACs lie below the bridge, leg 2 mirrored, with their spines towards the
+# centre; the DAC spines pass beside the comparator up to the channel of Metal5 bars under the
+# bridge, where the cells are joined.
+foreach cell {cmp_cg trim_dac} {
+    load $cell
+    select top cell
+    set size($cell) [box values]
+}
+spine_span $dac_spines [lindex $size(trim_dac) 3]
+lassign $size(cmp_cg) cx1 cy1 cx2 cy2
+lassign $size(trim_dac) dx1 dy1 dx2 dy2
+set cmp_y [expr {-30.0 - $cy2}]
+set cmp_x [expr {-21.0 - $cx2}]
+set dac_y [expr {$cmp_y + $cy1 - 2.0 - $dy2}]
+set dac_x [expr {-2.0 - $dx2}]
+set core_bottom [expr {$dac_y + $dy1 - 2.0}]
+set core_top [expr {$ytop + 30.0}]
+
+load rect_core
+place rect_bridge 0 0
+place cmp_cg $cmp_x $cmp_y
+place trim_dac $dac_x $dac_y
+place cmp_cg [expr {-$cmp_x}] $cmp_y h
+place trim_dac [expr {-$dac_x}] $dac_y h
+
+# spine positions in the core, leg 1 at negative x
+proc spine_x {side cell net} {
+    global cmp_x dac_x cmp_spines dac_spines
+    if {$cell eq "cmp_cg"} {
+        set x [expr {$cmp_x + [lindex [dict get $cmp_spines $net] 0]}]
+    } else {
+        set x [expr {$dac_x + [lindex [dict get $dac_spines $net] 0]}]
+    }
+    expr {$side * -$x}
+}
+set cell_top(cmp_cg) [expr {$cmp_y + $cy2}]
+set cell_top(trim_dac) [expr {$dac_y + $dy2}]
+
+# a bar joins the spines of one net; each spine rises from its cell to the bar
+set bar_y -12.0
+proc bar {net ends} {
+    global bar_y cell_top
+    set xs {}
+    foreach end $ends {
+        if {[llength $end] == 1} {
+            lappend xs $end
+            continue
+        }
+        lassign $end side cell name
+        set x [spine_x $side $cell $name]
+        wire m4 0.4 $x $cell_top($cell) $x $bar_y
+        post 4 5 $x $bar_y
+        lappend xs $x
+    }
+    wire m5 0.4 [tcl::mathfunc::min {*}$xs] $bar_y [tcl::mathfunc::max {*}$xs] $bar_y
+    set y $bar_y
+    set bar_y [expr {$bar_y - 1.0}]
+    return $y
+}
+
+# nets between the cells
+foreach net {VRECT VSS CAL} {
+    set bar_at($net) [bar $net [list "-1 cmp_cg $net" "1 cmp_cg $net" "-1 trim_dac $net" "1 trim_dac $net"]]
+}
+foreach net {VDD ACT} {
+    set bar_at($net) [bar $net [list "-1 cmp_cg $net" "1 cmp_cg $net"]]
+}
+foreach side {-1 1} n {1 2} {
+    foreach net {TRA TRB} {
+        bar $net$n [list "$side cmp_cg $net" "$side trim_dac $net"]
+    }
+
+    # switch gate from the lower gate bar of the nMOS switch
+    set xg [expr {$side * 100.0}]
+    set yg [bar G$n [list $xg "$side cmp_cg GATE"]]
+    post 3 4 $xg [expr {$yn - 5.22}]
+    wire m4 0.4 $xg [expr {$yn - 5.22}] $xg $yg
+    post 4 5 $xg $yg
+    box values [expr {$xg - 0.2}]um [expr {$yg - 0.2}]um [expr {$xg + 0.2}]um [expr {$yg + 0.2}]um
+    label G$n c metal5
+
+    # comparator input from the coil strap, down from TopMetal2
+    set xs [expr {$side * $leg}]
+    set ys [bar SENSE$n [list $xs "$side cmp_cg SENSE"]]
+    rect m6 [expr {$xs - 1.2}] [expr {$ys - 1.2}] [expr {$xs + 1.2}] [expr {$ys + 1.2}]
+    stack 6 7 [list [expr {$xs - 1.0}] [expr {$ys - 1.0}] [expr {$xs + 1.0}] [expr {$ys + 1.0}]]
+    stack 5 6 [list [expr {$xs - 0.4}] [expr {$ys - 0.4}] [expr {$xs + 0.4}] [expr {$ys + 0.4}]]
+}
+
+# ground bar on to the bottom plates of both arrays
+wire m5 0.4 [expr {-$mim_x + 110.0}] $bar_at(VSS) [expr {$mim_x - 110.0}] $bar_at(VSS)
+
+# straps from the bridge to the core edge
+strap VRECT m7 28.0 0.0 [expr {$ytop + 8.6}] 0.0 $core_top
+foreach side {-1 1} n {1 2} {
+    set x [expr {$side * $leg}]
+    strap AC$n m7 20.0 $x [expr {$yn + 1.2}] $x $core_bottom
+    lassign [set s_band_$side] x1 y1 x2 y2
+    strap S$n m6 28.0 [expr {$side * 86.0}] $y2 [expr {$side * 86.0}] $core_bottom
+}
+
+# core pins: supplies and shared controls on their bars, the rest on spine tops
+pin SP m7 -14.0 [expr {$core_top - 2.0}] 14.0 $core_top
+foreach side {-1 1} n {1 2} {
+    set x [expr {$side * $leg}]
+    pin AC$n m7 [expr {$x - 10.0}] $core_bottom [expr {$x + 10.0}] [expr {$core_bottom + 2.0}]
+    pin S$n m6 [expr {$side * 86.0 - 14.0}] $core_bottom [expr {$side * 86.0 + 14.0}] [expr {$core_bottom + 2.0}]
+}
+foreach net {VRECT VSS CAL VDD ACT} {
+    set x [spine_x -1 cmp_cg $net]
+    pin $net m5 [expr {$x - 0.2}] [expr {$bar_at($net) - 0.2}] [expr {$x + 0.2}] [expr {$bar_at($net) + 0.2}]
+}
+foreach side {-1 1} n {1 2} {
+    foreach {net cell name} [list IB$n cmp_cg IB C$n cmp_cg C ID$n trim_dac ID] {
+        set x [spine_x $side $cell $name]
+        pin $net m4 [expr {$x - 0.2}] [expr {$cell_top($cell) - 2.0}] [expr {$x + 0.2}] $cell_top($cell)
+    }
+    foreach bit {0 1 2 3 4} {
+        set x [spine_x $side trim_dac T$bit]
+        pin T${n}_$bit m4 [expr {$x - 0.2}] [expr {$cell_top(trim_dac) - 2.0}] [expr {$x + 0.2}] $cell_top(trim_dac)
+    }
+}
+save rect_core
+
+# write each block with its pins, then the core with the pins of the blocks removed
+foreach cell {rect_bridge trim_dac cmp_cg} {
+    load $cell
+    gds write ../gds/$cell.gds
+}
+foreach cell {rect_bridge trim_dac cmp_cg} {
+    load $cell
+    box values -1000um -1000um 1000um 1000um
+    erase labels
+}
+load rect_core
+gds write ../gds/rect_core.gds
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts [format "rect_core: %.1f x %.1f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+quit -noprompt
