@@ -17,6 +17,7 @@ build/.deps: requirements.txt
 	@touch $@
 
 -include rtl/rtl.mk
+-include layout/layout.mk
 
 # The whole circuit at typical with 10 mA at VREG
 sim: deps rtl

@@ -332,8 +332,12 @@ proc contact_drop {x y yt} {
     drop $x [expr {$y - 0.14}] $yt
 }
 
-# place rows bottom-up; each row is a list of {cell D G S B} and a gap between devices
-proc rows {name rowlist {gap 1.0}} {
+# place rows bottom-up; each row is a list of {cell D G S B}
+# The first nets of order get the first spines in that order. TRA and TRB take the outer tracks
+# of a channel and spines with a supply between them, because their coupling acts across the
+# first stage of the comparator.
+proc rows {name rowlist {order {}}} {
+    set gap 1.0
     global geometry pitch tracks
     array unset tracks
     load $name
@@ -348,6 +352,13 @@ proc rows {name rowlist {gap 1.0}} {
             lassign $dev cell d gate s b
             foreach n [list $d $s $b] {if {$n ni $sd} {lappend sd $n}}
             if {$gate ni $g} {lappend g $gate}
+        }
+        foreach chan {sd g} {
+            set nets [set $chan]
+            if {"TRA" in $nets && "TRB" in $nets} {
+                set nets [lsearch -all -inline -not -regexp $nets {^TR[AB]$}]
+                set $chan [concat TRA $nets TRB]
+            }
         }
         lappend below $sd
         lappend above $g
@@ -410,7 +421,11 @@ proc rows {name rowlist {gap 1.0}} {
     # tracks to the spines, spines joined over every track of their net
     set xs [expr {$xmax + 1.0}]
     set spines {}
-    foreach net [lsort [array names tracks]] {
+    set names [lsort [array names tracks]]
+    foreach net [lreverse $order] {
+        if {$net in $names} {set names [concat $net [lsearch -all -inline -not -exact $names $net]]}
+    }
+    foreach net $names {
         set ys {}
         foreach use $tracks($net) {
             lassign $use yt x
@@ -471,7 +486,7 @@ foreach line $plan {
     lappend row {u_dac VRECT VRECT VRECT VRECT}
     lappend rowlist $row
 }
-set dac_spines [rows trim_dac $rowlist]
+set dac_spines [rows trim_dac $rowlist {TRA VSS TRB VRECT}]
 foreach net {VRECT VSS ID TRA TRB CAL T0 T1 T2 T3 T4} {
     lassign [dict get $dac_spines $net] x y1 y2
     pin $net m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
@@ -484,21 +499,27 @@ mos n_in sg13_hv_nmos 5 0.45
 mos n_sw sg13_hv_nmos 8 0.45
 mos n_4 sg13_hv_nmos 4 0.45
 mos n_1 sg13_hv_nmos 1 0.45
+mos n_1l sg13_hv_nmos 1 1
 mos n_2 sg13_hv_nmos 2 0.45
+mos n_3 sg13_hv_nmos 3 0.45
 mos n_6 sg13_hv_nmos 6 0.45
-mos n_8x2 sg13_hv_nmos 8 0.45 2
-mos n_10 sg13_hv_nmos 10 0.45
+mos n_8x4 sg13_hv_nmos 8 0.45 4
+mos n_12x2 sg13_hv_nmos 12 0.45 2
 mos n_10x2 sg13_hv_nmos 10 0.45 2
 mos n_10x10 sg13_hv_nmos 10 0.45 10
 mos p_4l sg13_hv_pmos 4 2
 mos p_04l sg13_hv_pmos 0.4 2
 mos p_12l sg13_hv_pmos 1.2 2
 mos p_05 sg13_hv_pmos 0.5 0.4
+mos p_1l sg13_hv_pmos 1 1
 mos p_2 sg13_hv_pmos 2 0.4
 mos p_4 sg13_hv_pmos 4 0.4
+mos p_6 sg13_hv_pmos 6 0.4
 mos p_8 sg13_hv_pmos 8 0.4
-mos p_12x2 sg13_hv_pmos 12 0.4 2
-mos p_10x16 sg13_hv_pmos 10 0.4 16
+mos p_6x2 sg13_hv_pmos 6 0.4 2
+mos p_8x2 sg13_hv_pmos 8 0.4 2
+mos p_12x4 sg13_hv_pmos 12 0.4 4
+mos p_8x16 sg13_hv_pmos 8 0.4 16
 device c_hold cap_cmim {w 16 l 16 doports 0}
 
 # Input devices MA (A), MB (B) and MB2 (C) finger by finger in the order A B C C B A A B C C B A,
@@ -511,53 +532,64 @@ lappend inputs {n_in VSS VSS VSS VSS}
 
 set cmp_rows [list \
     {{p_inv CD CMP VDD VDD} {p_2 C CD VDD VDD}} \
-    {{n_8x2 PG CMP N10 VSS} {n_8x2 N10 EN VSS VSS} {n_sw NN CMPB N11 VSS} {n_sw N11 EN VSS VSS}
-     {n_10 NG NN VSS VSS} {n_10x10 GATE NG VSS VSS} {n_10x2 GATE ENB VSS VSS} {n_inv CD CMP VSS VSS}
-     {n_1 C CD VSS VSS}} \
+    {{n_8x4 PG CMP N25 VSS} {n_8x4 N25 UP VSS VSS} {n_12x2 NGI CMPBO N27 VSS} {n_12x2 N27 DN VSS VSS}
+     {n_sw NG NGI VSS VSS} {n_10x10 GATE NG VSS VSS} {n_10x2 GATE ENB VSS VSS} {n_sw GATE CMPB VSS VSS}
+     {n_inv CD CMP VSS VSS} {n_1 C CD VSS VSS}} \
+    {{n_1l GL GATE VSS VSS} {n_2 GHI GL VSS VSS} {n_2 GLO GATE VSS VSS} {n_1l PGL PG VSS VSS}
+     {n_1 UP ENB VSS VSS} {n_1 UP NG VSS VSS} {n_sw UP GHI VSS VSS} {n_2 DN GLO VSS VSS}
+     {n_1 DN PGL VSS VSS}} \
     {{n_sw SENSE CALB SI VSS} {n_sw SI CAL VSS VSS} {n_sw REF VRECT VSS VSS} {n_sw REF VSS VSS VSS}
      {n_4 CLG CLG TRA VSS} {n_4 VRECT CLG TRB VSS} {n_1 TRB TRB VSS VSS} {n_2 D TRA VSS VSS}
-     {n_6 OUT TRB VSS VSS} {n_inv CALB CAL VSS VSS} {n_2 CMPB OUT VSS VSS} {n_4 CMP CMPB VSS VSS}
-     {n_1 ENB EN NACT VSS} {n_1 ENB CMPB NACT VSS} {n_1 NACT ACT VSS VSS} {n_inv EN ENB VSS VSS}} \
+     {n_6 OUT TRB VSS VSS} {n_inv CALB CAL VSS VSS} {n_3 CMPB OUT VSS VSS} {n_1 CMPBO OUT VSS VSS}
+     {n_2 CMP CMPB VSS VSS} {n_1 ENB EN NACT VSS} {n_1 ENB CMPB NACT VSS} {n_1 NACT ACT VSS VSS}
+     {n_inv EN ENB VSS VSS}} \
     $inputs \
     {{p_4l IB IB VRECT VRECT} {p_4l TRA IB VRECT VRECT} {p_4l TRB IB VRECT VRECT} {p_04l CLG IB VRECT VRECT}
-     {p_12l LD IB VRECT VRECT} {p_05 TRB PG LD VRECT} {p_inv CALB CAL VRECT VRECT} {p_4 D D VRECT VRECT}
-     {p_2 OUT D VRECT VRECT} {p_4 CMPB OUT VRECT VRECT} {p_8 CMP CMPB VRECT VRECT}
-     {p_inv ENB ACT VRECT VRECT} {p_inv PEN EN VRECT VRECT} {p_inv ENB CMPB PEN VRECT}
-     {p_inv EN ENB VRECT VRECT}} \
-    {{p_8 PG CMP VRECT VRECT} {p_8 PG EN VRECT VRECT} {p_4 NN CMPB VRECT VRECT} {p_4 NN EN VRECT VRECT}
-     {p_12x2 NG NN VRECT VRECT} {p_10x16 GATE PG VRECT VRECT}}]
-set cmp_spines [rows cmp_cg $cmp_rows]
+     {p_12l LD IB VRECT VRECT} {p_05 TRB GL LD VRECT} {p_inv CALB CAL VRECT VRECT} {p_4 D D VRECT VRECT}
+     {p_2 OUT D VRECT VRECT} {p_inv CMPB OUT VRECT VRECT} {p_6 CMPBO OUT VRECT VRECT}
+     {p_6x2 CMP CMPB VRECT VRECT} {p_inv ENB ACT VRECT VRECT} {p_inv PEN EN VRECT VRECT}
+     {p_inv ENB CMPB PEN VRECT} {p_inv EN ENB VRECT VRECT}} \
+    {{p_2 GL GATE VRECT VRECT} {p_4 GHI GL VRECT VRECT} {p_1l GLO GATE VRECT VRECT} {p_2 PGL PG VRECT VRECT}
+     {p_4 P24A ENB VRECT VRECT} {p_4 P24B NG P24A VRECT} {p_4 UP GHI P24B VRECT} {p_4 PG CMP VRECT VRECT}
+     {p_8x2 PG UP VRECT VRECT} {p_6 P26 GLO VRECT VRECT} {p_6 DN PGL P26 VRECT} {p_2 NGI CMPBO VRECT VRECT}
+     {p_4 NGI DN VRECT VRECT}} \
+    {{p_12x4 NG NGI VRECT VRECT} {p_8x16 GATE PG VRECT VRECT} {p_8 PK ENB VRECT VRECT}
+     {p_8 GATE CMPBO PK VRECT}}]
+set cmp_spines [rows cmp_cg $cmp_rows {TRA VSS TRB VRECT}]
 
-# spines extended over the whole cell, so the core can reach each one from above
-proc spine_span {spines top} {
-    dict for {net span} $spines {
-        lassign $span x y1 y2
-        wire m4 0.4 $x $y1 $x $top
+# port spines extended to the top of the cell, where the core reaches them
+proc spine_span {spines top nets} {
+    foreach net $nets {
+        lassign [dict get $spines $net] x y1 y2
+        wire m4 0.4 $x $y2 $x $top
     }
 }
 
-# hold capacitor on TRA above the rows; its top plate comes down to the spine through TopMetal2
+# hold capacitor on TRA right of the spines; its top plate reaches Metal5 above it through TopMetal2
 box values 0 0 0 0
 select top cell
 set cmp_box [box values]
 set cmp_top [expr {[lindex $cmp_box 3] + 2.0}]
 lassign [dict get $cmp_spines TRA] x_tra
 lassign [dict get $cmp_spines VSS] x_vss
-set cap_x [expr {$x_tra - 14.0}]
+set cap_x 0.0
+dict for {net span} $cmp_spines {set cap_x [expr {max($cap_x, [lindex $span 0] + 12.0)}]}
 set cap_y [expr {$cmp_top + 10.0}]
 place c_hold $cap_x $cap_y
 stack 6 7 [list [expr {$cap_x - 2.0}] [expr {$cap_y - 2.0}] [expr {$cap_x + 2.0}] [expr {$cap_y + 2.0}]]
-rect m7 [expr {$cap_x - 2.0}] [expr {$cap_y - 1.0}] [expr {$x_tra + 1.2}] [expr {$cap_y + 1.0}]
-rect m6 [expr {$x_tra - 1.2}] [expr {$cap_y - 1.2}] [expr {$x_tra + 1.2}] [expr {$cap_y + 1.2}]
-stack 6 7 [list [expr {$x_tra - 1.0}] [expr {$cap_y - 1.0}] [expr {$x_tra + 1.0}] [expr {$cap_y + 1.0}]]
-stack 5 6 [list [expr {$x_tra - 0.4}] [expr {$cap_y - 0.4}] [expr {$x_tra + 0.4}] [expr {$cap_y + 0.4}]]
-stack 4 5 [list [expr {$x_tra - 0.1}] [expr {$cap_y - 0.4}] [expr {$x_tra + 0.1}] [expr {$cap_y + 0.4}]]
-rect m5 [expr {$x_tra - 0.6}] [expr {$cap_y - 0.6}] [expr {$x_tra + 0.6}] [expr {$cap_y + 0.6}]
-wire m5 1.0 [expr {$cap_x + 8.0}] [expr {$cap_y - 8.0}] $x_vss [expr {$cap_y - 8.0}]
+set pad_y [expr {$cap_y + 12.0}]
+rect m7 [expr {$cap_x - 1.2}] $cap_y [expr {$cap_x + 1.2}] [expr {$pad_y + 1.2}]
+rect m6 [expr {$cap_x - 1.2}] [expr {$pad_y - 1.2}] [expr {$cap_x + 1.2}] [expr {$pad_y + 1.2}]
+stack 6 7 [list [expr {$cap_x - 1.0}] [expr {$pad_y - 1.0}] [expr {$cap_x + 1.0}] [expr {$pad_y + 1.0}]]
+stack 5 6 [list [expr {$cap_x - 0.4}] [expr {$pad_y - 0.4}] [expr {$cap_x + 0.4}] [expr {$pad_y + 0.4}]]
+wire m5 1.0 $x_tra $pad_y $cap_x $pad_y
+stack 4 5 [list [expr {$x_tra - 0.1}] [expr {$pad_y - 0.4}] [expr {$x_tra + 0.1}] [expr {$pad_y + 0.4}]]
+wire m5 1.0 [expr {$cap_x - 8.0}] [expr {$cap_y - 8.0}] $x_vss [expr {$cap_y - 8.0}]
 post 4 5 $x_vss [expr {$cap_y - 8.0}]
-set cmp_top [expr {$cap_y + 12.0}]
-spine_span $cmp_spines $cmp_top
-foreach net {SENSE VRECT VSS VDD IB TRA TRB CAL ACT GATE C} {
+set cmp_top [expr {$cap_y + 15.0}]
+set cmp_ports {SENSE VRECT VSS VDD IB TRA TRB CAL ACT GATE C}
+spine_span $cmp_spines $cmp_top $cmp_ports
+foreach net $cmp_ports {
     lassign [dict get $cmp_spines $net] x y1 y2
     pin $net m4 [expr {$x - 0.2}] [expr {$cmp_top - 1.0}] [expr {$x + 0.2}] $cmp_top
 }
@@ -573,7 +605,7 @@ foreach cell {cmp_cg trim_dac} {
     select top cell
     set size($cell) [box values]
 }
-spine_span $dac_spines [lindex $size(trim_dac) 3]
+spine_span $dac_spines [lindex $size(trim_dac) 3] {VRECT VSS ID TRA TRB CAL T0 T1 T2 T3 T4}
 lassign $size(cmp_cg) cx1 cy1 cx2 cy2
 lassign $size(trim_dac) dx1 dy1 dx2 dy2
 set cmp_y [expr {-30.0 - $cy2}]
@@ -626,16 +658,18 @@ proc bar {net ends} {
 }
 
 # nets between the cells
-foreach net {VRECT VSS CAL} {
-    set bar_at($net) [bar $net [list "-1 cmp_cg $net" "1 cmp_cg $net" "-1 trim_dac $net" "1 trim_dac $net"]]
-}
-foreach net {VDD ACT} {
-    set bar_at($net) [bar $net [list "-1 cmp_cg $net" "1 cmp_cg $net"]]
+# TRA and TRB of one comparator have a quiet bar between them.
+foreach net {VRECT TRA1 VSS TRB1 CAL TRA2 VDD TRB2 ACT} {
+    if {[regexp {^(TR[AB])([12])$} $net -> name n]} {
+        set side [expr {$n == 1 ? -1 : 1}]
+        bar $net [list "$side cmp_cg $name" "$side trim_dac $name"]
+    } elseif {$net in {VDD ACT}} {
+        set bar_at($net) [bar $net [list "-1 cmp_cg $net" "1 cmp_cg $net"]]
+    } else {
+        set bar_at($net) [bar $net [list "-1 cmp_cg $net" "1 cmp_cg $net" "-1 trim_dac $net" "1 trim_dac $net"]]
+    }
 }
 foreach side {-1 1} n {1 2} {
-    foreach net {TRA TRB} {
-        bar $net$n [list "$side cmp_cg $net" "$side trim_dac $net"]
-    }
 
     # switch gate from the lower gate bar of the nMOS switch
     set xg [expr {$side * 100.0}]
