@@ -14,8 +14,15 @@ OTHER_HIGH_V = 0.5
 MIN_RAMP_TIME_S = 100e-9
 MIN_RAMP_SWING_V = 0.01
 
+# Slope of the slow ramp, between a hold and an edge
+SLOW_SLOPE_MIN_V_S = 1e3
+SLOW_SLOPE_MAX_V_S = 1e6
+
 REQUIRED_COLUMNS = ("time", "ac1", "ac2", "c1", "c2", "vdd")
-RAMPS_PER_TERMINAL = 2
+
+# One ramp a terminal before calibration, then one at the lowest and one at the highest VRECT
+RESIDUAL_LABELS = ("low", "high")
+RAMPS_PER_TERMINAL = 1 + len(RESIDUAL_LABELS)
 
 
 class WaveformError(Exception):
@@ -27,6 +34,7 @@ class Offsets:
     pre_mv: tuple
     res_mv: tuple
     codes: tuple = None
+    res_ramps_mv: tuple = None
 
     @property
     def offset_pre_mv(self):
@@ -105,19 +113,48 @@ def ramp_swing(sense):
     return float(np.mean(sense[-quarter:]) - np.mean(sense[:quarter]))
 
 
+def slow_ramp(time, sense, start, stop):
+    """Index range of the longest run inside a window that falls at the slow ramp's rate."""
+    slope = np.gradient(sense[start:stop], time[start:stop])
+    slow = (slope <= -SLOW_SLOPE_MIN_V_S) & (slope >= -SLOW_SLOPE_MAX_V_S)
+    edges = np.diff(np.concatenate(([0], slow.astype(int), [0])))
+    begins = np.flatnonzero(edges == 1)
+    ends = np.flatnonzero(edges == -1)
+    if begins.size == 0:
+        raise WaveformError(f"no slow ramp in the window from {time[start]:.4g} s to {time[stop - 1]:.4g} s")
+    longest = int(np.argmax(ends - begins))
+    ramp_start, ramp_stop = start + begins[longest], start + ends[longest]
+    if time[ramp_stop - 1] - time[ramp_start] < MIN_RAMP_TIME_S:
+        raise WaveformError(f"no slow ramp of at least {MIN_RAMP_TIME_S:.3g} s from {time[start]:.4g} s")
+    return ramp_start, ramp_stop
+
+
 def trip_voltage(time, sense, output, threshold, start, stop):
-    """Sense voltage where the output first turns on along a falling ramp."""
+    """Sense voltage where the output first turns on along a falling ramp.
+
+    A comparator that is on before the slow ramp begins, on the edge into the window or on the
+    hold before the ramp, has its offset beyond the ramp's span, and the sense voltage at that
+    moment says nothing of it, so such a ramp is refused.
+    """
     if ramp_swing(sense[start:stop]) > 0:
         raise WaveformError(f"the ramp at {time[start]:.4g} s rises; the bench ramps down through zero")
+    ramp_start, _ = slow_ramp(time, sense, start, stop)
     on = output[start:stop] > threshold[start:stop]
-    if on[0]:
-        raise WaveformError(f"comparator already on at the start of the ramp at {time[start]:.4g} s")
-    turns_on = np.flatnonzero(on[1:] & ~on[:-1])
-    if turns_on.size == 0:
+    first_on = np.flatnonzero(on)
+    if first_on.size == 0:
         raise WaveformError(f"no trip on the ramp from {time[start]:.4g} s to {time[stop - 1]:.4g} s")
 
+    # Refuse a turn-on before the slow ramp
+    early = start + first_on[0]
+    if early <= ramp_start:
+        fast = early < ramp_start and abs(sense[early] - sense[ramp_start]) > 1e-4
+        where = "the edge into the window" if fast else "the hold"
+        raise WaveformError(
+            f"comparator on at {time[early]:.4g} s, on {where} before the slow ramp from "
+            f"{1e3 * sense[ramp_start]:+.1f} mV began: its offset lies beyond the ramp's span")
+
     # Interpolate the output crossing, then the sense voltage at that time
-    index = start + turns_on[0]
+    index = early - 1
     level = output[index:index + 2] - threshold[index:index + 2]
     fraction = level[0] / (level[0] - level[1])
     crossing = time[index] + fraction * (time[index + 1] - time[index])
@@ -139,13 +176,15 @@ def measure(path):
     The offset of comparator x is the voltage of ACx at which Cx turns on, on a
     slow falling ramp through zero while the other terminal sits high. It is
     positive when the comparator turns on above 0 V. The first ramp of each
-    terminal runs before calibration and the second one after it.
+    terminal runs before calibration, and the others after it at the lowest
+    and the highest VRECT; the residual is the larger of those in size.
     """
     waves = read_waveforms(path)
     time = waves["time"]
     threshold = waves["vdd"] / 2
     pre = []
     res = []
+    res_ramps = []
     for comparator, (sense, other) in enumerate((("ac1", "ac2"), ("ac2", "ac1")), start=1):
         windows = ramp_windows(time, waves[sense], waves[other])
         if len(windows) != RAMPS_PER_TERMINAL:
@@ -153,10 +192,12 @@ def measure(path):
         trips = [1e3 * trip_voltage(time, waves[sense], waves[f"c{comparator}"], threshold, start, stop)
                  for start, stop in windows]
         pre.append(trips[0])
-        res.append(trips[-1])
+        res.append(max(trips[1:], key=abs))
+        res_ramps.append(tuple(trips[1:]))
 
     codes = (final_code(waves, 1), final_code(waves, 2))
-    return Offsets(pre_mv=tuple(pre), res_mv=tuple(res), codes=None if None in codes else codes)
+    return Offsets(pre_mv=tuple(pre), res_mv=tuple(res), codes=None if None in codes else codes,
+                   res_ramps_mv=tuple(res_ramps))
 
 
 def report(offsets):
@@ -169,6 +210,10 @@ def report(offsets):
         f"offset_pre_mv = {offsets.offset_pre_mv:.4f}",
         f"offset_res_mv = {offsets.offset_res_mv:.4f}",
     ]
+    if offsets.res_ramps_mv is not None:
+        for comparator, trips in enumerate(offsets.res_ramps_mv, start=1):
+            for label, trip in zip(RESIDUAL_LABELS, trips):
+                lines.append(f"offset{comparator}_res_{label}_mv = {trip:.4f}")
     if offsets.codes is not None:
         lines.append(f"code1 = {offsets.codes[0]}")
         lines.append(f"code2 = {offsets.codes[1]}")
