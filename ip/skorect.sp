@@ -23,11 +23,11 @@ XRVSS1 S1 VSS wire_res r=0.175  $ TopMetal1 272.8 um x 28 um, 9.74 sq x 18 mohm
 XRVSS2 S2 VSS wire_res r=0.175  $ as XRVSS1
 
 * bias and regulator
-XBIAS VRECT VSS VDD IB1 IB2 ID1 ID2 IBL RDY bias
-XLDO VRECT VREG VREG VREF VSS IBL ldo
+XBIAS VRECT VSS VDD VREF IB1 IB2 ID1 ID2 IBL RDYH RDY HI bias
+XLDO VRECT VREG VREG VREF VSS IBL RDYH ldo
 
 * calibration logic at VDD
-XCTRL CLK RST_N RDY C1 C2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 DONE SAT VDD VSS skorect_ctrl
+XCTRL CLK RST_N RDY HI C1 C2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 DONE SAT VDD VSS skorect_ctrl
 
 * shifters to VRECT
 XUCAL CAL CAL_H CAL_HB VDD VRECT VSS lvl_up
