@@ -504,6 +504,7 @@ mos n_2 sg13_hv_nmos 2 0.45
 mos n_3 sg13_hv_nmos 3 0.45
 mos n_6 sg13_hv_nmos 6 0.45
 mos n_8x4 sg13_hv_nmos 8 0.45 4
+mos n_8x2 sg13_hv_nmos 8 0.45 2
 mos n_12x2 sg13_hv_nmos 12 0.45 2
 mos n_10x2 sg13_hv_nmos 10 0.45 2
 mos n_10x10 sg13_hv_nmos 10 0.45 10
@@ -538,8 +539,9 @@ set cmp_rows [list \
     {{n_1l GL GATE VSS VSS} {n_2 GHI GL VSS VSS} {n_2 GLO GATE VSS VSS} {n_1l PGL PG VSS VSS}
      {n_1 UP ENB VSS VSS} {n_1 UP NG VSS VSS} {n_sw UP GHI VSS VSS} {n_2 DN GLO VSS VSS}
      {n_1 DN PGL VSS VSS}} \
-    {{n_sw SENSE CALB SI VSS} {n_sw SI CAL VSS VSS} {n_sw REF VRECT VSS VSS} {n_sw REF VSS VSS VSS}
-     {n_4 CLG CLG TRA VSS} {n_4 VRECT CLG TRB VSS} {n_1 TRB TRB VSS VSS} {n_2 D TRA VSS VSS}
+    {{n_sw SI CAL VSS VSS} {n_8x2 SM CALB SI VSS} {n_8x2 SM CAL VSS VSS} {n_8x2 SENSE CALB SM VSS}
+     {n_8x2 REF VRECT RM VSS} {n_8x2 RM VSS VSS VSS} {n_8x2 RM VRECT VSS VSS} {n_sw REF VSS VSS VSS}} \
+    {{n_4 CLG CLG TRA VSS} {n_4 VRECT CLG TRB VSS} {n_1 TRB TRB VSS VSS} {n_2 D TRA VSS VSS}
      {n_6 OUT TRB VSS VSS} {n_inv CALB CAL VSS VSS} {n_3 CMPB OUT VSS VSS} {n_1 CMPBO OUT VSS VSS}
      {n_2 CMP CMPB VSS VSS} {n_1 ENB EN NACT VSS} {n_1 ENB CMPB NACT VSS} {n_1 NACT ACT VSS VSS}
      {n_inv EN ENB VSS VSS}} \
