@@ -59,20 +59,21 @@ proc wire {layer w x1 y1 x2 y2} {
         [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
 }
 
-# strap wire, with its geometry printed for the top-level resistance (sheet values from the kit's metal resistors)
+# vertical strap in parallel stripes, each a list {x1 x2}, with its geometry printed for the
+# top-level resistance (sheet values from the kit's metal resistors)
 array set sheet [list m6 [dict get [sg13g2::rm6_defaults] rho] m7 [dict get [sg13g2::rm7_defaults] rho]]
-proc strap {name layer w x1 y1 x2 y2} {
+proc strap {name layer stripes y1 y2} {
     global sheet
-    set h [expr {$w / 2.0}]
-    if {$x1 == $x2} {
-        rect $layer [expr {$x1 - $h}] [expr {min($y1, $y2)}] [expr {$x1 + $h}] [expr {max($y1, $y2)}]
-    } else {
-        rect $layer [expr {min($x1, $x2)}] [expr {$y1 - $h}] [expr {max($x1, $x2)}] [expr {$y1 + $h}]
+    set width 0.0
+    foreach stripe $stripes {
+        lassign $stripe x1 x2
+        rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+        set width [expr {$width + $x2 - $x1}]
     }
-    set length [expr {abs($x2 - $x1) + abs($y2 - $y1)}]
-    set squares [expr {$length / $w}]
-    puts [format "strap %s: %s %.1f um long, %.1f um wide, %.2f sq, %.4f ohm" \
-        $name [dict get {m6 TopMetal1 m7 TopMetal2} $layer] $length $w $squares \
+    set length [expr {abs($y2 - $y1)}]
+    set squares [expr {$length / $width}]
+    puts [format "strap %s: %s %.1f um long, %.1f um wide in %d stripes, %.2f sq, %.4f ohm" \
+        $name [dict get {m6 TopMetal1 m7 TopMetal2} $layer] $length $width [llength $stripes] $squares \
         [expr {$squares * $sheet($layer)}]]
 }
 
@@ -685,6 +686,7 @@ foreach side {-1 1} n {1 2} {
     # comparator input from the coil strap, down from TopMetal2
     set xs [expr {$side * $leg}]
     set ys [bar SENSE$n [list $xs "$side cmp_cg SENSE"]]
+    set sense_y($side) $ys
     rect m6 [expr {$xs - 1.2}] [expr {$ys - 1.2}] [expr {$xs + 1.2}] [expr {$ys + 1.2}]
     stack 6 7 [list [expr {$xs - 1.0}] [expr {$ys - 1.0}] [expr {$xs + 1.0}] [expr {$ys + 1.0}]]
     stack 5 6 [list [expr {$xs - 0.4}] [expr {$ys - 0.4}] [expr {$xs + 0.4}] [expr {$ys + 0.4}]]
@@ -694,20 +696,47 @@ foreach side {-1 1} n {1 2} {
 wire m5 0.4 [expr {-$mim_x + 110.0}] $bar_at(VSS) [expr {$mim_x - 110.0}] $bar_at(VSS)
 
 # straps from the bridge to the core edge
-strap VRECT m7 28.0 0.0 [expr {$ytop + 8.6}] 0.0 $core_top
+# The coil strap continues the two outer AC plates on TopMetal2, and the VSS strap lies under it
+# on TopMetal1 in three stripes, as wide as the space beside the hold capacitor allows. Stripes
+# stay under 35 um so that no plate needs slits.
+strap VRECT m7 {{-14.0 14.0}} [expr {$ytop + 8.6}] $core_top
 foreach side {-1 1} n {1 2} {
-    set x [expr {$side * $leg}]
-    strap AC$n m7 20.0 $x [expr {$yn + 1.2}] $x $core_bottom
+    set ac {}
+    foreach dx {-47.3 -14.0} {
+        set xa [expr {$side * ($leg - $dx)}]
+        set xb [expr {$side * ($leg - $dx - 28.0)}]
+        lappend ac [list [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]]
+    }
+    strap AC$n m7 $ac [expr {$yn + 1.2}] $core_bottom
+    set s {}
+    foreach x {40.0 64.2 88.5} {
+        set xa [expr {$side * $x}]
+        set xb [expr {$side * ($x + 21.3)}]
+        lappend s [list [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]]
+    }
     lassign [set s_band_$side] x1 y1 x2 y2
-    strap S$n m6 28.0 [expr {$side * 86.0}] $y2 [expr {$side * 86.0}] $core_bottom
+    strap S$n m6 $s $y2 $core_bottom
+    set strap_ac($side) $ac
+    set strap_s($side) $s
+
+    # notch the VSS strap around the sense tap
+    # Erasing TopMetal1 takes the vias above and below it too, so the tap is drawn again.
+    set xs [expr {$side * $leg}]
+    set ys $sense_y($side)
+    box values [expr {$xs - 3.4}]um [expr {$ys - 3.4}]um [expr {$xs + 3.4}]um [expr {$ys + 3.4}]um
+    erase m6
+    rect m6 [expr {$xs - 1.2}] [expr {$ys - 1.2}] [expr {$xs + 1.2}] [expr {$ys + 1.2}]
+    stack 6 7 [list [expr {$xs - 1.0}] [expr {$ys - 1.0}] [expr {$xs + 1.0}] [expr {$ys + 1.0}]]
+    stack 5 6 [list [expr {$xs - 0.4}] [expr {$ys - 0.4}] [expr {$xs + 0.4}] [expr {$ys + 0.4}]]
 }
 
 # core pins: supplies and shared controls on their bars, the rest on spine tops
 pin SP m7 -14.0 [expr {$core_top - 2.0}] 14.0 $core_top
 foreach side {-1 1} n {1 2} {
-    set x [expr {$side * $leg}]
-    pin AC$n m7 [expr {$x - 10.0}] $core_bottom [expr {$x + 10.0}] [expr {$core_bottom + 2.0}]
-    pin S$n m6 [expr {$side * 86.0 - 14.0}] $core_bottom [expr {$side * 86.0 + 14.0}] [expr {$core_bottom + 2.0}]
+    foreach {net layer} {AC m7 S m6} {
+        set xs [concat {*}[set strap_[string tolower $net]($side)]]
+        pin $net$n $layer [tcl::mathfunc::min {*}$xs] $core_bottom [tcl::mathfunc::max {*}$xs] [expr {$core_bottom + 3.0}]
+    }
 }
 foreach net {VRECT VSS CAL VDD ACT} {
     set x [spine_x -1 cmp_cg $net]
