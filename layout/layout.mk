@@ -14,3 +14,6 @@ build/gds/rect_core.gds: layout/rect_core.tcl
 	cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rect_core.tcl > magic.log 2>&1
 	@grep -E '^(strap|rect_core:|Error)' $(LAYOUT_BUILD)/magic.log
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+# Runs of the top level simulate the extracted core.
+sim signoff field-on act-edge field-loss sweep: build/gds/rect_core.gds

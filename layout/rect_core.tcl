@@ -683,13 +683,8 @@ foreach side {-1 1} n {1 2} {
     box values [expr {$xg - 0.2}]um [expr {$yg - 0.2}]um [expr {$xg + 0.2}]um [expr {$yg + 0.2}]um
     label G$n c metal5
 
-    # comparator input from the coil strap, down from TopMetal2
-    set xs [expr {$side * $leg}]
-    set ys [bar SENSE$n [list $xs "$side cmp_cg SENSE"]]
-    set sense_y($side) $ys
-    rect m6 [expr {$xs - 1.2}] [expr {$ys - 1.2}] [expr {$xs + 1.2}] [expr {$ys + 1.2}]
-    stack 6 7 [list [expr {$xs - 1.0}] [expr {$ys - 1.0}] [expr {$xs + 1.0}] [expr {$ys + 1.0}]]
-    stack 5 6 [list [expr {$xs - 0.4}] [expr {$ys - 0.4}] [expr {$xs + 0.4}] [expr {$ys + 0.4}]]
+    # comparator input bar, tapped from the coil strap below
+    set sense_y($side) [bar SENSE$n [list [expr {$side * $leg}] "$side cmp_cg SENSE"]]
 }
 
 # ground bar on to the bottom plates of both arrays
@@ -719,8 +714,8 @@ foreach side {-1 1} n {1 2} {
     set strap_ac($side) $ac
     set strap_s($side) $s
 
-    # notch the VSS strap around the sense tap
-    # Erasing TopMetal1 takes the vias above and below it too, so the tap is drawn again.
+    # sense tap down from TopMetal2 through a notch in the VSS strap
+    # Erasing TopMetal1 takes the vias above and below it too, so the tap is drawn after the notch.
     set xs [expr {$side * $leg}]
     set ys $sense_y($side)
     box values [expr {$xs - 3.4}]um [expr {$ys - 3.4}]um [expr {$xs + 3.4}]um [expr {$ys + 3.4}]um
