@@ -3,7 +3,7 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_BUILD := build/layout
 
-.PHONY: layout
+.PHONY: layout layout-png
 
 layout: build/gds/rect_core.gds
 
@@ -17,3 +17,7 @@ build/gds/rect_core.gds: layout/rect_core.tcl
 
 # Runs of the top level simulate the extracted core.
 sim signoff field-on act-edge field-loss sweep: build/gds/rect_core.gds
+
+# Picture of the core for the documents
+layout-png: build/gds/rect_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py

@@ -1,7 +1,4 @@
-"""Generates doc/rect_core.png, a small picture of the drawn rectifier core.
-
-Run it with $PYTHON_EXE (which has the klayout module) after make layout.
-"""
+"""Generates doc/rect_core.png, a small picture of the drawn rectifier core (make layout-png)."""
 
 import os
 import sys
@@ -11,6 +8,7 @@ import klayout.lay as lay
 GDS = "build/gds/rect_core.gds"
 PNG = "doc/rect_core.png"
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+WIDTH = 640
 
 
 def main():
@@ -25,10 +23,12 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
-    # draw it small, on white
+    # draw it small, on white, in the core's own proportions
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = round(WIDTH * box.height() / box.width())
     view.set_config("background-color", "#ffffff")
-    view.save_image(PNG, 900, 460)
-    print(f"wrote {PNG}")
+    view.save_image(PNG, WIDTH, height)
+    print(f"wrote {PNG}, {WIDTH} x {height} pixels")
 
 
 if __name__ == "__main__":
