@@ -2,7 +2,7 @@
 
 .param vrect={vin-0.25}
 .param slew=0.196e9
-.param tfall=60n
+.param tfall=20n
 .param tlow={tfall+vrect/slew+0.3/slew+6n}
 
 * supplies; the pads reach the core through the straps of ip/skorect.sp
@@ -22,7 +22,7 @@ IID2 ID2 0 5u
 
 * controls at VRECT level, reset trim code 16
 VCAL CAL 0 0
-VACT ACT 0 pwl(0 0 40n 0 41n {vrect})
+VACT ACT 0 pwl(0 0 5n 0 6n {vrect})
 VT10 T1_0 0 0
 VT11 T1_1 0 0
 VT12 T1_2 0 0
@@ -51,7 +51,7 @@ XDUT AC1 AC2 VRECT 0 VDD IB1 IB2 ID1 ID2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4
 set num_threads=1
 
 * static threshold at code 16
-dc VA1 0.06 -0.06 -0.002
+dc VA1 0.04 -0.04 -0.002
 let c1n = v(C1)/v(VDD)
 let vtrip = 1
 meas dc vtrip find v(AC1) when c1n=0.5
@@ -62,15 +62,15 @@ end
 echo "threshold found"
 
 * sense edges through the threshold, switch gate at 0.7 V
-tran 5p 95n
+tran 20p 60n
 let tx_on = 0
 let tg_on = 0
 let tx_off = 0
 let tg_off = 0
-meas tran tx_on when v(AC1)=0 fall=1 from=50n
-meas tran tg_on when v(xdut.g1)=0.7 rise=1 from=50n
-meas tran tx_off when v(AC1)=0 rise=1 from=76n
-meas tran tg_off when v(xdut.g1)=0.7 fall=1 from=76n
+meas tran tx_on when v(AC1)=0 fall=1 from=15n
+meas tran tg_on when v(xdut.g1)=0.7 rise=1 from=15n
+meas tran tx_off when v(AC1)=0 rise=last
+meas tran tg_off when v(xdut.g1)=0.7 fall=last
 if tx_on = 0 or tg_on = 0 or tx_off = 0 or tg_off = 0
   echo "a delay measure failed"
   quit 1

@@ -590,12 +590,16 @@ stack 4 5 [list [expr {$x_tra - 0.1}] [expr {$pad_y - 0.4}] [expr {$x_tra + 0.1}
 wire m5 1.0 [expr {$cap_x - 8.0}] [expr {$cap_y - 8.0}] $x_vss [expr {$cap_y - 8.0}]
 post 4 5 $x_vss [expr {$cap_y - 8.0}]
 set cmp_top [expr {$cap_y + 15.0}]
-set cmp_ports {SENSE VRECT VSS VDD IB TRA TRB CAL ACT GATE C}
+# TRB leaves the cell at the bottom, to the DAC below, so its spine is not extended; a port
+# spine of the first stage output loaded it with 200 fF and doubled the delay.
+set cmp_ports {SENSE VRECT VSS VDD IB TRA CAL ACT GATE C}
 spine_span $cmp_spines $cmp_top $cmp_ports
 foreach net $cmp_ports {
     lassign [dict get $cmp_spines $net] x y1 y2
     pin $net m4 [expr {$x - 0.2}] [expr {$cmp_top - 1.0}] [expr {$x + 0.2}] $cmp_top
 }
+lassign [dict get $cmp_spines TRB] x y1 y2
+pin TRB m4 [expr {$x - 0.2}] [expr {$y2 - 1.0}] [expr {$x + 0.2}] $y2
 save cmp_cg
 
 # ---------------------------------------------------------------- core
@@ -660,13 +664,23 @@ proc bar {net ends} {
     return $y
 }
 
+# first stage nodes straight down to the DAC, through the gap between the cells
+foreach side {-1 1} {
+    foreach net {TRA TRB} dy {0.45 1.35} {
+        set y [expr {$cmp_y + $cy1 - $dy}]
+        set xc [spine_x $side cmp_cg $net]
+        set xd [spine_x $side trim_dac $net]
+        wire m4 0.4 $xc [expr {$cmp_y + [lindex [dict get $cmp_spines $net] 1]}] $xc $y
+        wire m4 0.4 $xd $cell_top(trim_dac) $xd $y
+        post 4 5 $xc $y
+        post 4 5 $xd $y
+        wire m5 0.4 $xc $y $xd $y
+    }
+}
+
 # nets between the cells
-# TRA and TRB of one comparator have a quiet bar between them.
-foreach net {VRECT TRA1 VSS TRB1 CAL TRA2 VDD TRB2 ACT} {
-    if {[regexp {^(TR[AB])([12])$} $net -> name n]} {
-        set side [expr {$n == 1 ? -1 : 1}]
-        bar $net [list "$side cmp_cg $name" "$side trim_dac $name"]
-    } elseif {$net in {VDD ACT}} {
+foreach net {VRECT VSS CAL VDD ACT} {
+    if {$net in {VDD ACT}} {
         set bar_at($net) [bar $net [list "-1 cmp_cg $net" "1 cmp_cg $net"]]
     } else {
         set bar_at($net) [bar $net [list "-1 cmp_cg $net" "1 cmp_cg $net" "-1 trim_dac $net" "1 trim_dac $net"]]
