@@ -542,23 +542,25 @@ set cmp_rows [list \
      {n_1 DN PGL VSS VSS}} \
     {{n_sw SI CAL VSS VSS} {n_8x2 SM CALB SI VSS} {n_8x2 SM CAL VSS VSS} {n_8x2 SENSE CALB SM VSS}
      {n_8x2 REF VRECT RM VSS} {n_8x2 RM VSS VSS VSS} {n_8x2 RM VRECT VSS VSS} {n_sw REF VSS VSS VSS}} \
-    {{n_4 CLG CLG TRA VSS} {n_4 VRECT CLG TRB VSS} {n_1 TRB TRB VSS VSS} {n_2 D TRA VSS VSS}
-     {n_6 OUT TRB VSS VSS} {n_inv CALB CAL VSS VSS} {n_3 CMPB OUT VSS VSS} {n_1 CMPBO OUT VSS VSS}
-     {n_2 CMP CMPB VSS VSS} {n_1 ENB EN NACT VSS} {n_1 ENB CMPB NACT VSS} {n_1 NACT ACT VSS VSS}
-     {n_inv EN ENB VSS VSS}} \
+    {{n_inv CALB CAL VSS VSS} {n_1 ENB EN NACT VSS} {n_1 ENB CMPB NACT VSS} {n_1 NACT ACT VSS VSS}
+     {n_inv EN ENB VSS VSS} {n_2 CMP CMPB VSS VSS} {n_4 CLG CLG TRA VSS} {n_4 VRECT CLG TRB VSS}
+     {n_1 TRB TRB VSS VSS} {n_2 D TRA VSS VSS} {n_6 OUT TRB VSS VSS} {n_3 CMPB OUT VSS VSS}
+     {n_1 CMPBO OUT VSS VSS}} \
     $inputs \
-    {{p_4l IB IB VRECT VRECT} {p_4l TRA IB VRECT VRECT} {p_4l TRB IB VRECT VRECT} {p_04l CLG IB VRECT VRECT}
-     {p_12l LD IB VRECT VRECT} {p_05 TRB GL LD VRECT} {p_inv CALB CAL VRECT VRECT} {p_4 D D VRECT VRECT}
-     {p_2 OUT D VRECT VRECT} {p_inv CMPB OUT VRECT VRECT} {p_6 CMPBO OUT VRECT VRECT}
-     {p_6x2 CMP CMPB VRECT VRECT} {p_inv ENB ACT VRECT VRECT} {p_inv PEN EN VRECT VRECT}
-     {p_inv ENB CMPB PEN VRECT} {p_inv EN ENB VRECT VRECT}} \
+    {{p_inv CALB CAL VRECT VRECT} {p_inv ENB ACT VRECT VRECT} {p_inv PEN EN VRECT VRECT}
+     {p_inv ENB CMPB PEN VRECT} {p_inv EN ENB VRECT VRECT} {p_6x2 CMP CMPB VRECT VRECT}
+     {p_4l IB IB VRECT VRECT} {p_4l TRA IB VRECT VRECT} {p_4l TRB IB VRECT VRECT} {p_04l CLG IB VRECT VRECT}
+     {p_12l LD IB VRECT VRECT} {p_05 TRB GL LD VRECT} {p_4 D D VRECT VRECT} {p_2 OUT D VRECT VRECT}
+     {p_inv CMPB OUT VRECT VRECT} {p_6 CMPBO OUT VRECT VRECT}} \
     {{p_2 GL GATE VRECT VRECT} {p_4 GHI GL VRECT VRECT} {p_1l GLO GATE VRECT VRECT} {p_2 PGL PG VRECT VRECT}
      {p_4 P24A ENB VRECT VRECT} {p_4 P24B NG P24A VRECT} {p_4 UP GHI P24B VRECT} {p_4 PG CMP VRECT VRECT}
      {p_8x2 PG UP VRECT VRECT} {p_6 P26 GLO VRECT VRECT} {p_6 DN PGL P26 VRECT} {p_2 NGI CMPBO VRECT VRECT}
      {p_4 NGI DN VRECT VRECT}} \
     {{p_12x4 NG NGI VRECT VRECT} {p_8x16 GATE PG VRECT VRECT} {p_8 PK ENB VRECT VRECT}
      {p_8 GATE CMPBO PK VRECT}}]
-set cmp_spines [rows cmp_cg $cmp_rows {TRA VSS TRB VRECT}]
+# The first-stage output and the gain stage sit at the row ends next to the spines, and their
+# spines come first, because OUT is driven by a 2 um pMOS and its wire set both delays.
+set cmp_spines [rows cmp_cg $cmp_rows {TRA VSS TRB VRECT OUT D CMPB CMPBO}]
 
 # port spines extended to the top of the cell, where the core reaches them
 proc spine_span {spines top nets} {
