@@ -33,8 +33,9 @@ test: deps rtl
 	$(MAKE) --no-print-directory rtl-test
 	$(PYTHON) -m pytest -q tests
 
-# Every check of the configuration, with the open items
-signoff: deps rtl
+# Every check of both configurations, with the open items
+signoff: deps rtl layout
+	signoff run signoff/rect_core.toml
 	signoff run $(CONFIG)
 
 pending:

@@ -29,8 +29,8 @@
 
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(ampl) v(vt) v(aid) v(done) v(rst_n) v(xdut.act_h) i(viac) i(lrect) i(lreg)
-+ v(xdut.xcore.g1) v(xdut.xcore.g2) @r.xdut.xcore.xbridge.xrvrect.r1[i]
-+ @r.xdut.xcore.xbridge.xrvss1.r1[i] @r.xdut.xcore.xbridge.xrvss2.r1[i]
++ v(xdut.xcore.g1) v(xdut.xcore.g2) @r.xdut.xrvrect.r1[i]
++ @r.xdut.xrvss1.r1[i] @r.xdut.xrvss2.r1[i]
 + @n.xdut.xcore.xcmp1.xmpf.nsg13_hv_pmos[ids] @n.xdut.xcore.xcmp2.xmpf.nsg13_hv_pmos[ids]
 * System-level accuracy, with the default trtol kept for the XSPICE bridges (ngspice drops it to 1
 * for them, which costs a factor of about 1.4 in run time), and the trapezoidal method: with gear
@@ -59,7 +59,7 @@ let t_active_us = (t_done_s - t_rst_s)*1e6
 
 * input and output power over whole cycles
 let pin_w = (v(ac1)-v(ac2))*i(viac)
-let irect = @r.xdut.xcore.xbridge.xrvrect.r1[i]
+let irect = @r.xdut.xrvrect.r1[i]
 let vin_abs = abs(v(ac1)-v(ac2))
 meas tran pin_avg avg pin_w from=$&t_meas to=$&t_stop
 meas tran vrect_avg avg v(vrect) from=$&t_meas to=$&t_stop
@@ -69,8 +69,8 @@ meas tran icreg_avg avg i(lreg) from=$&t_meas to=$&t_stop
 let pce_pct = 100*vrect_avg*irect_avg/pin_avg
 
 * share of the switch charge that flows while a switch's gate is off, through its body diode
-let isw1 = -@r.xdut.xcore.xbridge.xrvss1.r1[i]
-let isw2 = -@r.xdut.xcore.xbridge.xrvss2.r1[i]
+let isw1 = -@r.xdut.xrvss1.r1[i]
+let isw2 = -@r.xdut.xrvss2.r1[i]
 let qall = isw1*(isw1 gt 0) + isw2*(isw2 gt 0)
 let qbody = isw1*(isw1 gt 0)*(v(xdut.xcore.g1) lt 0.4) + isw2*(isw2 gt 0)*(v(xdut.xcore.g2) lt 0.4)
 meas tran qall_avg avg qall from=$&t_meas to=$&t_stop

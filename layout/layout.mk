@@ -15,9 +15,6 @@ build/gds/rect_core.gds: layout/rect_core.tcl
 	@grep -E '^(strap|rect_core:|Error)' $(LAYOUT_BUILD)/magic.log
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
-# Runs of the top level simulate the extracted core.
-sim signoff field-on act-edge field-loss sweep: build/gds/rect_core.gds
-
 # Picture of the core for the documents
 layout-png: build/gds/rect_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py
