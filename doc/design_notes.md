@@ -122,6 +122,28 @@ edges of the switch current into spikes of about 0.2 V on VRECT, which the pass 
 to VREG, so the worst-case VREG error at tt and 1 mA was 4.4 % with VREG at 1.801 V between the
 edges. 200 pF of MIM decoupling at the pMOS sources and 100 pF at VREG were added.
 
+## Drawn core
+
+**The straps grew over their budget once the comparator was drawn.** The longer core made each
+coil strap 0.187 ohm and each VSS strap 0.217 ohm against 0.15 and 0.1 ohm. The coil straps now
+continue the two outer AC plates on TopMetal2 (two stripes, 0.0668 ohm), and each VSS strap is
+three TopMetal1 stripes under them (0.0952 ohm), with a notch around the sense tap.
+
+**The extracted comparator is twice as slow as its schematic.** `core_delay` on the extracted
+core (`signoff run signoff/rect_core.toml`) first gave 3.48 ns on and 5.76 ns off at tt, against
+1.61 and 1.71 ns on the schematic. TRB carried 204 fF of wire, because it ran up to the channel
+under the bridge and back down to the DAC, and OUT, driven by a 2 um pMOS, carried 73 fF. TRA
+and TRB now run straight down to the DAC and the output stage sits at the row ends beside its
+spines, which gave 3.04 and 4.46 ns at tt. Every node of the driver chain still carries 85 to
+150 fF, because each net runs across the row to a spine, against the 1 to 10 fF that the
+schematic estimates. The rows cmp_on and cmp_off stay open until the comparator is wired
+locally.
+
+**A top point on the extracted core took 32 minutes.** Magic extracts the bridge finger by
+finger (960 pMOS and 240 nMOS), so one `top` point at tt and 10 mA ran nine times longer than on
+the schematic, close to the bench's 40-minute limit. The configuration of the whole circuit
+therefore still simulates the core's schematic in this release.
+
 ## Testbenches
 
 **The level control wound the drive up or down until the point was lost.** A peak detector
