@@ -6,7 +6,7 @@
 XMB0 IB IB VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1          $ takes the 5 uA from the bias block
 XMB1 NB IB VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1          $ 1.25 uA to the nMOS side
 XMB2 NB NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1
-XMB3 PG IB VRECT VRECT sg13_hv_pmos w=48u l=2u ng=12        $ 60 uA buffer pull-up
+XMB3 PG IB VRECT VRECT sg13_hv_pmos w=24u l=2u ng=6         $ 30 uA buffer pull-up
 
 * symmetrical OTA, FB on the side that drives OUT up
 XMT TAIL NB VSS VSS sg13_hv_nmos w=8u l=2u ng=2             $ 8 x XMB2, 10 uA tail
@@ -21,13 +21,11 @@ XM8 OUT D5 VSS VSS sg13_hv_nmos w=4u l=0.5u ng=1           $ small drain to keep
 
 * source-follower buffer to the pass gate
 * Tie the body to the source: the lowest VSG leaves room for the pass gate at 200 mV dropout.
-XMF VSS OUT PG PG sg13_hv_pmos w=40u l=0.45u ng=4         $ narrow, so it loads OUT little; 60 uA holds the pass-gate pole
+XMF VSS OUT PG PG sg13_hv_pmos w=60u l=0.45u ng=6         $ 0.39 mS at 30 uA, pass-gate pole near 7 MHz
 
 * pass device
-* The loop crosses near 2.5 MHz at 10 mA, so the OTA gain is held low and the output pole dominates.
-* Its width sets the drop at ss_hot, where VRECT runs near 1.9 V with 10 mA: VREG stays in its band
-* down to about 1.8 V of VRECT.
-XMP VREG PG VRECT VRECT sg13_hv_pmos w=9000u l=0.4u ng=900 $ shortest L for less gate
+* The loop crosses near 2 MHz at 10 mA, so the OTA gain is held low and the output pole dominates.
+XMP VREG PG VRECT VRECT sg13_hv_pmos w=4500u l=0.4u ng=450 $ 10 mA at 200 mV and 1.0 V VSG at ss_cold, shortest L for less gate
 
 * on-chip decoupling at VREG
 * The 1 nH lead of the off-chip capacitor lets each switching edge of the rectifier reach VREG
@@ -44,8 +42,11 @@ XR3 FM VSS VSS rhigh w=1u l=150u b=0
 
 * enable
 * With EN low both pull-ups hold the buffer and the pass gate at VRECT, so the pass device is off.
-XME1 PG EN VRECT VRECT sg13_hv_pmos w=24u l=0.45u ng=4      $ lifts the 18 pF gate in about 10 ns
+XME1 PG EN VRECT VRECT sg13_hv_pmos w=24u l=0.45u ng=4      $ lifts the 9 pF gate in a few ns
 XME2 OUT EN VRECT VRECT sg13_hv_pmos w=2u l=0.45u ng=1      $ turns the follower off
+* Start the gate at its source: every on-chip capacitor is empty at power-up, so this one holds
+* the pass device off in the first nanoseconds, before EN and the pull-ups have settled.
+XCB PG VRECT cap_cmim w=26u l=26u ic=0                      $ 1 pF, small against the 9 pF gate
 XMEP ENB EN VRECT VRECT sg13_hv_pmos w=1u l=0.45u ng=1
 XMEN ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
@@ -59,7 +60,7 @@ XCS VRS VSS cap_cmim w=36u l=36u                            $ 2 pF
 XMES VRS ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1            $ long, so its leakage leaves VRS alone
 
 * wire loads
-XC1 PG VSS cparasitic c=100f
+XC1 PG VSS cparasitic c=50f
 XC2 OUT VSS cparasitic c=5f
 XC3 FB VSS cparasitic c=5f
 XC4 ENB VSS cparasitic c=2f
