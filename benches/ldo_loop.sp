@@ -36,7 +36,7 @@ CBRK vinj vsns 1
 VINJ vinj 0 dc 0 ac 1
 
 * start the operating point near regulation and with the bias running, away from its zero-current state
-.nodeset v(vreg)=1.8 v(vsns)=1.8 v(xbias.vn)=0.7 v(xbias.st)=0
+.nodeset v(vreg)=1.8 v(vsns)=1.8 v(xbias.vn)=0.7 v(xbias.st)=0 v(xldo.vrs)=1.2 v(xldo.enb)=0
 
 .save v(vreg) v(vsns) v(vrect)
 
