@@ -44,9 +44,6 @@ XR3 FM VSS VSS rhigh w=1u l=150u b=0
 * With EN low both pull-ups hold the buffer and the pass gate at VRECT, so the pass device is off.
 XME1 PG EN VRECT VRECT sg13_hv_pmos w=24u l=0.45u ng=4      $ lifts the 9 pF gate in a few ns
 XME2 OUT EN VRECT VRECT sg13_hv_pmos w=2u l=0.45u ng=1      $ turns the follower off
-* Start the gate at its source: every on-chip capacitor is empty at power-up, so this one holds
-* the pass device off in the first nanoseconds, before EN and the pull-ups have settled.
-XCB PG VRECT cap_cmim w=26u l=26u ic=0                      $ 1 pF, small against the 9 pF gate
 XMEP ENB EN VRECT VRECT sg13_hv_pmos w=1u l=0.45u ng=1
 XMEN ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
