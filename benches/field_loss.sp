@@ -31,6 +31,7 @@
 
 .csparam t_off={t_off}
 .csparam t_rst={t_rst}
+.csparam vdd_nom={vdd}
 .csparam t_back={t_back}
 .csparam t_stop={t_stop}
 
@@ -48,8 +49,8 @@ let vrect_low_v = 9
 let vrect_at_fall_v = -1
 
 * first calibration, RDY lost after the field goes, then back with a second DONE
-let rdyn = v(xdut.rdy) / v(vdd)
-let donen = v(done) / v(vdd)
+let rdyn = v(xdut.rdy) / $&vdd_nom * (time gt $&t_rst)
+let donen = v(done) / $&vdd_nom * (time gt $&t_rst)
 meas tran t_done1 when donen=0.5 rise=1 td=$&t_rst
 meas tran t_rdy_fall when rdyn=0.5 fall=1 td=$&t_off
 meas tran t_rdy_back when rdyn=0.5 rise=1 td=$&t_off

@@ -24,11 +24,12 @@
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(ampl) v(rst_n) v(done) v(vdd)
 + v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal) v(xdut.rdyh) v(xdut.xldo.pg)
-.option reltol=1e-3 xtrtol=7 method=trap
+.option reltol=1e-3 xtrtol=7 method=gear
 .tran 1n {t_stop} uic
 
 .csparam t_stop={t_stop}
 .csparam t_rst={t_rst}
+.csparam vdd_nom={vdd}
 .csparam vpk={vpk}
 
 .control
@@ -46,10 +47,10 @@ let vrect_floor_v = -1
 let vrect_cal_v = -1
 
 * RDY, uncalibrated ACT, CAL and DONE, each the first rise
-let rdyn = v(xdut.rdy) / v(vdd)
-let actn = v(xdut.act) / v(vdd)
-let caln = v(xdut.cal) / v(vdd)
-let donen = v(done) / v(vdd)
+let rdyn = v(xdut.rdy) / $&vdd_nom * (time gt $&t_rst)
+let actn = v(xdut.act) / $&vdd_nom * (time gt $&t_rst)
+let caln = v(xdut.cal) / $&vdd_nom * (time gt $&t_rst)
+let donen = v(done) / $&vdd_nom * (time gt $&t_rst)
 meas tran t_rdy when rdyn=0.5 rise=1 td=$&t_rst
 meas tran t_act when actn=0.5 rise=1 td=$&t_rst
 meas tran t_cal when caln=0.5 rise=1 td=$&t_rst

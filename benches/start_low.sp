@@ -24,11 +24,12 @@
 .param t_stop=8u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(done) v(vdd) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal)
-.option reltol=1e-3 xtrtol=7 method=trap
+.option reltol=1e-3 xtrtol=7 method=gear
 .tran 1n {t_stop} uic
 
 .csparam t_stop={t_stop}
 .csparam t_rst={t_rst}
+.csparam vdd_nom={vdd}
 
 .control
 run
@@ -42,9 +43,9 @@ let vrect_done_v = -1
 let hi_done = -1
 
 * RDY, CAL and DONE
-let rdyn = v(xdut.rdy) / v(vdd)
-let caln = v(xdut.cal) / v(vdd)
-let donen = v(done) / v(vdd)
+let rdyn = v(xdut.rdy) / $&vdd_nom * (time gt $&t_rst)
+let caln = v(xdut.cal) / $&vdd_nom * (time gt $&t_rst)
+let donen = v(done) / $&vdd_nom * (time gt $&t_rst)
 meas tran t_rdy when rdyn=0.5 rise=1 td=$&t_rst
 meas tran t_cal when caln=0.5 rise=1 td=$&t_rst
 meas tran t_done when donen=0.5 rise=1 td=$&t_rst
@@ -59,7 +60,7 @@ meas tran vrect_done_v avg v(vrect) from=$&t_window to=$&t_stop
 meas tran vrect_start_v find v(vrect) at=20n
 meas tran hi_done min v(xdut.hi) from=$&t_window to=$&t_stop
 meas tran vreg_end_v find v(vreg) at=$&t_stop
-if vrect_done_v < 1.75 | vrect_done_v > 2.9 | hi_done < 0.9 * v(vdd)[0]
+if vrect_done_v < 1.75 | vrect_done_v > 2.9 | hi_done < 0.9 * $&vdd_nom
   echo "Error: VRECT $&vrect_done_v V after DONE is outside the running range, or HI is low"
   set failed = 1
 end
