@@ -3,8 +3,10 @@
 .include ../ip/skorect.sp
 .include link.inc
 
-* VRECT precharged 50 mV under the passive floor of the ss_cold field-on run, VREG and bias at
-* zero, AC1-AC2 peak held at vpk by the PI throughout, 1 mA load
+* VRECT precharged to 1.40 V, VREG and bias at zero, AC1-AC2 peak held at vpk by the PI, 1 mA load
+* The start lies 50 mV under the ss_cold passive floor at 2.3 Vp (1.45 V). The ss_cold field-on run
+* printed 1.71 V just before RDY, but VRECT was still rising there and the peak had overshot to
+* 2.74 V, so that figure is not a floor.
 .param vpk=2.3
 .param vset={vpk}
 .param a_mult=10
@@ -19,9 +21,9 @@
 .param t_on=2
 .param t_rst=0.2u
 .param t_clk=20n
-.param vrect0=1.25
+.param vrect0=1.40
 .param vreg0=0
-.param t_stop=8u
+.param t_stop=30u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(done) v(vdd) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal)
 .option reltol=1e-3 xtrtol=7 method=gear
