@@ -49,12 +49,14 @@ let vrect_low_v = 9
 let vrect_at_fall_v = -1
 
 * first calibration, RDY lost after the field goes, then back with a second DONE
+* The logic outputs are timed at 70 % of VDD because the bridge drives an unknown state to
+* exactly half of it.
 let rdyn = v(xdut.rdy) / $&vdd_nom * (time gt $&t_rst)
 let donen = v(done) / $&vdd_nom * (time gt $&t_rst)
-meas tran t_done1 when donen=0.5 rise=1 td=$&t_rst
+meas tran t_done1 when donen=0.7 rise=1 td=$&t_rst
 meas tran t_rdy_fall when rdyn=0.5 fall=1 td=$&t_off
 meas tran t_rdy_back when rdyn=0.5 rise=1 td=$&t_off
-meas tran t_done2 when donen=0.5 rise=1 td=$&t_off
+meas tran t_done2 when donen=0.7 rise=1 td=$&t_off
 meas tran vrect_low_v min v(vrect) from=$&t_off to=$&t_stop
 if t_done1 < 0 | t_done1 > $&t_off
   echo "Error: the first calibration did not finish before the field went"

@@ -47,14 +47,16 @@ let vrect_floor_v = -1
 let vrect_cal_v = -1
 
 * RDY, uncalibrated ACT, CAL and DONE, each the first rise
+* The logic outputs are timed at 70 % of VDD because the bridge drives an unknown state to
+* exactly half of it.
 let rdyn = v(xdut.rdy) / $&vdd_nom * (time gt $&t_rst)
 let actn = v(xdut.act) / $&vdd_nom * (time gt $&t_rst)
 let caln = v(xdut.cal) / $&vdd_nom * (time gt $&t_rst)
 let donen = v(done) / $&vdd_nom * (time gt $&t_rst)
 meas tran t_rdy when rdyn=0.5 rise=1 td=$&t_rst
-meas tran t_act when actn=0.5 rise=1 td=$&t_rst
-meas tran t_cal when caln=0.5 rise=1 td=$&t_rst
-meas tran t_done when donen=0.5 rise=1 td=$&t_rst
+meas tran t_act when actn=0.7 rise=1 td=$&t_rst
+meas tran t_cal when caln=0.7 rise=1 td=$&t_rst
+meas tran t_done when donen=0.7 rise=1 td=$&t_rst
 if t_rdy < 0
   echo "Error: RDY never rose"
   set failed = 1

@@ -45,12 +45,14 @@ let vrect_done_v = -1
 let hi_done = -1
 
 * RDY, CAL and DONE
+* The logic outputs are timed at 70 % of VDD because the bridge drives an unknown state to
+* exactly half of it.
 let rdyn = v(xdut.rdy) / $&vdd_nom * (time gt $&t_rst)
 let caln = v(xdut.cal) / $&vdd_nom * (time gt $&t_rst)
 let donen = v(done) / $&vdd_nom * (time gt $&t_rst)
 meas tran t_rdy when rdyn=0.5 rise=1 td=$&t_rst
-meas tran t_cal when caln=0.5 rise=1 td=$&t_rst
-meas tran t_done when donen=0.5 rise=1 td=$&t_rst
+meas tran t_cal when caln=0.7 rise=1 td=$&t_rst
+meas tran t_done when donen=0.7 rise=1 td=$&t_rst
 let t_window = $&t_stop - 0.5u
 if t_rdy < 0 | t_cal < 0 | t_done < 0 | t_done > $&t_window
   echo "Error: no DONE before the last 0.5 us (RDY $&t_rdy s, CAL $&t_cal s, DONE $&t_done s)"
