@@ -23,10 +23,10 @@
 .param t_clk=20n
 .param vrect0=1.40
 .param vreg0=0
-.param t_stop=30u
+.param t_stop=20u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(done) v(vdd) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal)
-.option reltol=1e-3 xtrtol=7 method=gear
+.option reltol=1e-4 xtrtol=7 method=gear
 .tran 1n {t_stop} uic
 
 .csparam t_stop={t_stop}
