@@ -63,7 +63,7 @@ end
 meas tran vrect_done_v avg v(vrect) from=$&t_window to=$&t_stop
 meas tran vrect_start_v find v(vrect) at=20n
 meas tran hi_done min v(xdut.hi) from=$&t_window to=$&t_stop
-meas tran vreg_end_v find v(vreg) at=$&t_stop
+meas tran vreg_end_v avg v(vreg) from=$&t_window to=$&t_stop
 if vrect_done_v < 1.75 | vrect_done_v > 2.9 | hi_done < 0.9 * $&vdd_nom
   echo "Error: VRECT $&vrect_done_v V after DONE is outside the running range, or HI is low"
   set failed = 1
