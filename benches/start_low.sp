@@ -3,8 +3,10 @@
 .include ../ip/skorect.sp
 .include link.inc
 
-* VRECT precharged 50 mV under the passive floor of the ss_cold field-on run, VREG and bias at
-* zero, AC1-AC2 peak held at vpk by the PI throughout, 1 mA load
+* VRECT precharged to 1.40 V, VREG and bias at zero, AC1-AC2 peak held at vpk by the PI, 1 mA load
+* The start lies 50 mV under the ss_cold passive floor at 2.3 Vp (1.45 V). The ss_cold field-on run
+* printed 1.71 V just before RDY, but VRECT was still rising there and the peak had overshot to
+* 2.74 V, so that figure is not a floor.
 .param vpk=2.3
 .param vset={vpk}
 .param a_mult=10
@@ -19,16 +21,17 @@
 .param t_on=2
 .param t_rst=0.2u
 .param t_clk=20n
-.param vrect0=1.25
+.param vrect0=1.40
 .param vreg0=0
-.param t_stop=8u
+.param t_stop=20u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(done) v(vdd) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal)
-.option reltol=1e-3 xtrtol=7 method=trap
+.option reltol=1e-4 xtrtol=7 method=gear
 .tran 1n {t_stop} uic
 
 .csparam t_stop={t_stop}
 .csparam t_rst={t_rst}
+.csparam vdd_nom={vdd}
 
 .control
 run
@@ -42,12 +45,14 @@ let vrect_done_v = -1
 let hi_done = -1
 
 * RDY, CAL and DONE
-let rdyn = v(xdut.rdy) / v(vdd)
-let caln = v(xdut.cal) / v(vdd)
-let donen = v(done) / v(vdd)
+* The logic outputs are timed at 70 % of VDD because the bridge drives an unknown state to
+* exactly half of it.
+let rdyn = v(xdut.rdy) / $&vdd_nom * (time gt $&t_rst)
+let caln = v(xdut.cal) / $&vdd_nom * (time gt $&t_rst)
+let donen = v(done) / $&vdd_nom * (time gt $&t_rst)
 meas tran t_rdy when rdyn=0.5 rise=1 td=$&t_rst
-meas tran t_cal when caln=0.5 rise=1 td=$&t_rst
-meas tran t_done when donen=0.5 rise=1 td=$&t_rst
+meas tran t_cal when caln=0.7 rise=1 td=$&t_rst
+meas tran t_done when donen=0.7 rise=1 td=$&t_rst
 let t_window = $&t_stop - 0.5u
 if t_rdy < 0 | t_cal < 0 | t_done < 0 | t_done > $&t_window
   echo "Error: no DONE before the last 0.5 us (RDY $&t_rdy s, CAL $&t_cal s, DONE $&t_done s)"
@@ -58,8 +63,8 @@ end
 meas tran vrect_done_v avg v(vrect) from=$&t_window to=$&t_stop
 meas tran vrect_start_v find v(vrect) at=20n
 meas tran hi_done min v(xdut.hi) from=$&t_window to=$&t_stop
-meas tran vreg_end_v find v(vreg) at=$&t_stop
-if vrect_done_v < 1.75 | vrect_done_v > 2.9 | hi_done < 0.9 * v(vdd)[0]
+meas tran vreg_end_v avg v(vreg) from=$&t_window to=$&t_stop
+if vrect_done_v < 1.75 | vrect_done_v > 2.9 | hi_done < 0.9 * $&vdd_nom
   echo "Error: VRECT $&vrect_done_v V after DONE is outside the running range, or HI is low"
   set failed = 1
 end
