@@ -33,11 +33,12 @@
 + @r.xdut.xrvss1.r1[i] @r.xdut.xrvss2.r1[i]
 + @n.xdut.xcore.xcmp1.xmpf.nsg13_hv_pmos[ids] @n.xdut.xcore.xcmp2.xmpf.nsg13_hv_pmos[ids]
 * System-level accuracy, with the default trtol kept for the XSPICE bridges (ngspice drops it to 1
-* for them, which costs a factor of about 1.4 in run time), and the trapezoidal method: with gear
-* and the settling aid the tt points stopped with "timestep too small" 0.6 to 1.9 us after DONE,
-* whatever the bridges' hysteresis and delay, while trap ran them through in two thirds of the
-* time. The block testbenches keep the tighter setting of the configuration.
-.option reltol=1e-3 xtrtol=7 method=trap
+* for them, which costs a factor of about 1.4 in run time), and the gear method. With the pulsed
+* gate driver the trapezoidal method stopped with "timestep too small" at the first calibrated
+* turn-on of the tt points, while gear ran through. At tt and 10 mA gear at 1e-3 gave the figures
+* of gear at 3e-4 within 0.07 points of PCE and 0.001 % of VREG error, in 60 % of the time.
+* The block testbenches keep the tighter setting of the configuration.
+.option reltol=1e-3 xtrtol=7 method=gear
 .tran 1n {t_stop} uic
 
 .csparam vin={vin}
