@@ -24,7 +24,7 @@
 .param t_stop=10u
 
 .save v(ac1) v(ac2) v(vrect) v(vdd) v(xdut.act_h) v(xdut.cal) v(xdut.xcore.g1) v(xdut.xcore.g2)
-+ @r.xdut.xcore.xbridge.xrvss1.r1[i] @r.xdut.xcore.xbridge.xrvss2.r1[i]
++ @r.xdut.xrvss1.r1[i] @r.xdut.xrvss2.r1[i]
 .option reltol=1e-3 xtrtol=7 method=trap
 .tran 1n {t_stop} uic
 
@@ -35,8 +35,8 @@ run
 set failed = 0
 
 * switch current while its own terminal is high
-let isw1 = -@r.xdut.xcore.xbridge.xrvss1.r1[i]
-let isw2 = -@r.xdut.xcore.xbridge.xrvss2.r1[i]
+let isw1 = -@r.xdut.xrvss1.r1[i]
+let isw2 = -@r.xdut.xrvss2.r1[i]
 let ihigh = abs(isw1)*(v(ac1) gt 0.5) + abs(isw2)*(v(ac2) gt 0.5)
 
 * first ACT (uncalibrated) and second ACT (calibrated, after CAL)
