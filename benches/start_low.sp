@@ -26,6 +26,8 @@
 .param t_stop=20u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(done) v(vdd) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal)
+* Gear at 1e-4: at 1e-3 the run stopped with 'timestep too small' at its first step at tt and
+* after DONE at ss_cold.
 .option reltol=1e-4 xtrtol=7 method=gear
 .tran 1n {t_stop} uic
 

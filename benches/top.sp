@@ -32,13 +32,13 @@
 + v(xdut.xcore.g1) v(xdut.xcore.g2) @r.xdut.xrvrect.r1[i]
 + @r.xdut.xrvss1.r1[i] @r.xdut.xrvss2.r1[i]
 + @n.xdut.xcore.xcmp1.xmpf.nsg13_hv_pmos[ids] @n.xdut.xcore.xcmp2.xmpf.nsg13_hv_pmos[ids]
-* System-level accuracy, with the default trtol kept for the XSPICE bridges (ngspice drops it to 1
-* for them, which costs a factor of about 1.4 in run time), and the gear method. With the pulsed
-* gate driver the trapezoidal method stopped with "timestep too small" at the first calibrated
-* turn-on of the tt points, while gear ran through. At tt and 10 mA gear at 1e-3 gave the figures
-* of gear at 3e-4 within 0.07 points of PCE and 0.001 % of VREG error, in 60 % of the time.
-* The block testbenches keep the tighter setting of the configuration.
-.option reltol=1e-3 xtrtol=7 method=gear
+* Gear at a relative tolerance of 3e-4, with the default trtol kept for the XSPICE bridges
+* (ngspice drops it to 1 for them). With the pulsed gate driver both gear and the trapezoidal
+* method at 1e-3 stopped with "timestep too small" at the first calibrated turn-on of some points
+* (tt with no load at 4.30 us, ss_cold at 10 mA), at the same instant whatever gmin, maxord or
+* the bridges' trtol. At tt and 10 mA, 3e-4 gave the figures of 1e-3 within 0.07 points of PCE and 0.001 % of
+* VREG error. The block testbenches keep the tighter setting of the configuration.
+.option reltol=3e-4 xtrtol=7 method=gear
 .tran 1n {t_stop} uic
 
 .csparam vin={vin}

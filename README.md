@@ -100,20 +100,37 @@ Other targets:
 | VDD | supply | 1.2 V | logic rail of the host |
 | VSS | ground | | |
 | CLK | input | VDD | 13.56 MHz clock of the calibration logic |
-| RST_N | input | VDD | active-low reset; release it once VRECT is above 1.6 V |
+| RST_N | input | VDD | active-low reset; release it once VDD is up |
 | DONE | output | VDD | calibration finished and active switching enabled |
 | SAT | output | VDD | a trim code ended at 0 or 31 |
 
 ## Start-up
 
+You release RST_N once VDD is up. Nothing of VRECT needs to be watched by the host, because the
+IP sequences itself from the flags of its bias.
+
+| Flag | Domain | Meaning | Threshold at tt (`bias_start`, schematic) |
+|---|---|---|---|
+| RDY | VDD | bias good and VRECT above the on-threshold, with hysteresis | on 1.298 V, off 1.132 V |
+| RDYH | VRECT | the same flag in the VRECT domain, enables the LDO | as RDY |
+| HI | VDD | VRECT in the running range | 1.746 V |
+
 With ACT low the bridge is passive. Each pMOS conducts to VRECT, and each nMOS gate is held at
-VSS until its enable latch arms, so the nMOS body diodes carry the return current. (Driving each
-nMOS gate from the opposite coil terminal, as first planned, let the bridge conduct backwards
-while the coil voltage was below VRECT; see the design review.) After reset
-release the logic waits for RDY from the bias and 8 more clocks, asserts CAL, and searches both
-trim codes in parallel, MSB first, at 8 clocks a bit. CAL then falls and ACT follows 2 clocks
-later. From reset release to ACT takes 50 clocks (3.69 us). If RDY falls at any time, because the
-field was lost, ACT and CAL drop at once and the logic calibrates again when RDY returns.
+VSS until its enable latch arms, so the nMOS body diodes carry the return current. Both RDY
+thresholds are set under the lowest passive VRECT of the plan (about 1.45 V at ss_cold, 2.3 Vp,
+1 mA), so that the passive bridge alone brings RDY up. The LDO's pass gate is tied to VRECT while RDYH is low, and its reference then rises
+through a soft start, so VREG does not overshoot.
+
+Two clocks after RDY and RST_N are both high, the logic sets ACT with the reset code 16, and the
+comparators switch the bridge uncalibrated, which lifts VRECT into the running range. Once HI has
+been high for 8 consecutive clocks, or after a time-out of 512 clocks, the logic asserts CAL and
+searches both trim codes in parallel, MSB first, at 8 clocks a bit. CAL then falls, ACT returns 2
+clocks later with the calibrated codes, and DONE rises. At tt, from a precharged VRECT, DONE came
+3.85 us after reset release (`top`, 10 mA, schematic).
+
+If RDY falls at any time, because the field was lost, every register of the logic is cleared at
+once, ACT and CAL drop, the enable latches are cleared and the LDO is disabled. The sequence
+starts again when RDY returns.
 
 ## Repository
 
