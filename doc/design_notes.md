@@ -36,6 +36,27 @@ because the beta multiplier also has a zero-current solution. The `ldo_loop` tes
 transient reported VREG = 2.03 V, a point that breaks Kirchhoff's current law. The DC check uses
 a continued `.dc` sweep instead of `op`.
 
+**VREG overshot at start and stayed high.** In the `uic` start of `top` the pass gate began
+near -5 V, and the enable pull-up of 4 um took about 100 ns to lift it, while the pass device put
+5.4 nC into VREG (+24.5 mV). At no load only the 3 uA divider discharges 220 nF, so VREG sat at
+1.8219 to 1.8232 V through the window (tt, no load), and the drift check cannot see a held
+overshoot. The reference now has a soft start (300 kohm and 2 pF, about 0.6 us) and is held at
+VSS while EN is low, and the enable pull-up is 24 um wide. The first 10 ns then put 1.38 nC into
+VREG, and VREG rises from below its set point (`top`, tt, no load).
+
+**Spikes on VREG at ss_hot, 2.3 Vp, 10 mA.** A bench that replays VRECT from a `top` window into
+the LDO and the bias alone (`ldo_edge`) gives the ripple of `top` (43.4 mV against 43.7 mV).
+Splitting the supplies found the path: with the pass device's source and body on a clean supply
+the ripple falls to 0.15 mV, with everything else on a clean supply it stays at 41.8 mV. The
+1 nH lead of the VRECT capacitor puts edges of +117 and -65 mV in about 1 ns on the VRECT pin.
+Near dropout (VSD about 0.125 V) the pass device is in triode and its current follows them by
+about 7 mA, which rings VREG's 100 pF against its own lead. A pass device twice as wide with a
+60 uA follower raised VREG at a VRECT of 1.80 V from 1.7385 V to 1.7535 V, but moved the spike
+minimum only from 1.7613 to 1.7663 V and took the phase margin at ss_hot down to 40.6 degrees,
+so it was not kept. VREG holds its band without it (1.7613 V against 1.746 V, `top`, ss_hot,
+10 mA). Feeding the pass device from the decoupled core node behind the VRECT strap is the fix
+still to try.
+
 ## Rectifier core
 
 **The kit's wire resistance model could not be used in a schematic.** The sign-off command
@@ -208,15 +229,44 @@ drive integrator like load current and wound the drive up, and the drive and set
 rang with a period of about 1.6 us. The integrator now takes the aid's current less the
 currents into both off-chip capacitors.
 
+**The logic outputs were timed too early.** `field_on` printed DONE at 5.1e-11 s and CAL
+before RDY. The benches timed the outputs at half of VDD, exactly where the bridge from the
+logic drives an unknown state, and divided by v(vdd), which starts at 0 V. The outputs are now
+timed at 70 % of the nominal VDD, and nothing before reset release counts.
+
+**RDY did not fall in the field-loss run.** The bench brought the field back at a fixed 40 us,
+when VRECT had been under the off-threshold for only about 1.5 us and by at most 30 mV, which
+the bias's filtering and hysteresis ride through. The bench now brings the field back 3 us after
+RDY falls. The run has not been repeated with this release's sequence.
+
+**The level control of the link let the peak overshoot.** In `field_on` the peak lags while the
+passive bridge charges VRECT, then overshoots once the charging current falls: 2.71 Vp at tt and
+2.74 Vp at ss_cold near RDY, and 3.06 V just after CAL in an earlier run. The proportional and
+integral control (ki 4e6, kp 3) is too slow for the change of load at RDY. Open.
+
+**The pulsed gate driver stops the simulator at 1e-3.** After the driver whose output pair never
+conducts at once was adopted, runs at a relative tolerance of 1e-3 stopped with "timestep too
+small" at the first active turn-on (`calib`), the first calibrated turn-on (`top` at tt with no
+load and ss_cold with 10 mA), or after ACT at low VRECT (`field_on`, `start_low`). The failing
+instant stayed the same with gmin at 1e-10, maxord 2 or the bridges' trtol at 1, and moved
+with any change of the LDO, so the driver's self-timed loops are the suspect. `top` and `calib`
+run at 3e-4 and `start_low` at 1e-4, which agree with the tighter runs (0.07 points of PCE,
+0.01 mV of offset) and cost two to four times the run time. Open until the cause is found.
+
 ## Whole circuit
 
 **VREG misses its band at ss_hot with 10 mA.** With the window now on a settled rail, the
 `top` point at ss_hot, 2.3 Vp and 10 mA settles VRECT at 1.87 V, 0.44 V under the peak, against
 the plan's 2.05 V. The LDO is then near dropout, VRECT's ripple reaches VREG, and VREG dips to
 3.13 % under 1.8 V (`make signoff`). The drop comes from the switch and strap resistance and
-from comparators that are slower than their budget (2.22 ns on, 2.26 ns off at ss_hot). Open:
-faster comparators or a lower-resistance bridge within the gate-charge budget.
+from comparators that are slower than their budget (2.22 ns on, 2.26 ns off at ss_hot). The
+straps from the drawn geometry (0.067 ohm a coil leg, 0.095 ohm a VSS strap, against 0.15 and
+0.1 ohm) and the new LDO brought the point to VRECT 1.916 V and VREG within 2.15 % (`top`, ss_hot,
+10 mA, schematic), inside the band but still under the 2.05 V of the plan.
 
 **The quiescent current is 596 uA at tt.** About 60 % of it is the channel current of the two
 gate drivers' output pMOS, which is more than the 143 uA that charging two 2.2 pF gates to
-2.4 V at 13.56 MHz needs, so crowbar current in the drivers is the first suspect. Open.
+2.4 V at 13.56 MHz needs, so crowbar current in the drivers is the first suspect. The gate
+driver now fires each output device for a pulse that ends once the gate has reached its rail,
+with a keeper driven one stage earlier, so the output pair never conducts at once. The
+quiescent current at tt with no load fell to 453 uA (`top`, schematic).
