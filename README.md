@@ -15,7 +15,7 @@ of the kit, and the calibration logic runs on the host's 1.2 V rail.
  | rect_bridge  MP1/MP2 cross-coupled to VRECT           |    | skorect_ctrl     |
  |              MN1/MN2 switches from AC1/AC2 to VSS     |<---| T1, T2 (5 bits)  |<-- 12 x lvl_up
  | cmp_cg x2    common gate, enable latch, gate driver   |<---| CAL, ACT         |    (VDD to VRECT)
- | trim_dac x2  5-bit offset-binary current DAC          |--->| C1, C2, RDY      |
+ | trim_dac x2  5-bit offset-binary current DAC          |--->| C1, C2, RDY, HI  |
  +---------------------------+---------------------------+    +------------------+
         VRECT -- 100 nF      | bias currents, RDY
  bias (beta multiplier) -----+----> ldo (symmetrical OTA, buffer, pMOS pass) --> VREG -- 220 nF -- load
@@ -83,11 +83,41 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make signoff` | every row of the specification at every corner, with mismatch where the rows ask for it |
-| `make field-on` | field-on run from VRECT at 0 V through reset release to regulation, recorded in `doc/runs/` |
-| `make act-edge` | ACT edge swept across the field cycle, recorded in `doc/runs/` |
-| `make field-loss` | field loss and return with reset held high, recorded in `doc/runs/` |
+| `make signoff` | every check of both configurations: the drawn core (`signoff/rect_core.toml`) and every row of the specification at every corner, with mismatch where the rows ask for it (`signoff/skorect.toml`) |
+| `make layout` | draws `rect_core` with Magic into `build/gds/rect_core.gds` and prints each strap's layer, size and resistance |
+| `make layout-png` | the picture of the drawn core, `doc/rect_core.png` |
+| `make field-on` | field-on run from VRECT at 0 V through reset release to regulation at tt and ss_cold, recorded in `doc/runs/` |
+| `make field-loss` | field loss and return with reset held high at tt and ss_cold, recorded in `doc/runs/` |
+| `make act-edge` | both hand-overs (first uncalibrated switching and calibrated ACT) swept across the field cycle at ff_hot, recorded in `doc/runs/` |
+| `make sweep` | `top` at tt with 10 mA over 2.3, 2.55 and 2.8 Vp and -20, 27 and 85 C, recorded in `doc/runs/` |
+| `make crossings` | each block's shortest testbench at the crossing corners, recorded in `doc/runs/` |
 | `make blocks` | the block testbenches `cmp_delay` and `ldo_dc` at `CORNER` (default tt) |
+
+## Drawn core
+
+`rect_core` (the bridge, both comparators and both trim DACs) is drawn by one Magic script,
+`layout/rect_core.tcl`, which places the kit's device generators and draws the wires by
+coordinates. The core measures 775.6 um by 460.1 um. The comparators and DACs are mirrored, the
+input devices of each comparator are interleaved finger by finger with a dummy at each end, the
+DAC unit sources form a common-centroid array with dummies, the bridge switches sit in guard
+rings, and the decoupling capacitors sit at the pMOS sources inside the core.
+
+![rect_core](doc/rect_core.png)
+
+The straps between the pads and the core are resistors of the top level, `ip/skorect.sp`, with
+the values that `make layout` prints from the drawn geometry:
+
+| Strap | Layer | Length x width | Resistance |
+|---|---|---|---|
+| AC1, AC2 | TopMetal2, 2 stripes | 340.1 um x 56 um | 0.0668 ohm |
+| VRECT | TopMetal2 | 21.4 um x 28 um | 0.0084 ohm |
+| VSS (S1, S2) | TopMetal1, 3 stripes | 337.9 um x 63.9 um | 0.0952 ohm |
+
+`signoff run signoff/rect_core.toml` checks the drawn core: DRC in the kit's KLayout deck, LVS
+in netgen, capacitance-only extraction, and the comparator delays of the extracted core
+(`core_delay`). In this release the whole-circuit rows still simulate the core's schematic,
+because the extracted comparators miss their delay budget and one `top` point on the extracted
+core took 32 minutes (see `signoff/pending`).
 
 ## Ports
 
@@ -139,8 +169,9 @@ starts again when RDY returns.
 | `ip/` | one SPICE subcircuit a block; `skorect.sp` is the top level |
 | `rtl/` | the calibration logic, its cosimulation wrapper and its testbenches |
 | `benches/` | the ngspice testbenches |
+| `layout/` | the Magic script that draws `rect_core`, and its make rules |
 | `skorect/` | the offset measurement that the `calib` testbench runs |
 | `signoff/` | the configuration, the locked limits and corners, and the open items |
 | `scripts/` | configurations and scripts of the review runs and block testbenches |
 | `doc/` | design review, design notes, datasheet and recorded runs |
-| `tests/` | tests of the measurement code; `tests/cases/` holds the inputs that they write |
+| `tests/` | tests of the measurement code; `tests/cases/` holds the inputs that they write, and `tests/faults/` the planted faults that `signoff run` applies to a copy |
