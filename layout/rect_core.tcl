@@ -337,7 +337,7 @@ proc contact_drop {x y yt} {
 # The first nets of order get the first spines in that order. TRA and TRB take the outer tracks
 # of a channel and spines with a supply between them, because their coupling acts across the
 # first stage of the comparator.
-proc rows {name rowlist {order {}}} {
+proc rows {name rowlist {order {}} {local {}} {down {}}} {
     set gap 1.0
     global geometry pitch tracks
     array unset tracks
@@ -419,10 +419,59 @@ proc rows {name rowlist {order {}}} {
         set y [expr {$y + $height + 2.0 + ([llength $g] + [llength $next]) * $pitch + 0.6}]
     }
 
-    # tracks to the spines, spines joined over every track of their net
-    set xs [expr {$xmax + 1.0}]
+    # local nets first: each spine near the middle of its uses, in the first free column
     set spines {}
+    set columns {}
+    foreach net $local {
+        if {![info exists tracks($net)]} continue
+        set ys {}
+        set xs {}
+        foreach use $tracks($net) {
+            lassign $use yt x
+            if {$yt ni $ys} {lappend ys $yt}
+            lappend xs $x
+            dict lappend start $net,$yt $x
+        }
+        set ys [lsort -real $ys]
+        set y1 [lindex $ys 0]
+        set y2 [lindex $ys end]
+        if {[llength $ys] == 1 && $net ni $down} {
+            set xs [dict get $start $net,$y1]
+            wire m3 0.3 [tcl::mathfunc::min {*}$xs] $y1 [tcl::mathfunc::max {*}$xs] $y1
+            continue
+        }
+        set xs [lsort -real $xs]
+        set xd [lindex $xs [expr {[llength $xs] / 2}]]
+        set reach [expr {$net in $down ? 0.0 : $y1}]
+        for {set k 0} {$k < 4000} {incr k} {
+            set xc [expr {round(($xd + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1) * 100.0) / 100.0}]
+            if {$xc < 0.5 || $xc > $xmax - 0.5} continue
+            set free 1
+            foreach column $columns {
+                lassign $column cx cy1 cy2
+                if {abs($cx - $xc) < 0.8 && $cy1 < $y2 + 1.0 && $cy2 > $reach - 1.0} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        lappend columns [list $xc $reach $y2]
+        foreach yt $ys {
+            set ends [concat [dict get $start $net,$yt] $xc]
+            wire m3 0.3 [tcl::mathfunc::min {*}$ends] $yt [tcl::mathfunc::max {*}$ends] $yt
+            post 3 4 $xc $yt
+        }
+        wire m4 0.4 $xc $y1 $xc $y2
+        dict set spines $net [list $xc $y1 $y2]
+    }
+
+    # the other nets on tracks to spines right of the rows, joined over every track of their net
+    set xs [expr {$xmax + 1.0}]
     set names [lsort [array names tracks]]
+    foreach net $local {
+        set names [lsearch -all -inline -not -exact $names $net]
+    }
     foreach net [lreverse $order] {
         if {$net in $names} {set names [concat $net [lsearch -all -inline -not -exact $names $net]]}
     }
@@ -558,9 +607,20 @@ set cmp_rows [list \
      {p_4 NGI DN VRECT VRECT}} \
     {{p_12x4 NG NGI VRECT VRECT} {p_8x16 GATE PG VRECT VRECT} {p_8 PK ENB VRECT VRECT}
      {p_8 GATE CMPBO PK VRECT}}]
-# The first-stage output and the gain stage sit at the row ends next to the spines, and their
-# spines come first, because OUT is driven by a 2 um pMOS and its wire set both delays.
-set cmp_spines [rows cmp_cg $cmp_rows {TRA VSS TRB VRECT OUT D CMPB CMPBO}]
+# Rows in signal order, inputs to the output stage, so that each stage of the driver chain
+# lies next to the one it drives. Inner nets get short spines among the devices, the driver
+# chain first; the ports keep spines right of the rows. TRB leaves at the bottom, to the DAC.
+set cmp_rows [lmap index {3 5 4 6 7 1 8 2 0} {lindex $cmp_rows $index}]
+set cmp_ports {SENSE VRECT VSS VDD IB TRA CAL ACT GATE C}
+set inner {OUT D CMPB CMPBO CMP PG NGI NG N25 N27 TRB}
+foreach row $cmp_rows {
+    foreach dev $row {
+        foreach net [lrange $dev 1 end] {
+            if {$net ni $cmp_ports && $net ni $inner} {lappend inner $net}
+        }
+    }
+}
+set cmp_spines [rows cmp_cg $cmp_rows {TRA VSS VRECT} $inner TRB]
 
 # port spines extended to the top of the cell, where the core reaches them
 proc spine_span {spines top nets} {
@@ -594,7 +654,6 @@ post 4 5 $x_vss [expr {$cap_y - 8.0}]
 set cmp_top [expr {$cap_y + 15.0}]
 # TRB leaves the cell at the bottom, to the DAC below, so its spine is not extended; a port
 # spine of the first stage output loaded it with 200 fF and doubled the delay.
-set cmp_ports {SENSE VRECT VSS VDD IB TRA CAL ACT GATE C}
 spine_span $cmp_spines $cmp_top $cmp_ports
 foreach net $cmp_ports {
     lassign [dict get $cmp_spines $net] x y1 y2
