@@ -337,7 +337,7 @@ proc contact_drop {x y yt} {
 # The first nets of order get the first spines in that order. TRA and TRB take the outer tracks
 # of a channel and spines with a supply between them, because their coupling acts across the
 # first stage of the comparator.
-proc rows {name rowlist {order {}} {local {}} {down {}}} {
+proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
     set gap 1.0
     global geometry pitch tracks
     array unset tracks
@@ -420,6 +420,7 @@ proc rows {name rowlist {order {}} {local {}} {down {}}} {
     }
 
     # local nets first: each spine near the middle of its uses, in the first free column
+    # Spines of the nets in apart keep twice the pitch from their neighbours, to halve the coupling.
     set spines {}
     set columns {}
     foreach net $local {
@@ -448,15 +449,16 @@ proc rows {name rowlist {order {}} {local {}} {down {}}} {
             if {$xc < 0.5 || $xc > $xmax - 0.5} continue
             set free 1
             foreach column $columns {
-                lassign $column cx cy1 cy2
-                if {abs($cx - $xc) < 0.8 && $cy1 < $y2 + 1.0 && $cy2 > $reach - 1.0} {
+                lassign $column cx cy1 cy2 other
+                set space [expr {$net in $apart || $other in $apart ? 1.6 : 0.8}]
+                if {abs($cx - $xc) < $space && $cy1 < $y2 + 1.0 && $cy2 > $reach - 1.0} {
                     set free 0
                     break
                 }
             }
             if {$free} break
         }
-        lappend columns [list $xc $reach $y2]
+        lappend columns [list $xc $reach $y2 $net]
         foreach yt $ys {
             set ends [concat [dict get $start $net,$yt] $xc]
             wire m3 0.3 [tcl::mathfunc::min {*}$ends] $yt [tcl::mathfunc::max {*}$ends] $yt
@@ -515,7 +517,19 @@ foreach line [lreverse $plan] {
 }
 set rowlist {}
 
-# inverters for the bit complements, then the switches
+# unit rows
+foreach line $plan {
+    set row [list {u_dac VRECT VRECT VRECT VRECT}]
+    foreach unit $line {
+        set drain [dict get {R ID 4 N4 3 N3 2 N2 1 N1 0 N0 C NC} $unit]
+        lappend row [list u_dac $drain ID VRECT VRECT]
+    }
+    lappend row {u_dac VRECT VRECT VRECT VRECT}
+    lappend rowlist $row
+}
+
+# inverters for the bit complements, then the switches at the top, where TRA and TRB leave
+# for the comparator
 set row {}
 foreach bit {0 1 2 3 4} {lappend row [list n_inv TB$bit T$bit VSS VSS]}
 lappend row [list n_inv CALB CAL VSS VSS]
@@ -527,15 +541,6 @@ foreach bit {0 1 2 3 4} {
 }
 lappend row [list p_inv CALB CAL VRECT VRECT] [list p_sw NC CALB TRB VRECT]
 lappend rowlist $row
-foreach line $plan {
-    set row [list {u_dac VRECT VRECT VRECT VRECT}]
-    foreach unit $line {
-        set drain [dict get {R ID 4 N4 3 N3 2 N2 1 N1 0 N0 C NC} $unit]
-        lappend row [list u_dac $drain ID VRECT VRECT]
-    }
-    lappend row {u_dac VRECT VRECT VRECT VRECT}
-    lappend rowlist $row
-}
 set dac_spines [rows trim_dac $rowlist {TRA VSS TRB VRECT}]
 foreach net {VRECT VSS ID TRA TRB CAL T0 T1 T2 T3 T4} {
     lassign [dict get $dac_spines $net] x y1 y2
@@ -608,9 +613,9 @@ set cmp_rows [list \
     {{p_12x4 NG NGI VRECT VRECT} {p_8x16 GATE PG VRECT VRECT} {p_8 PK ENB VRECT VRECT}
      {p_8 GATE CMPBO PK VRECT}}]
 # Rows in signal order, inputs to the output stage, so that each stage of the driver chain
-# lies next to the one it drives. Inner nets get short spines among the devices, the driver
+# lies next to the one it drives. The level shifter on CMP sits among the stages that CMP spans. Inner nets get short spines among the devices, the driver
 # chain first; the ports keep spines right of the rows. TRB leaves at the bottom, to the DAC.
-set cmp_rows [lmap index {3 5 4 6 7 1 8 2 0} {lindex $cmp_rows $index}]
+set cmp_rows [lmap index {3 5 4 6 0 7 2 1 8} {lindex $cmp_rows $index}]
 set cmp_ports {SENSE VRECT VSS VDD IB TRA CAL ACT GATE C}
 set inner {OUT D CMPB CMPBO CMP PG NGI NG N25 N27 TRB}
 foreach row $cmp_rows {
@@ -620,7 +625,7 @@ foreach row $cmp_rows {
         }
     }
 }
-set cmp_spines [rows cmp_cg $cmp_rows {TRA VSS VRECT} $inner TRB]
+set cmp_spines [rows cmp_cg $cmp_rows {TRA VSS VRECT} $inner TRB [lrange $inner 0 10]]
 
 # port spines extended to the top of the cell, where the core reaches them
 proc spine_span {spines top nets} {
