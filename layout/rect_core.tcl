@@ -336,7 +336,8 @@ proc contact_drop {x y yt} {
 # place rows bottom-up; each row is a list of {cell D G S B}
 # The first nets of order get the first spines in that order. TRA and TRB take the outer tracks
 # of a channel and spines with a supply between them, because their coupling acts across the
-# first stage of the comparator.
+# first stage of the comparator. An empty track (~) lies beside TRB, whose wire sets the
+# turn-off delay.
 proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
     set gap 1.0
     global geometry pitch tracks
@@ -358,7 +359,7 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
             set nets [set $chan]
             if {"TRA" in $nets && "TRB" in $nets} {
                 set nets [lsearch -all -inline -not -regexp $nets {^TR[AB]$}]
-                set $chan [concat TRA $nets TRB]
+                set $chan [concat TRA $nets ~ TRB]
             }
         }
         lappend below $sd
