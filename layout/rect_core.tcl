@@ -590,7 +590,7 @@ lappend inputs {n_in VSS VSS VSS VSS}
 set cmp_rows [list \
     {{p_inv CD CMP VDD VDD} {p_2 C CD VDD VDD}} \
     {{n_8x4 PG CMP N25 VSS} {n_8x4 N25 UP VSS VSS} {n_12x2 NGI CMPBO N27 VSS} {n_12x2 N27 DN VSS VSS}
-     {n_sw NG NGI VSS VSS} {n_10x10 GATE NG VSS VSS} {n_10x2 GATE ENB VSS VSS} {n_sw GATE CMPB VSS VSS}
+     {n_sw NG NGI VSS VSS} {n_10x10 GATE NG VSS VSS} {n_10x2 GATE ENB VSS VSS}
      {n_inv CD CMP VSS VSS} {n_1 C CD VSS VSS}} \
     {{n_1l GL GATE VSS VSS} {n_2 GHI GL VSS VSS} {n_2 GLO GATE VSS VSS} {n_1l PGL PG VSS VSS}
      {n_1 UP ENB VSS VSS} {n_1 UP NG VSS VSS} {n_sw UP GHI VSS VSS} {n_2 DN GLO VSS VSS}
@@ -600,23 +600,23 @@ set cmp_rows [list \
     {{n_inv CALB CAL VSS VSS} {n_1 ENB EN NACT VSS} {n_1 ENB CMPB NACT VSS} {n_1 NACT ACT VSS VSS}
      {n_inv EN ENB VSS VSS} {n_2 CMP CMPB VSS VSS} {n_4 CLG CLG TRA VSS} {n_4 VRECT CLG TRB VSS}
      {n_1 TRB TRB VSS VSS} {n_2 D TRA VSS VSS} {n_6 OUT TRB VSS VSS} {n_3 CMPB OUT VSS VSS}
-     {n_1 CMPBO OUT VSS VSS}} \
+     {n_1 CMPBO OUT VSS VSS} {n_sw GATE CMPB VSS VSS}} \
     $inputs \
     {{p_inv CALB CAL VRECT VRECT} {p_inv ENB ACT VRECT VRECT} {p_inv PEN EN VRECT VRECT}
      {p_inv ENB CMPB PEN VRECT} {p_inv EN ENB VRECT VRECT} {p_6x2 CMP CMPB VRECT VRECT}
      {p_4l IB IB VRECT VRECT} {p_4l TRA IB VRECT VRECT} {p_4l TRB IB VRECT VRECT} {p_04l CLG IB VRECT VRECT}
      {p_12l LD IB VRECT VRECT} {p_05 TRB GL LD VRECT} {p_4 D D VRECT VRECT} {p_2 OUT D VRECT VRECT}
-     {p_inv CMPB OUT VRECT VRECT} {p_6 CMPBO OUT VRECT VRECT}} \
+     {p_inv CMPB OUT VRECT VRECT} {p_6 CMPBO OUT VRECT VRECT}
+     {p_8 GATE CMPBO PK VRECT} {p_8 PK ENB VRECT VRECT}} \
     {{p_2 GL GATE VRECT VRECT} {p_4 GHI GL VRECT VRECT} {p_1l GLO GATE VRECT VRECT} {p_2 PGL PG VRECT VRECT}
      {p_4 P24A ENB VRECT VRECT} {p_4 P24B NG P24A VRECT} {p_4 UP GHI P24B VRECT} {p_4 PG CMP VRECT VRECT}
      {p_8x2 PG UP VRECT VRECT} {p_6 P26 GLO VRECT VRECT} {p_6 DN PGL P26 VRECT} {p_2 NGI CMPBO VRECT VRECT}
      {p_4 NGI DN VRECT VRECT}} \
-    {{p_12x4 NG NGI VRECT VRECT} {p_8x16 GATE PG VRECT VRECT} {p_8 PK ENB VRECT VRECT}
-     {p_8 GATE CMPBO PK VRECT}}]
+    {{p_12x4 NG NGI VRECT VRECT} {p_8x16 GATE PG VRECT VRECT}}]
 # Rows in signal order, inputs to the output stage, so that each stage of the driver chain
 # lies next to the one it drives. The level shifter on CMP sits among the stages that CMP spans. Inner nets get short spines among the devices, the driver
 # chain first; the ports keep spines right of the rows. TRB leaves at the bottom, to the DAC.
-set cmp_rows [lmap index {3 5 4 6 0 7 2 1 8} {lindex $cmp_rows $index}]
+set cmp_rows [lmap index {3 5 4 6 0 7 1 8 2} {lindex $cmp_rows $index}]
 set cmp_ports {SENSE VRECT VSS VDD IB TRA CAL ACT GATE C}
 set inner {OUT D CMPB CMPBO CMP PG NGI NG N25 N27 TRB}
 foreach row $cmp_rows {
