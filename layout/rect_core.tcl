@@ -335,9 +335,9 @@ proc contact_drop {x y yt} {
 
 # place rows bottom-up; each row is a list of {cell D G S B}
 # The first nets of order get the first spines in that order. TRA and TRB take the outer tracks
-# of a channel and spines with a supply between them, because their coupling acts across the
-# first stage of the comparator. An empty track (~) lies beside TRB, whose wire sets the
-# turn-off delay.
+# of a channel, because their coupling acts across the first stage of the comparator. TRB takes
+# the track nearest the row, with an empty track (~) beside it, because its wire sets the
+# turn-off delay. The nets of apart come next, so that their drops are short.
 proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
     set gap 1.0
     global geometry pitch tracks
@@ -357,10 +357,16 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
         }
         foreach chan {sd g} {
             set nets [set $chan]
+            set first {}
+            foreach net $apart {
+                if {$net in $nets && $net ne "TRB"} {lappend first $net}
+            }
+            set nets [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
             if {"TRA" in $nets && "TRB" in $nets} {
                 set nets [lsearch -all -inline -not -regexp $nets {^TR[AB]$}]
-                set $chan [concat TRA $nets ~ TRB]
+                set nets [concat TRB ~ $nets TRA]
             }
+            set $chan $nets
         }
         lappend below $sd
         lappend above $g
@@ -535,12 +541,14 @@ set row {}
 foreach bit {0 1 2 3 4} {lappend row [list n_inv TB$bit T$bit VSS VSS]}
 lappend row [list n_inv CALB CAL VSS VSS]
 lappend rowlist $row
+# The TRB switches end the row, next to the spines, because the wire on TRB sets the turn-off
+# delay of the comparator.
 set row {}
-foreach bit {0 1 2 3 4} {
-    lappend row [list p_inv TB$bit T$bit VRECT VRECT]
-    lappend row [list p_sw N$bit TB$bit TRA VRECT] [list p_sw N$bit T$bit TRB VRECT]
-}
-lappend row [list p_inv CALB CAL VRECT VRECT] [list p_sw NC CALB TRB VRECT]
+foreach bit {0 1 2 3 4} {lappend row [list p_inv TB$bit T$bit VRECT VRECT]}
+lappend row [list p_inv CALB CAL VRECT VRECT]
+foreach bit {0 1 2 3 4} {lappend row [list p_sw N$bit TB$bit TRA VRECT]}
+foreach bit {0 1 2 3 4} {lappend row [list p_sw N$bit T$bit TRB VRECT]}
+lappend row [list p_sw NC CALB TRB VRECT]
 lappend rowlist $row
 set dac_spines [rows trim_dac $rowlist {TRA VSS TRB VRECT}]
 foreach net {VRECT VSS ID TRA TRB CAL T0 T1 T2 T3 T4} {
@@ -590,7 +598,7 @@ lappend inputs {n_in VSS VSS VSS VSS}
 set cmp_rows [list \
     {{p_inv CD CMP VDD VDD} {p_2 C CD VDD VDD}} \
     {{n_8x4 PG CMP N25 VSS} {n_8x4 N25 UP VSS VSS} {n_12x2 NGI CMPBO N27 VSS} {n_12x2 N27 DN VSS VSS}
-     {n_sw NG NGI VSS VSS} {n_10x10 GATE NG VSS VSS} {n_10x2 GATE ENB VSS VSS}
+     {n_sw NG NGI VSS VSS} {n_10x10 GATE NG VSS VSS} {n_10x2 GATE ENB VSS VSS} {n_sw GATE CMPB VSS VSS}
      {n_inv CD CMP VSS VSS} {n_1 C CD VSS VSS}} \
     {{n_1l GL GATE VSS VSS} {n_2 GHI GL VSS VSS} {n_2 GLO GATE VSS VSS} {n_1l PGL PG VSS VSS}
      {n_1 UP ENB VSS VSS} {n_1 UP NG VSS VSS} {n_sw UP GHI VSS VSS} {n_2 DN GLO VSS VSS}
@@ -600,18 +608,17 @@ set cmp_rows [list \
     {{n_inv CALB CAL VSS VSS} {n_1 ENB EN NACT VSS} {n_1 ENB CMPB NACT VSS} {n_1 NACT ACT VSS VSS}
      {n_inv EN ENB VSS VSS} {n_2 CMP CMPB VSS VSS} {n_4 CLG CLG TRA VSS} {n_4 VRECT CLG TRB VSS}
      {n_1 TRB TRB VSS VSS} {n_2 D TRA VSS VSS} {n_6 OUT TRB VSS VSS} {n_3 CMPB OUT VSS VSS}
-     {n_1 CMPBO OUT VSS VSS} {n_sw GATE CMPB VSS VSS}} \
+     {n_1 CMPBO OUT VSS VSS}} \
     $inputs \
     {{p_inv CALB CAL VRECT VRECT} {p_inv ENB ACT VRECT VRECT} {p_inv PEN EN VRECT VRECT}
      {p_inv ENB CMPB PEN VRECT} {p_inv EN ENB VRECT VRECT} {p_6x2 CMP CMPB VRECT VRECT}
      {p_4l IB IB VRECT VRECT} {p_4l TRA IB VRECT VRECT} {p_4l TRB IB VRECT VRECT} {p_04l CLG IB VRECT VRECT}
      {p_12l LD IB VRECT VRECT} {p_05 TRB GL LD VRECT} {p_4 D D VRECT VRECT} {p_2 OUT D VRECT VRECT}
-     {p_inv CMPB OUT VRECT VRECT} {p_6 CMPBO OUT VRECT VRECT}
-     {p_8 GATE CMPBO PK VRECT} {p_8 PK ENB VRECT VRECT}} \
+     {p_inv CMPB OUT VRECT VRECT} {p_6 CMPBO OUT VRECT VRECT}} \
     {{p_2 GL GATE VRECT VRECT} {p_4 GHI GL VRECT VRECT} {p_1l GLO GATE VRECT VRECT} {p_2 PGL PG VRECT VRECT}
      {p_4 P24A ENB VRECT VRECT} {p_4 P24B NG P24A VRECT} {p_4 UP GHI P24B VRECT} {p_4 PG CMP VRECT VRECT}
      {p_8x2 PG UP VRECT VRECT} {p_6 P26 GLO VRECT VRECT} {p_6 DN PGL P26 VRECT} {p_2 NGI CMPBO VRECT VRECT}
-     {p_4 NGI DN VRECT VRECT}} \
+     {p_4 NGI DN VRECT VRECT} {p_8 GATE CMPBO PK VRECT} {p_8 PK ENB VRECT VRECT}} \
     {{p_12x4 NG NGI VRECT VRECT} {p_8x16 GATE PG VRECT VRECT}}]
 # Rows in signal order, inputs to the output stage, so that each stage of the driver chain
 # lies next to the one it drives. The level shifter on CMP sits among the stages that CMP spans. Inner nets get short spines among the devices, the driver
