@@ -344,7 +344,7 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
     array unset tracks
     load $name
 
-    # channel nets of every row, source/drain below and gate above
+    # channel nets of every row, source/drain below and gate above, in order of preference
     set below {}
     set above {}
     foreach row $rowlist {
@@ -364,7 +364,7 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
             set nets [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
             if {"TRA" in $nets && "TRB" in $nets} {
                 set nets [lsearch -all -inline -not -regexp $nets {^TR[AB]$}]
-                set nets [concat TRB ~ $nets TRA]
+                set nets [concat TRB $nets TRA]
             }
             set $chan $nets
         }
@@ -372,14 +372,102 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
         lappend above $g
     }
 
-    set y [expr {1.0 + [llength [lindex $below 0]] * $pitch}]
+    # device places along each row and the uses of every net, channel 2i below row i, 2i+1 above
     set xmax 0.0
     set index 0
-    foreach row $rowlist sd $below g $above {
+    foreach row $rowlist {
+        set x 0.0
+        foreach dev $row {
+            lassign $dev cell d gate s b
+            lassign $geometry($cell) type w l nf hx hy
+            set x [expr {$x + $hx}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [expr {$k % 2 ? $s : $d}]
+                lappend uses($net) [list [expr {2 * $index}] [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]]
+            }
+            lappend uses($b) [list [expr {2 * $index}] [expr {$x - $hx}]]
+            lappend uses($gate) [list [expr {2 * $index + 1}] $x]
+            set x [expr {$x + $hx + $gap}]
+        }
+        set xmax [expr {max($xmax, $x)}]
+        incr index
+    }
+
+    # local spines near the middle of their uses, each in the first column free over its channels
+    # Spines of the nets in apart keep twice the pitch from their neighbours, to halve the coupling.
+    set columns {}
+    foreach net $local {
+        if {![info exists uses($net)]} continue
+        set chans [lsort -integer -unique [lmap use $uses($net) {lindex $use 0}]]
+        if {[llength $chans] == 1 && $net ni $down} continue
+        set xs [lsort -real [lmap use $uses($net) {lindex $use 1}]]
+        set xd [lindex $xs [expr {[llength $xs] / 2}]]
+        set c1 [expr {$net in $down ? -1 : [lindex $chans 0]}]
+        set c2 [lindex $chans end]
+        for {set k 0} {$k < 4000} {incr k} {
+            set xc [expr {round(($xd + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1) * 100.0) / 100.0}]
+            if {$xc < 0.5 || $xc > $xmax - 0.5} continue
+            set free 1
+            foreach column $columns {
+                lassign $column cx cc1 cc2 other
+                set space [expr {$net in $apart || $other in $apart ? 1.6 : 0.8}]
+                if {abs($cx - $xc) < $space && $cc1 <= $c2 && $cc2 >= $c1} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        lappend columns [list $xc $c1 $c2 $net]
+        set spine_at($net) $xc
+    }
+
+    # tracks shared along a channel by nets whose spans do not meet, in order of preference
+    # TRB has the track beside it left empty, and TRA takes a track of its own outside the rest.
+    set channels {}
+    foreach sd $below g $above {lappend channels $sd $g}
+    set chan 0
+    foreach nets $channels {
+        set taken {}
+        set count 0
+        foreach net $nets {
+            set xs [lmap use $uses($net) {expr {[lindex $use 0] == $chan ? [lindex $use 1] : [continue]}}]
+            if {[info exists spine_at($net)]} {lappend xs $spine_at($net)}
+            set lo [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+            set hi [expr {$net in $local ? [tcl::mathfunc::max {*}$xs] + 1.0 : 1e9}]
+            set t 0
+            if {$net eq "TRA"} {
+                set t $count
+            } else {
+                while {1} {
+                    set free 1
+                    foreach span $taken {
+                        lassign $span ts tlo thi
+                        if {$ts == $t && $tlo < $hi && $thi > $lo} {set free 0}
+                        if {$net eq "TRB" && $ts == $t + 1 && $tlo < $hi && $thi > $lo} {set free 0}
+                    }
+                    if {$free} break
+                    incr t
+                }
+            }
+            lappend taken [list $t $lo $hi]
+            if {$net eq "TRB"} {lappend taken [list [expr {$t + 1}] $lo $hi]}
+            set track($chan,$net) $t
+            set count [expr {max($count, $t + ($net eq "TRB" ? 2 : 1))}]
+        }
+        set size($chan) $count
+        incr chan
+    }
+
+    set y [expr {1.0 + $size(0) * $pitch}]
+    set index 0
+    foreach row $rowlist {
         set height 0.0
         foreach dev $row {
             set height [expr {max($height, 2.0 * [lindex $geometry([lindex $dev 0]) 5])}]
         }
+        set cs [expr {2 * $index}]
+        set cg [expr {2 * $index + 1}]
         set x 0.0
         set is_p 0
         foreach dev $row {
@@ -394,12 +482,12 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
             for {set k 0} {$k <= $nf} {incr k} {
                 set xs [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
                 set net [expr {$k % 2 ? $s : $d}]
-                set yt [expr {$y - 1.0 - [lsearch $sd $net] * $pitch}]
+                set yt [expr {$y - 1.0 - $track($cs,$net) * $pitch}]
                 contact_drop $xs [expr {$yc - 0.095}] $yt
                 lappend tracks($net) [list $yt $xs]
             }
             set xr [expr {$x - $hx}]
-            set yt [expr {$y - 1.0 - [lsearch $sd $b] * $pitch}]
+            set yt [expr {$y - 1.0 - $track($cs,$b) * $pitch}]
             rect m1 [expr {$xr - 0.15}] [expr {$y - 0.15}] [expr {$xr + 0.15}] [expr {$y + 0.15}]
             rect via1 [expr {$xr - 0.1}] [expr {$y - 0.1}] [expr {$xr + 0.1}] [expr {$y + 0.1}]
             drop $xr $y $yt
@@ -411,61 +499,39 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
                 set half [expr {$nf / 2.0 * ($l + 0.38)}]
                 rect m2 [expr {$x - $half}] [expr {$yg - 0.2}] [expr {$x + $half}] [expr {$yg + 0.2}]
             }
-            set yt [expr {$y + $height + 1.0 + [lsearch $g $gate] * $pitch}]
+            set yt [expr {$y + $height + 1.0 + $track($cg,$gate) * $pitch}]
             drop $x $yg $yt
             lappend tracks($gate) [list $yt $x]
 
             set x [expr {$x + $hx + $gap}]
         }
         if {$is_p} {rect nwell -0.8 [expr {$y - 0.8}] [expr {$x - $gap + 0.8}] [expr {$y + $height + 0.8}]}
-        set xmax [expr {max($xmax, $x)}]
 
         # next row above the gate channel and the next source/drain channel
         incr index
-        set next [lindex $below $index]
-        set y [expr {$y + $height + 2.0 + ([llength $g] + [llength $next]) * $pitch + 0.6}]
+        set next [expr {[info exists size([expr {$cg + 1}])] ? $size([expr {$cg + 1}]) : 0}]
+        set y [expr {$y + $height + 2.0 + ($size($cg) + $next) * $pitch + 0.6}]
     }
 
-    # local nets first: each spine near the middle of its uses, in the first free column
-    # Spines of the nets in apart keep twice the pitch from their neighbours, to halve the coupling.
+    # local nets: tracks to their spines, or a track alone for a net in one channel
     set spines {}
-    set columns {}
     foreach net $local {
         if {![info exists tracks($net)]} continue
         set ys {}
-        set xs {}
         foreach use $tracks($net) {
             lassign $use yt x
             if {$yt ni $ys} {lappend ys $yt}
-            lappend xs $x
             dict lappend start $net,$yt $x
         }
         set ys [lsort -real $ys]
         set y1 [lindex $ys 0]
         set y2 [lindex $ys end]
-        if {[llength $ys] == 1 && $net ni $down} {
+        if {![info exists spine_at($net)]} {
             set xs [dict get $start $net,$y1]
             wire m3 0.3 [tcl::mathfunc::min {*}$xs] $y1 [tcl::mathfunc::max {*}$xs] $y1
             continue
         }
-        set xs [lsort -real $xs]
-        set xd [lindex $xs [expr {[llength $xs] / 2}]]
-        set reach [expr {$net in $down ? 0.0 : $y1}]
-        for {set k 0} {$k < 4000} {incr k} {
-            set xc [expr {round(($xd + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1) * 100.0) / 100.0}]
-            if {$xc < 0.5 || $xc > $xmax - 0.5} continue
-            set free 1
-            foreach column $columns {
-                lassign $column cx cy1 cy2 other
-                set space [expr {$net in $apart || $other in $apart ? 1.6 : 0.8}]
-                if {abs($cx - $xc) < $space && $cy1 < $y2 + 1.0 && $cy2 > $reach - 1.0} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} break
-        }
-        lappend columns [list $xc $reach $y2 $net]
+        set xc $spine_at($net)
         foreach yt $ys {
             set ends [concat [dict get $start $net,$yt] $xc]
             wire m3 0.3 [tcl::mathfunc::min {*}$ends] $yt [tcl::mathfunc::max {*}$ends] $yt
