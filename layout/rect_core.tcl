@@ -334,11 +334,13 @@ proc contact_drop {x y yt} {
 }
 
 # place rows bottom-up; each row is a list of {cell D G S B}
-# The first nets of order get the first spines in that order. TRA and TRB take the outer tracks
-# of a channel, because their coupling acts across the first stage of the comparator. TRB takes
-# the track nearest the row, with an empty track (~) beside it, because its wire sets the
-# turn-off delay. The nets of apart come next, so that their drops are short.
-proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
+# Nets in local get short spines among the devices. A net in down keeps its column clear to the
+# bottom of the cell, and a net in up gets a spine even in one channel, because both leave the
+# cell by it. The other nets get spines right of the rows, the nets of order first. In every
+# channel TRB takes the track nearest the row and the track beside it stays empty, because its
+# wire sets the turn-off delay. The nets of apart come next, and TRA takes the outermost track,
+# away from TRB.
+proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}} {up {}}} {
     set gap 1.0
     global geometry pitch tracks
     array unset tracks
@@ -399,11 +401,11 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
     foreach net $local {
         if {![info exists uses($net)]} continue
         set chans [lsort -integer -unique [lmap use $uses($net) {lindex $use 0}]]
-        if {[llength $chans] == 1 && $net ni $down} continue
+        if {[llength $chans] == 1 && $net ni $down && $net ni $up} continue
         set xs [lsort -real [lmap use $uses($net) {lindex $use 1}]]
         set xd [lindex $xs [expr {[llength $xs] / 2}]]
         set c1 [expr {$net in $down ? -1 : [lindex $chans 0]}]
-        set c2 [lindex $chans end]
+        set c2 [expr {$net in $up ? 1000 : [lindex $chans end]}]
         for {set k 0} {$k < 4000} {incr k} {
             set xc [expr {round(($xd + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1) * 100.0) / 100.0}]
             if {$xc < 0.5 || $xc > $xmax - 0.5} continue
@@ -537,6 +539,7 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}}} {
             wire m3 0.3 [tcl::mathfunc::min {*}$ends] $yt [tcl::mathfunc::max {*}$ends] $yt
             post 3 4 $xc $yt
         }
+        if {$net in $up} {set y2 [expr {$y2 + 1.0}]}
         wire m4 0.4 $xc $y1 $xc $y2
         dict set spines $net [list $xc $y1 $y2]
     }
@@ -607,8 +610,8 @@ set row {}
 foreach bit {0 1 2 3 4} {lappend row [list n_inv TB$bit T$bit VSS VSS]}
 lappend row [list n_inv CALB CAL VSS VSS]
 lappend rowlist $row
-# The TRB switches end the row, next to the spines, because the wire on TRB sets the turn-off
-# delay of the comparator.
+# The TRB switches end the row, and TRB rises on a spine of its own among them, towards the
+# comparator input above, because the wire on TRB sets the turn-off delay of the comparator.
 set row {}
 foreach bit {0 1 2 3 4} {lappend row [list p_inv TB$bit T$bit VRECT VRECT]}
 lappend row [list p_inv CALB CAL VRECT VRECT]
@@ -616,7 +619,7 @@ foreach bit {0 1 2 3 4} {lappend row [list p_sw N$bit TB$bit TRA VRECT]}
 foreach bit {0 1 2 3 4} {lappend row [list p_sw N$bit T$bit TRB VRECT]}
 lappend row [list p_sw NC CALB TRB VRECT]
 lappend rowlist $row
-set dac_spines [rows trim_dac $rowlist {TRA VSS TRB VRECT}]
+set dac_spines [rows trim_dac $rowlist {TRA VSS VRECT} TRB {} {} TRB]
 foreach net {VRECT VSS ID TRA TRB CAL T0 T1 T2 T3 T4} {
     lassign [dict get $dac_spines $net] x y1 y2
     pin $net m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
