@@ -16,11 +16,11 @@ XCORE ACD1 ACD2 VRECT VSS VDD IB1 IB2 ID1 ID2 CAL_H ACT_H
 + T1_0_H T1_1_H T1_2_H T1_3_H T1_4_H T2_0_H T2_1_H T2_2_H T2_3_H T2_4_H C1 C2 SP S1 S2 rect_core
 
 * straps between the pads and the core, as drawn in layout/rect_core.tcl (TopVia arrays not counted)
-XRAC1 AC1 ACD1 wire_res r=0.0616  $ TopMetal2 313.7 um x 56 um in 2 stripes, 5.60 sq x 11 mohm
-XRAC2 AC2 ACD2 wire_res r=0.0616  $ as XRAC1
+XRAC1 AC1 ACD1 wire_res r=0.0622  $ TopMetal2 316.7 um x 56 um in 2 stripes, 5.66 sq x 11 mohm
+XRAC2 AC2 ACD2 wire_res r=0.0622  $ as XRAC1
 XRVRECT SP VRECT wire_res r=0.0084  $ TopMetal2 21.4 um x 28 um, 0.76 sq x 11 mohm
-XRVSS1 S1 VSS wire_res r=0.0877  $ TopMetal1 311.5 um x 63.9 um in 3 stripes, 4.87 sq x 18 mohm
-XRVSS2 S2 VSS wire_res r=0.0877  $ as XRVSS1
+XRVSS1 S1 VSS wire_res r=0.0886  $ TopMetal1 314.5 um x 63.9 um in 3 stripes, 4.92 sq x 18 mohm
+XRVSS2 S2 VSS wire_res r=0.0886  $ as XRVSS1
 
 * bias and regulator
 XBIAS VRECT VSS VDD VREF IB1 IB2 ID1 ID2 IBL RDYH RDY HI bias

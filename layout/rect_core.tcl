@@ -337,11 +337,12 @@ proc contact_drop {x y yt} {
 # Nets in local get short spines among the devices. A net in down keeps its column clear to the
 # bottom of the cell, and a net in up gets a spine even in one channel, because both leave the
 # cell by it. The other nets get spines right of the rows, the nets of order first. In every
-# channel TRB takes the track nearest the row and the track beside it stays empty, because its
-# wire sets the turn-off delay. The nets of apart come next, and TRA takes the outermost track,
-# away from TRB.
+# channel TRB takes the track nearest the row, the nets of apart come next, and TRA takes the
+# outermost track, away from TRB. The track beside TRB, D and OUT stays empty, because the wire
+# on these weakly driven nodes of the first stage sets both delays.
 proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}} {up {}}} {
     set gap 1.0
+    set spaced {TRB D OUT}
     global geometry pitch tracks
     array unset tracks
     load $name
@@ -425,7 +426,8 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}} {up {}}} {
     }
 
     # tracks shared along a channel by nets whose spans do not meet, in order of preference
-    # TRB has the track beside it left empty, and TRA takes a track of its own outside the rest.
+    # TRB, D and OUT have the track beside them left empty, and TRA takes a track of its own
+    # outside the rest.
     set channels {}
     foreach sd $below g $above {lappend channels $sd $g}
     set chan 0
@@ -446,16 +448,16 @@ proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}} {up {}}} {
                     foreach span $taken {
                         lassign $span ts tlo thi
                         if {$ts == $t && $tlo < $hi && $thi > $lo} {set free 0}
-                        if {$net eq "TRB" && $ts == $t + 1 && $tlo < $hi && $thi > $lo} {set free 0}
+                        if {$net in $spaced && $ts == $t + 1 && $tlo < $hi && $thi > $lo} {set free 0}
                     }
                     if {$free} break
                     incr t
                 }
             }
             lappend taken [list $t $lo $hi]
-            if {$net eq "TRB"} {lappend taken [list [expr {$t + 1}] $lo $hi]}
+            if {$net in $spaced} {lappend taken [list [expr {$t + 1}] $lo $hi]}
             set track($chan,$net) $t
-            set count [expr {max($count, $t + ($net eq "TRB" ? 2 : 1))}]
+            set count [expr {max($count, $t + ($net in $spaced ? 2 : 1))}]
         }
         set size($chan) $count
         incr chan
