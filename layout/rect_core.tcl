@@ -691,9 +691,11 @@ set cmp_rows [list \
      {p_8x2 PG UP VRECT VRECT} {p_6 P26 GLO VRECT VRECT} {p_6 DN PGL P26 VRECT} {p_2 NGI CMPBO VRECT VRECT}
      {p_4 NGI DN VRECT VRECT} {p_8 GATE CMPBO PK VRECT} {p_8 PK ENB VRECT VRECT}} \
     {{p_12x4 NG NGI VRECT VRECT} {p_8x16 GATE PG VRECT VRECT}}]
-# Rows in signal order, inputs to the output stage, so that each stage of the driver chain
-# lies next to the one it drives. The level shifter on CMP sits among the stages that CMP spans. Inner nets get short spines among the devices, the driver
-# chain first; the ports keep spines right of the rows. TRB leaves at the bottom, to the DAC.
+# Rows in signal order, from the input switches to the output stage, so that each stage of the
+# driver chain lies next to the one it drives. The level shifter sits among the rows that CMP
+# spans anyway, and the gate level sense on top. Inner nets get short spines among the devices,
+# the driver chain first, and the ports keep spines right of the rows. TRB leaves at the bottom,
+# to the DAC.
 set cmp_rows [lmap index {3 5 4 6 0 7 1 8 2} {lindex $cmp_rows $index}]
 set cmp_ports {SENSE VRECT VSS VDD IB TRA CAL ACT GATE C}
 set inner {OUT D CMPB CMPBO CMP PG NGI NG N25 N27 TRB}
