@@ -334,16 +334,20 @@ proc contact_drop {x y yt} {
 }
 
 # place rows bottom-up; each row is a list of {cell D G S B}
-# The first nets of order get the first spines in that order. TRA and TRB take the outer tracks
-# of a channel and spines with a supply between them, because their coupling acts across the
-# first stage of the comparator.
-proc rows {name rowlist {order {}}} {
+# Nets in local get short spines among the devices. A net in down keeps its column clear to the
+# bottom of the cell, and a net in up gets a spine even in one channel, because both leave the
+# cell by it. The other nets get spines right of the rows, the nets of order first. In every
+# channel TRB takes the track nearest the row, the nets of apart come next, and TRA takes the
+# outermost track, away from TRB. The track beside TRB, D and OUT stays empty, because the wire
+# on these weakly driven nodes of the first stage sets both delays.
+proc rows {name rowlist {order {}} {local {}} {down {}} {apart {}} {up {}}} {
     set gap 1.0
+    set spaced {TRB D OUT}
     global geometry pitch tracks
     array unset tracks
     load $name
 
-    # channel nets of every row, source/drain below and gate above
+    # channel nets of every row, source/drain below and gate above, in order of preference
     set below {}
     set above {}
     foreach row $rowlist {
@@ -356,23 +360,118 @@ proc rows {name rowlist {order {}}} {
         }
         foreach chan {sd g} {
             set nets [set $chan]
+            set first {}
+            foreach net $apart {
+                if {$net in $nets && $net ne "TRB"} {lappend first $net}
+            }
+            set nets [concat $first [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
             if {"TRA" in $nets && "TRB" in $nets} {
                 set nets [lsearch -all -inline -not -regexp $nets {^TR[AB]$}]
-                set $chan [concat TRA $nets TRB]
+                set nets [concat TRB $nets TRA]
             }
+            set $chan $nets
         }
         lappend below $sd
         lappend above $g
     }
 
-    set y [expr {1.0 + [llength [lindex $below 0]] * $pitch}]
+    # device places along each row and the uses of every net, channel 2i below row i, 2i+1 above
     set xmax 0.0
     set index 0
-    foreach row $rowlist sd $below g $above {
+    foreach row $rowlist {
+        set x 0.0
+        foreach dev $row {
+            lassign $dev cell d gate s b
+            lassign $geometry($cell) type w l nf hx hy
+            set x [expr {$x + $hx}]
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [expr {$k % 2 ? $s : $d}]
+                lappend uses($net) [list [expr {2 * $index}] [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]]
+            }
+            lappend uses($b) [list [expr {2 * $index}] [expr {$x - $hx}]]
+            lappend uses($gate) [list [expr {2 * $index + 1}] $x]
+            set x [expr {$x + $hx + $gap}]
+        }
+        set xmax [expr {max($xmax, $x)}]
+        incr index
+    }
+
+    # local spines near the middle of their uses, each in the first column free over its channels
+    # Spines of the nets in apart keep twice the pitch from their neighbours, to halve the coupling.
+    set columns {}
+    foreach net $local {
+        if {![info exists uses($net)]} continue
+        set chans [lsort -integer -unique [lmap use $uses($net) {lindex $use 0}]]
+        if {[llength $chans] == 1 && $net ni $down && $net ni $up} continue
+        set xs [lsort -real [lmap use $uses($net) {lindex $use 1}]]
+        set xd [lindex $xs [expr {[llength $xs] / 2}]]
+        set c1 [expr {$net in $down ? -1 : [lindex $chans 0]}]
+        set c2 [expr {$net in $up ? 1000 : [lindex $chans end]}]
+        for {set k 0} {$k < 4000} {incr k} {
+            set xc [expr {round(($xd + ($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.1) * 100.0) / 100.0}]
+            if {$xc < 0.5 || $xc > $xmax - 0.5} continue
+            set free 1
+            foreach column $columns {
+                lassign $column cx cc1 cc2 other
+                set space [expr {$net in $apart || $other in $apart ? 1.6 : 0.8}]
+                if {abs($cx - $xc) < $space && $cc1 <= $c2 && $cc2 >= $c1} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        lappend columns [list $xc $c1 $c2 $net]
+        set spine_at($net) $xc
+    }
+
+    # tracks shared along a channel by nets whose spans do not meet, in order of preference
+    # TRB, D and OUT have the track beside them left empty, and TRA takes a track of its own
+    # outside the rest.
+    set channels {}
+    foreach sd $below g $above {lappend channels $sd $g}
+    set chan 0
+    foreach nets $channels {
+        set taken {}
+        set count 0
+        foreach net $nets {
+            set xs [lmap use $uses($net) {expr {[lindex $use 0] == $chan ? [lindex $use 1] : [continue]}}]
+            if {[info exists spine_at($net)]} {lappend xs $spine_at($net)}
+            set lo [expr {[tcl::mathfunc::min {*}$xs] - 1.0}]
+            set hi [expr {$net in $local ? [tcl::mathfunc::max {*}$xs] + 1.0 : 1e9}]
+            set t 0
+            if {$net eq "TRA"} {
+                set t $count
+            } else {
+                while {1} {
+                    set free 1
+                    foreach span $taken {
+                        lassign $span ts tlo thi
+                        if {$ts == $t && $tlo < $hi && $thi > $lo} {set free 0}
+                        if {$net in $spaced && $ts == $t + 1 && $tlo < $hi && $thi > $lo} {set free 0}
+                    }
+                    if {$free} break
+                    incr t
+                }
+            }
+            lappend taken [list $t $lo $hi]
+            if {$net in $spaced} {lappend taken [list [expr {$t + 1}] $lo $hi]}
+            set track($chan,$net) $t
+            set count [expr {max($count, $t + ($net in $spaced ? 2 : 1))}]
+        }
+        set size($chan) $count
+        incr chan
+    }
+
+    set y [expr {1.0 + $size(0) * $pitch}]
+    set index 0
+    foreach row $rowlist {
         set height 0.0
         foreach dev $row {
             set height [expr {max($height, 2.0 * [lindex $geometry([lindex $dev 0]) 5])}]
         }
+        set cs [expr {2 * $index}]
+        set cg [expr {2 * $index + 1}]
         set x 0.0
         set is_p 0
         foreach dev $row {
@@ -387,12 +486,12 @@ proc rows {name rowlist {order {}}} {
             for {set k 0} {$k <= $nf} {incr k} {
                 set xs [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}]
                 set net [expr {$k % 2 ? $s : $d}]
-                set yt [expr {$y - 1.0 - [lsearch $sd $net] * $pitch}]
+                set yt [expr {$y - 1.0 - $track($cs,$net) * $pitch}]
                 contact_drop $xs [expr {$yc - 0.095}] $yt
                 lappend tracks($net) [list $yt $xs]
             }
             set xr [expr {$x - $hx}]
-            set yt [expr {$y - 1.0 - [lsearch $sd $b] * $pitch}]
+            set yt [expr {$y - 1.0 - $track($cs,$b) * $pitch}]
             rect m1 [expr {$xr - 0.15}] [expr {$y - 0.15}] [expr {$xr + 0.15}] [expr {$y + 0.15}]
             rect via1 [expr {$xr - 0.1}] [expr {$y - 0.1}] [expr {$xr + 0.1}] [expr {$y + 0.1}]
             drop $xr $y $yt
@@ -404,25 +503,55 @@ proc rows {name rowlist {order {}}} {
                 set half [expr {$nf / 2.0 * ($l + 0.38)}]
                 rect m2 [expr {$x - $half}] [expr {$yg - 0.2}] [expr {$x + $half}] [expr {$yg + 0.2}]
             }
-            set yt [expr {$y + $height + 1.0 + [lsearch $g $gate] * $pitch}]
+            set yt [expr {$y + $height + 1.0 + $track($cg,$gate) * $pitch}]
             drop $x $yg $yt
             lappend tracks($gate) [list $yt $x]
 
             set x [expr {$x + $hx + $gap}]
         }
         if {$is_p} {rect nwell -0.8 [expr {$y - 0.8}] [expr {$x - $gap + 0.8}] [expr {$y + $height + 0.8}]}
-        set xmax [expr {max($xmax, $x)}]
 
         # next row above the gate channel and the next source/drain channel
         incr index
-        set next [lindex $below $index]
-        set y [expr {$y + $height + 2.0 + ([llength $g] + [llength $next]) * $pitch + 0.6}]
+        set next [expr {[info exists size([expr {$cg + 1}])] ? $size([expr {$cg + 1}]) : 0}]
+        set y [expr {$y + $height + 2.0 + ($size($cg) + $next) * $pitch + 0.6}]
     }
 
-    # tracks to the spines, spines joined over every track of their net
-    set xs [expr {$xmax + 1.0}]
+    # local nets: tracks to their spines, or a track alone for a net in one channel
     set spines {}
+    foreach net $local {
+        if {![info exists tracks($net)]} continue
+        set ys {}
+        foreach use $tracks($net) {
+            lassign $use yt x
+            if {$yt ni $ys} {lappend ys $yt}
+            dict lappend start $net,$yt $x
+        }
+        set ys [lsort -real $ys]
+        set y1 [lindex $ys 0]
+        set y2 [lindex $ys end]
+        if {![info exists spine_at($net)]} {
+            set xs [dict get $start $net,$y1]
+            wire m3 0.3 [tcl::mathfunc::min {*}$xs] $y1 [tcl::mathfunc::max {*}$xs] $y1
+            continue
+        }
+        set xc $spine_at($net)
+        foreach yt $ys {
+            set ends [concat [dict get $start $net,$yt] $xc]
+            wire m3 0.3 [tcl::mathfunc::min {*}$ends] $yt [tcl::mathfunc::max {*}$ends] $yt
+            post 3 4 $xc $yt
+        }
+        if {$net in $up} {set y2 [expr {$y2 + 1.0}]}
+        wire m4 0.4 $xc $y1 $xc $y2
+        dict set spines $net [list $xc $y1 $y2]
+    }
+
+    # the other nets on tracks to spines right of the rows, joined over every track of their net
+    set xs [expr {$xmax + 1.0}]
     set names [lsort [array names tracks]]
+    foreach net $local {
+        set names [lsearch -all -inline -not -exact $names $net]
+    }
     foreach net [lreverse $order] {
         if {$net in $names} {set names [concat $net [lsearch -all -inline -not -exact $names $net]]}
     }
@@ -466,18 +595,7 @@ foreach line [lreverse $plan] {
 }
 set rowlist {}
 
-# inverters for the bit complements, then the switches
-set row {}
-foreach bit {0 1 2 3 4} {lappend row [list n_inv TB$bit T$bit VSS VSS]}
-lappend row [list n_inv CALB CAL VSS VSS]
-lappend rowlist $row
-set row {}
-foreach bit {0 1 2 3 4} {
-    lappend row [list p_inv TB$bit T$bit VRECT VRECT]
-    lappend row [list p_sw N$bit TB$bit TRA VRECT] [list p_sw N$bit T$bit TRB VRECT]
-}
-lappend row [list p_inv CALB CAL VRECT VRECT] [list p_sw NC CALB TRB VRECT]
-lappend rowlist $row
+# unit rows
 foreach line $plan {
     set row [list {u_dac VRECT VRECT VRECT VRECT}]
     foreach unit $line {
@@ -487,7 +605,23 @@ foreach line $plan {
     lappend row {u_dac VRECT VRECT VRECT VRECT}
     lappend rowlist $row
 }
-set dac_spines [rows trim_dac $rowlist {TRA VSS TRB VRECT}]
+
+# inverters for the bit complements, then the switches at the top, where TRA and TRB leave
+# for the comparator
+set row {}
+foreach bit {0 1 2 3 4} {lappend row [list n_inv TB$bit T$bit VSS VSS]}
+lappend row [list n_inv CALB CAL VSS VSS]
+lappend rowlist $row
+# The TRB switches end the row, and TRB rises on a spine of its own among them, towards the
+# comparator input above, because the wire on TRB sets the turn-off delay of the comparator.
+set row {}
+foreach bit {0 1 2 3 4} {lappend row [list p_inv TB$bit T$bit VRECT VRECT]}
+lappend row [list p_inv CALB CAL VRECT VRECT]
+foreach bit {0 1 2 3 4} {lappend row [list p_sw N$bit TB$bit TRA VRECT]}
+foreach bit {0 1 2 3 4} {lappend row [list p_sw N$bit T$bit TRB VRECT]}
+lappend row [list p_sw NC CALB TRB VRECT]
+lappend rowlist $row
+set dac_spines [rows trim_dac $rowlist {TRA VSS VRECT} TRB {} {} TRB]
 foreach net {VRECT VSS ID TRA TRB CAL T0 T1 T2 T3 T4} {
     lassign [dict get $dac_spines $net] x y1 y2
     pin $net m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
@@ -555,12 +689,24 @@ set cmp_rows [list \
     {{p_2 GL GATE VRECT VRECT} {p_4 GHI GL VRECT VRECT} {p_1l GLO GATE VRECT VRECT} {p_2 PGL PG VRECT VRECT}
      {p_4 P24A ENB VRECT VRECT} {p_4 P24B NG P24A VRECT} {p_4 UP GHI P24B VRECT} {p_4 PG CMP VRECT VRECT}
      {p_8x2 PG UP VRECT VRECT} {p_6 P26 GLO VRECT VRECT} {p_6 DN PGL P26 VRECT} {p_2 NGI CMPBO VRECT VRECT}
-     {p_4 NGI DN VRECT VRECT}} \
-    {{p_12x4 NG NGI VRECT VRECT} {p_8x16 GATE PG VRECT VRECT} {p_8 PK ENB VRECT VRECT}
-     {p_8 GATE CMPBO PK VRECT}}]
-# The first-stage output and the gain stage sit at the row ends next to the spines, and their
-# spines come first, because OUT is driven by a 2 um pMOS and its wire set both delays.
-set cmp_spines [rows cmp_cg $cmp_rows {TRA VSS TRB VRECT OUT D CMPB CMPBO}]
+     {p_4 NGI DN VRECT VRECT} {p_8 GATE CMPBO PK VRECT} {p_8 PK ENB VRECT VRECT}} \
+    {{p_12x4 NG NGI VRECT VRECT} {p_8x16 GATE PG VRECT VRECT}}]
+# Rows in signal order, from the input switches to the output stage, so that each stage of the
+# driver chain lies next to the one it drives. The level shifter sits among the rows that CMP
+# spans anyway, and the gate level sense on top. Inner nets get short spines among the devices,
+# the driver chain first, and the ports keep spines right of the rows. TRB leaves at the bottom,
+# to the DAC.
+set cmp_rows [lmap index {3 5 4 6 0 7 1 8 2} {lindex $cmp_rows $index}]
+set cmp_ports {SENSE VRECT VSS VDD IB TRA CAL ACT GATE C}
+set inner {OUT D CMPB CMPBO CMP PG NGI NG N25 N27 TRB}
+foreach row $cmp_rows {
+    foreach dev $row {
+        foreach net [lrange $dev 1 end] {
+            if {$net ni $cmp_ports && $net ni $inner} {lappend inner $net}
+        }
+    }
+}
+set cmp_spines [rows cmp_cg $cmp_rows {TRA VSS VRECT} $inner TRB [lrange $inner 0 10]]
 
 # port spines extended to the top of the cell, where the core reaches them
 proc spine_span {spines top nets} {
@@ -594,7 +740,6 @@ post 4 5 $x_vss [expr {$cap_y - 8.0}]
 set cmp_top [expr {$cap_y + 15.0}]
 # TRB leaves the cell at the bottom, to the DAC below, so its spine is not extended; a port
 # spine of the first stage output loaded it with 200 fF and doubled the delay.
-set cmp_ports {SENSE VRECT VSS VDD IB TRA CAL ACT GATE C}
 spine_span $cmp_spines $cmp_top $cmp_ports
 foreach net $cmp_ports {
     lassign [dict get $cmp_spines $net] x y1 y2
