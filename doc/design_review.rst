@@ -93,7 +93,7 @@ and its status in this release. Figures named here come from the runs listed in
        and VSS, with a budget line. The drawn core must carry extracted or calculated
        resistance in the netlist that the rows simulate.
      - rows pce, function and vreg on the schematic with the drawn straps; ``make layout`` prints each strap
-     - Partly fixed. The straps leave the core for the top level, with the values of the drawn geometry (0.0668 ohm a coil leg, 0.0084 ohm VRECT, 0.0952 ohm a VSS strap). The rows still run on the schematic core (listed).
+     - Partly fixed. The straps leave the core for the top level, with the values of the drawn geometry (0.0622 ohm a coil leg, 0.0084 ohm VRECT, 0.0886 ohm a VSS strap). The rows still run on the schematic core (listed).
    * - R2-2
      - After a field loss with the host rail and RST_N still up, ACT stays high. On the field's
        return the enable latches and comparators start undefined and both switches can close,
@@ -311,7 +311,7 @@ and its status in this release. Figures named here come from the runs listed in
        reach 2.05 V, the pass device is widened, with its buffer resized for the pole, so that
        VREG holds its band at the lowest VRECT.
      - rows function and vreg on the extracted core
-     - Partly fixed. The straps come from the drawn geometry (0.067 ohm a coil leg, 0.0084 ohm VRECT, 0.095 ohm a VSS strap) and VRECT at ss_hot, 10 mA rose to 1.916 V. A pass device twice as wide was tried and not kept (phase margin 40.6 degrees at ss_hot). The rows do not run on the extracted core yet (listed).
+     - Partly fixed. The straps come from the drawn geometry (0.062 ohm a coil leg, 0.0084 ohm VRECT, 0.089 ohm a VSS strap) and VRECT at ss_hot, 10 mA rose to 1.916 V. A pass device twice as wide was tried and not kept (phase margin 40.6 degrees at ss_hot). The rows do not run on the extracted core yet (listed).
    * - R5-10
      - RDY's off-threshold (about 1.2 V) lay under the bias's working floor (1.3 V), so during
        a slow field loss RDY stayed high on a bias outside its budget.

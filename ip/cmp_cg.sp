@@ -135,17 +135,4 @@ XMN30 CD CMP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XMP31 C CD VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XMN31 C CD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* wire loads
-XCSI SI VSS cparasitic c=3f
-XCA TRA VSS cparasitic c=3f
-XCB TRB VSS cparasitic c=3f
-XCO OUT VSS cparasitic c=1f
-XCPG PG VSS cparasitic c=5f
-XCNG NG VSS cparasitic c=5f
-XCPO CMPBO VSS cparasitic c=2f
-XCNI NGI VSS cparasitic c=3f
-XCUP UP VSS cparasitic c=3f
-XCGL GL VSS cparasitic c=2f
-XCG GATE VSS cparasitic c=10f
-XCC C VSS cparasitic c=2f
 .ends cmp_cg

@@ -97,7 +97,7 @@ Other targets:
 
 `rect_core` (the bridge, both comparators and both trim DACs) is drawn by one Magic script,
 `layout/rect_core.tcl`, which places the kit's device generators and draws the wires by
-coordinates. The core measures 775.6 um by 460.1 um. The comparators and DACs are mirrored, the
+coordinates. The core measures 775.6 um by 436.6 um. The comparators and DACs are mirrored, the
 input devices of each comparator are interleaved finger by finger with a dummy at each end, the
 DAC unit sources form a common-centroid array with dummies, the bridge switches sit in guard
 rings, and the decoupling capacitors sit at the pMOS sources inside the core.
@@ -109,9 +109,9 @@ the values that `make layout` prints from the drawn geometry:
 
 | Strap | Layer | Length x width | Resistance |
 |---|---|---|---|
-| AC1, AC2 | TopMetal2, 2 stripes | 340.1 um x 56 um | 0.0668 ohm |
+| AC1, AC2 | TopMetal2, 2 stripes | 316.7 um x 56 um | 0.0622 ohm |
 | VRECT | TopMetal2 | 21.4 um x 28 um | 0.0084 ohm |
-| VSS (S1, S2) | TopMetal1, 3 stripes | 337.9 um x 63.9 um | 0.0952 ohm |
+| VSS (S1, S2) | TopMetal1, 3 stripes | 314.5 um x 63.9 um | 0.0886 ohm |
 
 `signoff run signoff/rect_core.toml` checks the drawn core: DRC in the kit's KLayout deck, LVS
 in netgen, capacitance-only extraction, and the comparator delays of the extracted core

@@ -147,18 +147,29 @@ edges. 200 pF of MIM decoupling at the pMOS sources and 100 pF at VREG were adde
 
 **The straps grew over their budget once the comparator was drawn.** The longer core made each
 coil strap 0.187 ohm and each VSS strap 0.217 ohm against 0.15 and 0.1 ohm. The coil straps now
-continue the two outer AC plates on TopMetal2 (two stripes, 0.0668 ohm), and each VSS strap is
-three TopMetal1 stripes under them (0.0952 ohm), with a notch around the sense tap.
+continue the two outer AC plates on TopMetal2 (two stripes, 0.0622 ohm), and each VSS strap is
+three TopMetal1 stripes under them (0.0886 ohm), with a notch around the sense tap.
 
 **The extracted comparator is twice as slow as its schematic.** `core_delay` on the extracted
 core (`signoff run signoff/rect_core.toml`) first gave 3.48 ns on and 5.76 ns off at tt, against
 1.61 and 1.71 ns on the schematic. TRB carried 204 fF of wire, because it ran up to the channel
 under the bridge and back down to the DAC, and OUT, driven by a 2 um pMOS, carried 73 fF. TRA
 and TRB now run straight down to the DAC and the output stage sits at the row ends beside its
-spines, which gave 3.04 and 4.46 ns at tt. Every node of the driver chain still carries 85 to
-150 fF, because each net runs across the row to a spine, against the 1 to 10 fF that the
-schematic estimates. The rows cmp_on and cmp_off stay open until the comparator is wired
-locally.
+spines, which gave 3.04 and 4.46 ns at tt. Every node of the driver chain still carried 85 to
+150 fF, because each net ran on a track across the whole row to a field of spines. The
+comparator rows are now in signal order, inner nets have short spines among their devices,
+tracks are shared where spans do not meet, and TRB, D and OUT take the tracks nearest their rows
+with an empty neighbour. TRB fell to 36 fF and OUT to 14 fF, and the extracted delays to 1.94 ns
+on and 2.40 ns off at tt (1.93 to 2.41 ns on and 2.40 to 2.78 ns off over the corners,
+`core_delay`). Each femtofarad on TRB costs about 10 ps at turn-off, and the TopMetal1 VSS strap
+over the comparator adds 2 to 8 fF to each node. The schematic is already at 1.61 ns on at tt,
+over the 1.5 ns budget, so cmp_on also needs faster stages in the comparator. Both rows stay
+open.
+
+**LVS refused the estimated wire loads.** The comparator's schematic carried `cparasitic` wire
+loads, which LVS counts as ideal elements that cannot be drawn. They were removed. The
+whole-circuit rows, which still simulate the core's schematic, therefore see no wire load in the
+comparators, and the extracted delays above are the measure of what the wiring adds.
 
 **A top point on the extracted core took 32 minutes.** Magic extracts the bridge finger by
 finger (960 pMOS and 240 nMOS), so one `top` point at tt and 10 mA ran nine times longer than on
@@ -260,7 +271,7 @@ run at 3e-4 and `start_low` at 1e-4, which agree with the tighter runs (0.07 poi
 the plan's 2.05 V. The LDO is then near dropout, VRECT's ripple reaches VREG, and VREG dips to
 3.13 % under 1.8 V (`make signoff`). The drop comes from the switch and strap resistance and
 from comparators that are slower than their budget (2.22 ns on, 2.26 ns off at ss_hot). The
-straps from the drawn geometry (0.067 ohm a coil leg, 0.095 ohm a VSS strap, against 0.15 and
+straps from the drawn geometry (0.062 ohm a coil leg, 0.089 ohm a VSS strap, against 0.15 and
 0.1 ohm) and the new LDO brought the point to VRECT 1.916 V and VREG within 2.15 % (`top`, ss_hot,
 10 mA, schematic), inside the band but still under the 2.05 V of the plan.
 
