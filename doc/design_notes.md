@@ -264,9 +264,11 @@ loads, which LVS counts as ideal elements that cannot be drawn.
 small" at the first active turn-on (`calib` in the uncalibrated phase), at the first calibrated
 turn-on (`top` at tt with no load, ss_cold with 10 mA), after ACT at low VRECT (field-on), at the
 coil's switching in `calib`, and at the first step of the start-from-low testbench. The failing
-instant stayed the same with gmin at 1e-10, maxord 2, the bridges' trtol at 1, or a shunt
-capacitance of 1 or 10 fF on every node. Gear at 3e-4 ran some points through and not
-others, and 1e-4 ran the few points tried at two to four times the run time. It happened with the pulsed gate driver and, less often, with the previous driver in
-the same revision, with the drawn straps and with the previous ones. Without the comparator's
+instant stayed the same with gmin at 1e-10, maxord 2 or the bridges' trtol at 1, and moved by
+under 40 ns with a shunt capacitance of 1 or 10 fF on every node. Gear at 3e-4 ran some points through and not
+others, and 1e-4 ran the few points tried at two to four times the run time. Hysteresis on the
+logic's input bridges (0.4 to 0.6 of VDD) or 1 ns edges on its output bridges moved the stop of
+`top` at tt with no load from 4.30 us to between 4.82 and 5.59 us, but did not remove it. It happened with the pulsed gate driver and, less
+often, with the previous driver in the same revision, with the drawn straps and with the previous ones. Without the comparator's
 wire loads, which LVS refuses, `calib` stopped on every mismatch sample at tt and ss_cold. The
 cause is not found yet, so this release keeps the previous circuits.
