@@ -177,6 +177,13 @@ faster comparators or a lower-resistance bridge within the gate-charge budget.
 gate drivers' output pMOS, which is more than the 143 uA that charging two 2.2 pF gates to
 2.4 V at 13.56 MHz needs, so crowbar current in the drivers is the first suspect. Open.
 
+**Two of nine sweep points stop the simulator.** `make sweep` (`top` at tt with 10 mA over 2.3,
+2.55 and 2.8 Vp and -20, 27 and 85 C) stopped with "timestep too small" at -20 C, 2.3 Vp
+(4.31 us) and at 27 C, 2.8 Vp (5.07 us), in the first microsecond of active switching after ACT
+at 3.93 us. The other seven points gave VREG within 2.25 % and PCE of 89.8 to 93.9 %. The cause
+is not found yet; it is the same kind of stop as in the next revision (last entry), which meets
+it far more often.
+
 ## Next revision
 
 The entries below were met while building the next revision of Skorect: the start-up sequence
@@ -271,4 +278,5 @@ logic's input bridges (0.4 to 0.6 of VDD) or 1 ns edges on its output bridges mo
 `top` at tt with no load from 4.30 us to between 4.82 and 5.59 us, but did not remove it. It happened with the pulsed gate driver and, less
 often, with the previous driver in the same revision, with the drawn straps and with the previous ones. Without the comparator's
 wire loads, which LVS refuses, `calib` stopped on every mismatch sample at tt and ss_cold. The
-cause is not found yet, so this release keeps the previous circuits.
+cause is not found yet. The previous circuits stop far less often (two of nine sweep points, none
+of the points of `make signoff`), so this release keeps them.
