@@ -58,31 +58,28 @@ module skorect_ctrl (
 
   assign last_clock = (count == 3'(BIT_CLOCKS - 1));
 
+  // Clear the sequence, the codes and the flags
+  task automatic clear_sequence();
+    state     <= WAIT_RDY;
+    count     <= '0;
+    bit_index <= '0;
+    cal_q     <= 1'b0;
+    act_q     <= 1'b0;
+    t1        <= RESET_CODE;
+    t2        <= RESET_CODE;
+    done      <= 1'b0;
+    sat       <= 1'b0;
+  endtask
+
   // Sequence and SAR search
   // A high comparator output with the input shorted means that its threshold
   // lies above zero. The bit under test is then cleared, since a lower code
   // lowers the threshold.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state     <= WAIT_RDY;
-      count     <= '0;
-      bit_index <= '0;
-      cal_q     <= 1'b0;
-      act_q     <= 1'b0;
-      t1        <= RESET_CODE;
-      t2        <= RESET_CODE;
-      done      <= 1'b0;
-      sat       <= 1'b0;
+      clear_sequence();
     end else if (!rdy_sync[1]) begin
-      state     <= WAIT_RDY;
-      count     <= '0;
-      bit_index <= '0;
-      cal_q     <= 1'b0;
-      act_q     <= 1'b0;
-      t1        <= RESET_CODE;
-      t2        <= RESET_CODE;
-      done      <= 1'b0;
-      sat       <= 1'b0;
+      clear_sequence();
     end else begin
       case (state)
         WAIT_RDY: begin
