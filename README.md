@@ -54,6 +54,11 @@ hold at 6.4 us a settling aid on the board node VRECT brings the rail to its ste
 the drive is then held for a window of 14 field cycles on the link alone. The testbench refuses
 a point whose peak is more than 1 % off or whose VRECT moves by 20 mV or more across the window.
 
+`make sweep` (schematic, recorded in `doc/runs/`) stopped ngspice at two of its nine points and
+gave VREG within 2.25 % and PCE of 89.8 to 93.9 % at the other seven. `make crossings`
+(schematic, recorded) found every block working at the crossing corners, with the comparator
+over its delay budget as at the main corners.
+
 One `top` point simulates 7.7 us and took 3 minutes 38 seconds of one core (`make sim`, tt,
 10 mA, timed with `time`), within the plan's budget of 5 minutes. `make signoff` took 24 minutes on 8 cores, while a review run shared the
 machine. A whole CI run (`.ci/run` on a clean clone with an empty HOME, both configurations at once)
@@ -108,8 +113,8 @@ by coordinates. The core measures 775.6 um by 436.6 um. The comparators and DACs
 the input devices of each comparator are interleaved finger by finger with a dummy at each end,
 the DAC unit sources form a common-centroid array with dummies, the bridge switches sit in guard
 rings, and the decoupling capacitors sit at the pMOS sources inside the core. Against the
-next revision's schematic it passed DRC in the kit's KLayout deck and LVS in netgen
-(`signoff run signoff/rect_core.toml`).
+next revision's schematic (commit adec7f6) it passed DRC in the kit's KLayout deck and LVS in
+netgen (`signoff run signoff/rect_core.toml --only drc,lvs,pex`).
 
 ![rect_core](doc/rect_core.png)
 
@@ -121,8 +126,9 @@ next revision's schematic it passed DRC in the kit's KLayout deck and LVS in net
 | VRECT | TopMetal2 | 21.4 um x 28 um | 0.0084 ohm |
 | VSS (S1, S2) | TopMetal1, 3 stripes | 314.5 um x 63.9 um | 0.0886 ohm |
 
-The comparator delays of the extracted core (`core_delay`) were 1.94 ns on and 2.40 ns off at tt,
-and up to 2.41 and 2.78 ns at ss_hot, against the plan's 1.5 and 2 ns.
+The comparator delays of the extracted core of the next revision (`core_delay`, run by
+`signoff sim signoff/rect_core.toml` at each corner) were 1.94 ns on and 2.40 ns off at tt, and
+up to 2.41 and 2.78 ns at ss_hot, against the plan's 1.5 and 2 ns.
 
 ## Ports
 
