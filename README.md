@@ -62,7 +62,7 @@ over its delay budget as at the main corners.
 One `top` point simulates 7.7 us and took 3 minutes 38 seconds of one core (`make sim`, tt,
 10 mA, timed with `time`), within the plan's budget of 5 minutes. `make signoff` took 24 minutes on 8 cores, while a review run shared the
 machine. A whole CI run (`.ci/run` on a clean clone with an empty HOME, both configurations at once)
-spent 1331 s on set-up and sign-off on 8 cores, and ended with SIGNOFF OPEN for both, with every
+spent 1316 s on set-up and sign-off on 8 cores, and ended with SIGNOFF OPEN for both, with every
 failure on the list of open items.
 
 ## Getting started
