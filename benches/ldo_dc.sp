@@ -10,7 +10,7 @@ VLOG vlog 0 {vdd}
 RLOG vlog vdd 10
 
 * bias with its other consumers
-XBIAS vrect 0 vdd ib1 ib2 id1 id2 ibl rdy bias
+XBIAS vrect 0 vdd vref ib1 ib2 id1 id2 ibl rdyh rdy hi bias
 XL1 ib1 ib1 vrect vrect sg13_hv_pmos w=4u l=2u ng=1
 XL2 ib2 ib2 vrect vrect sg13_hv_pmos w=4u l=2u ng=1
 XL3 id1 id1 vrect vrect sg13_hv_pmos w=2u l=2u ng=1
@@ -19,7 +19,7 @@ XCR rdy 0 cparasitic c=5f
 
 * regulator through an ammeter, Kelvin sense tied at VREG
 VAM vrect vrl 0
-XLDO vrl vreg vreg vref 0 ibl ldo
+XLDO vrl vreg vreg vref 0 ibl vrect ldo
 ILOAD vreg 0 {iload}
 
 .control

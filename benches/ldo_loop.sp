@@ -16,7 +16,7 @@ VHREF href 0 1.2
 RREF href vref 1k
 
 * bias with its other consumers
-XBIAS vrect 0 vdd ib1 ib2 id1 id2 ibl rdy bias
+XBIAS vrect 0 vdd vref ib1 ib2 id1 id2 ibl rdyh rdy hi bias
 XL1 ib1 ib1 vrect vrect sg13_hv_pmos w=4u l=2u ng=1
 XL2 ib2 ib2 vrect vrect sg13_hv_pmos w=4u l=2u ng=1
 XL3 id1 id1 vrect vrect sg13_hv_pmos w=2u l=2u ng=1
@@ -24,7 +24,7 @@ XL4 id2 id2 vrect vrect sg13_hv_pmos w=2u l=2u ng=1
 XCR rdy 0 cparasitic c=5f
 
 * regulator, output capacitor with ESR and ESL, load
-XLDO vrect vreg vsns vref 0 ibl ldo
+XLDO vrect vreg vsns vref 0 ibl vrect ldo
 COUT vreg cout1 220n
 ROUT cout1 cout2 10m
 LOUT cout2 0 1n
@@ -36,7 +36,7 @@ CBRK vinj vsns 1
 VINJ vinj 0 dc 0 ac 1
 
 * start the operating point near regulation and with the bias running, away from its zero-current state
-.nodeset v(vreg)=1.8 v(vsns)=1.8 v(xbias.vn)=0.7 v(xbias.st)=0
+.nodeset v(vreg)=1.8 v(vsns)=1.8 v(xbias.vn)=0.7 v(xbias.st)=0 v(xldo.vrs)=1.2 v(xldo.enb)=0
 
 .save v(vreg) v(vsns) v(vrect)
 

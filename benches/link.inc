@@ -9,7 +9,14 @@
 
 * primary drive through 50 ohm, series tuned
 * field envelope: on from the start, off between t_off and t_on
-VENV env 0 PWL(0 1 {t_off} 1 {t_off+100n} 0 {t_on} 0 {t_on+100n} 1)
+* With t_back > 0 the field instead comes back t_back after RDY has fallen, whenever that is.
+.param t_back=0
+VENVT envt 0 PWL(0 1 {t_off} 1 {t_off+100n} 0 {t_on} 0 {t_on+100n} 1)
+BLOST 0 lost I={10*(t_back > 0)*(time > t_off)*(v(xdut.rdy) < 0.5*vdd)*(1-v(lost))}
+CLOST lost 0 1n IC=0
+BBACK 0 back I={1n/max(t_back,1n)*(v(lost) > 0.5)}
+CBACK back 0 1n IC=0
+BENV env 0 V={t_back > 0 ? 1 - min(max((time-t_off)/100n,0),1) + min(max((v(back)-1)*t_back/100n,0),1) : v(envt)}
 BDRV drv 0 V={v(ampl)*v(env)*sin(2*3.14159265*freq*time)}
 RSRC drv p1 50
 CSER p1 p2 {ctune}
@@ -28,6 +35,11 @@ RAC2 t2 ac2 1m
 RLEAK t2 0 10meg
 
 * level control outside the IP
+* The set-point vset follows the corner's vin unless a deck sets it. The drive is clamped at
+* a_mult times its start value a0, and pi_all = 1 keeps the PI on the peak running after DONE.
+.param vset={vin}
+.param a_mult=4
+.param pi_all=0
 * PK1 follows the peak of |AC1-AC2| through each field cycle and is cleared to the present value
 * at the end of the cycle, just after PK has taken it. Both run from pulse sources, so the
 * simulator places a time point on every edge and no cycle is missed.
@@ -36,14 +48,14 @@ VCLR clr 0 PULSE(0 1 {period-1.5n} 0.2n 0.2n 1n {period})
 BPK1 0 pk1 I={10*max(abs(v(ac1)-v(ac2))-v(pk1),0) - 10*v(clr)*(v(pk1)-abs(v(ac1)-v(ac2)))}
 CPK1 pk1 0 1n
 BPK 0 pk I={10*v(smp)*(v(pk1)-v(pk))}
-CPK pk 0 1n IC={vin}
+CPK pk 0 1n IC={vset}
 
 * drive amplitude
-* Until DONE the drive is a PI on vin - peak, with the bridge passive through calibration.
+* Until DONE the drive is a PI on vset - peak, with the bridge passive through calibration.
 * From DONE to t_hold a settling aid pulls VRECT to a set-point vt with 1 A/V, taken from VRECT
 * filtered over 50 ns so that the aid leaves the switching ripple alone (an aid that also
 * flattened the ripple moved the AC1-AC2 peak by about 1 % when it let go). vt integrates
-* vin - peak, and the drive integrates the aid's share of the chip's current (the aid's current
+* vset - peak, and the drive integrates the aid's share of the chip's current (the aid's current
 * less the currents into the capacitors at VRECT and VREG; at ss_hot the LDO is near dropout and
 * VREG follows VRECT, and without the second term the charge of the VREG capacitor wound the
 * drive up and the loops rang), so that the link alone carries the chip when the aid lets go. At a fixed
@@ -55,19 +67,21 @@ VHOLD run 0 PWL(0 1 {t_hold} 1 {t_hold+20n} 0)
 BAID aid 0 V={v(run)*(time > 1u)*(v(done) > 0.5*vdd)}
 RVF vrect vf 50
 CVF vf 0 1n IC={vrect0}
-BVT 0 vt I={1n*(v(aid)*kip*(vin-v(pk)) + (v(done) < 0.5*vdd)*1e8*(v(vf)-v(vt)))}
+BVT 0 vt I={1n*(v(aid)*kip*(vset-v(pk)) + (v(done) < 0.5*vdd)*1e8*(v(vf)-v(vt)))}
 CVT vt 0 1n IC={vrect0}
 BAIDI 0 vrect I={gaid*v(aid)*(v(vt)-v(vf))}
 BERR e0 0 V={gaid*v(aid)*(v(vt)-v(vf)) - 1e3*(v(n2i)-v(n2j)) - 1e3*(v(n4i)-v(n4j))}
 RERR e0 ef 100
 CERR ef 0 1n
-* the drive is pulled back hard outside 0 to 4 a0; a clamp that switched the integrator off
+* the drive is pulled back hard outside 0 to a_mult a0; a clamp that switched the integrator off
 * with comparisons stopped ngspice with "timestep too small"
-BINT 0 ampl0 I={1n*(v(run)*((v(done) > 0.5*vdd)*kaid*v(ef) + (v(done) < 0.5*vdd)*ki*(vin-v(pk)))
-+ - 1e9*(max(v(ampl0)-4*a0,0) - max(-v(ampl0),0)))}
+* The PI pauses while the field is off, since the peak is then zero and it would wind up.
+BINT 0 ampl0 I={1n*(v(run)*((v(done) > 0.5*vdd)*kaid*v(ef)
++ + max(v(done) < 0.5*vdd, pi_all)*v(env)*ki*(vset-v(pk)))
++ - 1e9*(max(v(ampl0)-a_mult*a0,0) - max(-v(ampl0),0)))}
 CINT ampl0 0 1n IC={a0}
-BPRP ampl1 0 V={v(ampl0)+v(run)*(v(done) < 0.5*vdd)*kp*(vin-v(pk))}
-BAMP ampl 0 V={min(max(v(ampl1),0),4*a0)}
+BPRP ampl1 0 V={v(ampl0)+v(run)*max(v(done) < 0.5*vdd, pi_all)*kp*(vset-v(pk))}
+BAMP ampl 0 V={min(max(v(ampl1),0),a_mult*a0)}
 
 * off-chip capacitor at VRECT, 100 nF with ESR and ESL
 CRECT vrect n1 100n IC={vrect0}
@@ -99,8 +113,8 @@ RDD vdds vdd 1
 CDD vdd 0 100p
 VCLK clks 0 PULSE(0 {vdd} {t_clk} 200p 200p {period/2-200p} {period})
 RCLK clks clk 200
-* host releases reset once VRECT is above 1.6 V, and keeps it released
-BREL 0 rel I={10*(time > t_rst)*(v(vrect) > 1.6)*(1-v(rel))}
+* host releases reset at t_rst with VDD up, watching nothing of VRECT
+BREL 0 rel I={10*(time > t_rst)*(1-v(rel))}
 CREL rel 0 1n
 BRST rsts 0 V={vdd*(v(rel) > 0.5)}
 RRST rsts rst_n 200

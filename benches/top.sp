@@ -6,11 +6,11 @@
 .param iload=0.01
 .param vin=2.55
 
-* schedule: reset release, calibration (DONE near 3.9 us), settling aid until t_hold, then a
-* measurement window of 14 whole cycles on the link alone
+* schedule: reset release, uncalibrated switching until HI, calibration (DONE near 5 us),
+* settling aid until t_hold, then a measurement window of 14 whole cycles on the link alone
 .param t_rst=0.3u
-.param t_hold=6.4u
-.param t_meas=6.7u
+.param t_hold=7.4u
+.param t_meas=7.7u
 .param t_stop={t_meas+14*period}
 
 .param vrect0=2.0
@@ -29,15 +29,16 @@
 
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(ampl) v(vt) v(aid) v(done) v(rst_n) v(xdut.act_h) i(viac) i(lrect) i(lreg)
-+ v(xdut.xcore.g1) v(xdut.xcore.g2) @r.xdut.xcore.xbridge.xrvrect.r1[i]
-+ @r.xdut.xcore.xbridge.xrvss1.r1[i] @r.xdut.xcore.xbridge.xrvss2.r1[i]
++ v(xdut.xcore.g1) v(xdut.xcore.g2) @r.xdut.xrvrect.r1[i]
++ @r.xdut.xrvss1.r1[i] @r.xdut.xrvss2.r1[i]
 + @n.xdut.xcore.xcmp1.xmpf.nsg13_hv_pmos[ids] @n.xdut.xcore.xcmp2.xmpf.nsg13_hv_pmos[ids]
-* System-level accuracy, with the default trtol kept for the XSPICE bridges (ngspice drops it to 1
-* for them, which costs a factor of about 1.4 in run time), and the trapezoidal method: with gear
-* and the settling aid the tt points stopped with "timestep too small" 0.6 to 1.9 us after DONE,
-* whatever the bridges' hysteresis and delay, while trap ran them through in two thirds of the
-* time. The block testbenches keep the tighter setting of the configuration.
-.option reltol=1e-3 xtrtol=7 method=trap
+* Gear at a relative tolerance of 3e-4, with the default trtol kept for the XSPICE bridges
+* (ngspice drops it to 1 for them). With the pulsed gate driver both gear and the trapezoidal
+* method at 1e-3 stopped with "timestep too small" at the first calibrated turn-on of some points
+* (tt with no load at 4.30 us, ss_cold at 10 mA), at the same instant whatever gmin, maxord or
+* the bridges' trtol. At tt and 10 mA, 3e-4 gave the figures of 1e-3 within 0.07 points of PCE and 0.001 % of
+* VREG error. The block testbenches keep the tighter setting of the configuration.
+.option reltol=3e-4 xtrtol=7 method=gear
 .tran 1n {t_stop} uic
 
 .csparam vin={vin}
@@ -51,14 +52,15 @@
 .control
 run
 
-* timing of calibration
+* reset release to calibrated switching (DONE)
+let t_done_s = 1
 meas tran t_rst_s when v(rst_n)=0.5 rise=1
-meas tran t_act_s when v(xdut.act_h)=1.0 rise=1
-let t_active_us = (t_act_s - t_rst_s)*1e6
+meas tran t_done_s when v(done)=0.5 rise=1
+let t_active_us = (t_done_s - t_rst_s)*1e6
 
 * input and output power over whole cycles
 let pin_w = (v(ac1)-v(ac2))*i(viac)
-let irect = @r.xdut.xcore.xbridge.xrvrect.r1[i]
+let irect = @r.xdut.xrvrect.r1[i]
 let vin_abs = abs(v(ac1)-v(ac2))
 meas tran pin_avg avg pin_w from=$&t_meas to=$&t_stop
 meas tran vrect_avg avg v(vrect) from=$&t_meas to=$&t_stop
@@ -68,8 +70,8 @@ meas tran icreg_avg avg i(lreg) from=$&t_meas to=$&t_stop
 let pce_pct = 100*vrect_avg*irect_avg/pin_avg
 
 * share of the switch charge that flows while a switch's gate is off, through its body diode
-let isw1 = -@r.xdut.xcore.xbridge.xrvss1.r1[i]
-let isw2 = -@r.xdut.xcore.xbridge.xrvss2.r1[i]
+let isw1 = -@r.xdut.xrvss1.r1[i]
+let isw2 = -@r.xdut.xrvss2.r1[i]
 let qall = isw1*(isw1 gt 0) + isw2*(isw2 gt 0)
 let qbody = isw1*(isw1 gt 0)*(v(xdut.xcore.g1) lt 0.4) + isw2*(isw2 gt 0)*(v(xdut.xcore.g2) lt 0.4)
 meas tran qall_avg avg qall from=$&t_meas to=$&t_stop
@@ -103,26 +105,32 @@ meas tran vin_pk_v avg v(pk) from=$&t_meas to=$&t_stop
 meas tran vin_max_v max vin_abs from=$&t_meas to=$&t_stop
 meas tran vrect_start avg v(vrect) from=$&t_meas to=$&t_c1
 meas tran vrect_end avg v(vrect) from=$&t_c2 to=$&t_stop
+meas tran vreg_start avg v(vreg) from=$&t_meas to=$&t_c1
+meas tran vreg_end avg v(vreg) from=$&t_c2 to=$&t_stop
 let vrect_v = vrect_avg
 let vin_err_pct = 100*abs(vin_pk_v - vin)/vin
 let vrect_drift_mv = 1e3*abs(vrect_end - vrect_start)
+let vreg_drift_mv = 1e3*abs(vreg_end - vreg_start)
 
 let drive_v = v(ampl)[length(v(ampl))-1]
 wrdata top_window.txt v(vrect) v(vreg) v(ac1) v(ac2) v(pk) v(ampl)
 wrdata top_trace.txt v(vrect) v(vreg) v(pk) v(ampl) v(vt) v(aid)
-print t_active_us pce_pct vreg_err_pct ripple_mv iq_ua gate_drive_ua gate_share_pct vin_pk_v vin_max_v vrect_v body_share_pct vin_err_pct vrect_drift_mv drive_v
+print t_active_us pce_pct vreg_err_pct ripple_mv iq_ua gate_drive_ua gate_share_pct vin_pk_v vin_max_v vrect_v body_share_pct vin_err_pct vrect_drift_mv vreg_drift_mv drive_v
 
-* refuse a point off its amplitude, with VRECT still moving, or whose calibration ended too late
-* for the settling aid to run its 1.5 us before the hold
+* refuse a point off its amplitude, with VRECT or VREG still moving, or whose calibration ended
+* too late for the settling aid to run its 1.5 us before the hold
 let t_done_max = $&t_hold - 1.5e-6
-if t_act_s > t_done_max
-  echo "Error: ACT came at $&t_act_s s, later than the schedule allows ($&t_done_max s)"
+if t_done_s > t_done_max
+  echo "Error: DONE came at $&t_done_s s, later than the schedule allows ($&t_done_max s)"
 end
 if vin_err_pct > 1
   echo "Error: AC1-AC2 peak $&vin_pk_v V is more than 1 % from its corner value $&vin V"
 end
 if vrect_drift_mv > 20
   echo "Error: VRECT moved by $&vrect_drift_mv mV across the measurement window"
+end
+if vreg_drift_mv >= 1
+  echo "Error: VREG moved by $&vreg_drift_mv mV across the measurement window"
 end
 .endc
 .end

@@ -1,14 +1,14 @@
-* Beta-multiplier bias with start-up and bias-good flag
+* Beta-multiplier bias with start-up, bias-good flag and VRECT detectors
 
-.subckt bias VRECT VSS VDD IB1 IB2 ID1 ID2 IBL RDY
+.subckt bias VRECT VSS VDD VREF IB1 IB2 ID1 ID2 IBL RDYH RDY HI
 
 * beta-multiplier core, 5 uA a branch at tt
 * Use rppd, not rhigh: with its near-zero TC, I x R and so the trim LSB (unit current over input gm)
 * rise about 28 % from -20 to 85 C, against about 60 % with rhigh.
 XM1 VN VN VSS VSS sg13_hv_nmos w=20u l=4u ng=2       $ strong inversion, long L for the mirrors
 XM2 VP VN VS VSS sg13_hv_nmos w=80u l=4u ng=8        $ K = 4, same finger as XM1
-XM3 VN VP VRECT VRECT sg13_hv_pmos w=10u l=4u ng=2
-XM4 VP VP VRECT VRECT sg13_hv_pmos w=10u l=4u ng=2
+XM3 VN VP VRECT VRECT sg13_hv_pmos w=80u l=2u ng=8    $ wide for 0.8 V VSG at ss_cold, so the core runs from 1.0 V
+XM4 VP VP VRECT VRECT sg13_hv_pmos w=80u l=2u ng=8
 XR1 VS VSS VSS rppd w=1u l=60u b=0                   $ about 16 kohm, sets 5 uA
 
 * start-up
@@ -28,8 +28,8 @@ XMBL IBL VN VSS VSS sg13_hv_nmos w=20u l=4u ng=2     $ 1 x XM1, 5 uA
 * Both sides follow VN alone: a pMOS side taken from VP would see XM3 in triode at low VRECT and trip early.
 * The degenerated nMOS side is 16 times the pMOS copy, four times K, so it wins at low current.
 XMG0 PD VN VSS VSS sg13_hv_nmos w=10u l=4u ng=1      $ half of XM1, 2.5 uA
-XMG4 PD PD VRECT VRECT sg13_hv_pmos w=20u l=4u ng=2
-XMG1 DET PD VRECT VRECT sg13_hv_pmos w=10u l=4u ng=1 $ a quarter of XM1, 1.25 uA
+XMG4 PD PD VRECT VRECT sg13_hv_pmos w=40u l=2u ng=4     $ same density as XM4
+XMG1 DET PD VRECT VRECT sg13_hv_pmos w=20u l=2u ng=2 $ half of XMG4, 1.25 uA
 XMG2 DET VN GS VSS sg13_hv_nmos w=80u l=4u ng=8      $ 4 x XM1 against a quarter of it
 XRG GS VSS VSS rppd w=1u l=455u b=0                  $ 7.6 x XR1, trips near 60 % of the nominal current
 XMG3 DET ST VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1    $ holds DET low while the core is off
@@ -40,11 +40,63 @@ XMI1N DETB DET VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 XMI2P OK DETB VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
 XMI2N OK DETB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-* inverter pair at VDD, low whenever OK is low or VRECT is gone
-XMI3P OKB OK VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XMI3N OKB OK VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMI4P RDY OKB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1  $ drives the logic input and its wire
-XMI4N RDY OKB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+* reference tap, VREF x 5/6 = 1.0 V
+* The detectors compare below VREF because the off-threshold lies under 1.2 V.
+XRR1 VREF VR VSS rhigh w=1u l=150u b=0               $ 1 uA from the host reference
+XRR2 VR VSS VSS rhigh w=1u l=750u b=0
+XCR VR VSS cap_cmim w=36u l=36u                      $ 2 pF, 0.3 us with the taps
+
+* RDY tap, 10/13 of VRECT until RDYH, 20/23 after it
+* XMSW shorts the lower 10 units while RDYH is low, so the trip point falls from 1.30 V to 1.15 V.
+XRD1 VRECT VXR VSS rhigh w=1u l=300u b=0
+XRD2 VXR VXL VSS rhigh w=1u l=1000u b=0
+XRD3 VXL VSS VSS rhigh w=1u l=1000u b=0
+XMSW VXL RDYHB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1  $ a few kohm against 1.3 Mohm
+XCXR VXR VSS cap_cmim w=26u l=26u                    $ 1 pF, keeps the switching spikes out
+
+* HI tap, 4/7 of VRECT, 1.75 V
+XRH1 VRECT VXH VSS rhigh w=1u l=300u b=0
+XRH2 VXH VSS VSS rhigh w=1u l=400u b=0
+XCXH VXH VSS cap_cmim w=36u l=36u                    $ 2 pF, 0.45 us
+
+* on-threshold comparator
+* The reference side carries the output and half the tail is its load, so the output falls only to
+* the tail node, near 0.3 V, however high VRECT goes; a load on the VRECT side would let the low
+* level follow the tap up past the inverter's threshold.
+XMRT TR VN VSS VSS sg13_hv_nmos w=4u l=4u ng=1       $ a fifth of XM1, 1 uA
+XMR1 RO VR TR VSS sg13_hv_nmos w=10u l=2u ng=1
+XMR2 VRECT VXR TR VSS sg13_hv_nmos w=10u l=2u ng=1
+XMRL RO VP VRECT VRECT sg13_hv_pmos w=8u l=2u ng=1   $ a tenth of XM4, half the tail
+
+* running-range comparator
+XMHT TH VN VSS VSS sg13_hv_nmos w=4u l=4u ng=1
+XMH1 HO VR TH VSS sg13_hv_nmos w=10u l=2u ng=1
+XMH2 VRECT VXH TH VSS sg13_hv_nmos w=10u l=2u ng=1
+XMHL HO VP VRECT VRECT sg13_hv_pmos w=8u l=2u ng=1
+
+* flags in the VRECT domain, each gated by bias good
+XMRA RDYHB OK VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
+XMRB RDYHB RO VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
+XMRC RDYHB OK RN VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMRD RN RO VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMRP RDYH RDYHB VRECT VRECT sg13_hv_pmos w=2u l=0.5u ng=1  $ drives the LDO enable
+XMRN RDYH RDYHB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMHA HIHB OK VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
+XMHB HIHB HO VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
+XMHC HIHB OK HN VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMHD HN HO VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+XMHP HIH HIHB VRECT VRECT sg13_hv_pmos w=1u l=0.5u ng=1
+XMHN HIH HIHB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1
+
+* inverter pairs at VDD, low whenever a flag is low or VRECT is gone
+XMI3P RDYB RDYH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMI3N RDYB RDYH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMI4P RDY RDYB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1  $ drives the logic input and its wire
+XMI4N RDY RDYB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMI5P HIB HIH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XMI5N HIB HIH VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMI6P HI HIB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XMI6N HI HIB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * wire loads
 XC1 VN VSS cparasitic c=20f
@@ -53,4 +105,10 @@ XC3 ST VSS cparasitic c=2f
 XC4 DET VSS cparasitic c=2f
 XC5 PD VSS cparasitic c=2f
 XC6 RDY VSS cparasitic c=10f
+XC7 HI VSS cparasitic c=10f
+XC8 RDYH VSS cparasitic c=20f
+XC9 RO VSS cparasitic c=2f
+XC10 HO VSS cparasitic c=2f
+XC11 TR VSS cparasitic c=2f
+XC12 TH VSS cparasitic c=2f
 .ends bias

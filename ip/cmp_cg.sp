@@ -13,11 +13,18 @@ XMPC CALB CAL VRECT VRECT sg13_hv_pmos w=1u l=0.4u ng=1
 XMNC CALB CAL VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * input short
-* The reference side gets the same switch as the sense side, always on, so both sources see one
-* on-resistance in running and in CAL. The off dummy matches the leakage of the opened sense switch.
-XSS SENSE CALB SI VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ 250 ohm, little degeneration of the input surge
-XSC SI CAL VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ matches XSS
-XSR REF VRECT VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ matches XSS
+* The sense switch is a T: in CAL its middle node is held at VSS, because the coil terminal
+* falls a diode under VSS while the bridge is passive, and a single switch with its gate at VSS
+* then conducts and pulls the shorted input with the coil. The reference side gets the same
+* series pair, always on, so both sources see one on-resistance in running and in CAL, and off
+* dummies match the leakage of the opened sense switch and of the shunt.
+XSS1 SENSE CALB SM VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ 125 ohm, the pair as the former single switch
+XSS2 SM CALB SI VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ as XSS1
+XSM SM CAL VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ holds SM within tens of mV of VSS against XSS1
+XSC SI CAL VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ ties the sense side to VSS in CAL
+XSR1 REF VRECT RM VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ matches XSS1
+XSR2 RM VRECT VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ matches XSS2
+XSRM RM VSS VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2  $ off dummy, matches XSM
 XSD REF VSS VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ off dummy, matches XSC
 
 * common-gate input pair
@@ -46,10 +53,14 @@ XMPO OUT D VRECT VRECT sg13_hv_pmos w=2u l=0.4u ng=1  $ 1:2, about 15 uA at bala
 XMN5 OUT TRB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=1  $ takes the XMPO balance current 30 mV above TRA
 
 * gain inverters
-XMP6 CMPB OUT VRECT VRECT sg13_hv_pmos w=4u l=0.4u ng=1
-XMN6 CMPB OUT VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-XMP7 CMP CMPB VRECT VRECT sg13_hv_pmos w=8u l=0.4u ng=1
-XMN7 CMP CMPB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+* Each edge has its own inverter, skewed toward it: CMPB falls early when OUT rises (turn-on)
+* and CMPBO rises early when OUT falls (turn-off).
+XMP6 CMPB OUT VRECT VRECT sg13_hv_pmos w=1u l=0.4u ng=1
+XMN6 CMPB OUT VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
+XMP6O CMPBO OUT VRECT VRECT sg13_hv_pmos w=6u l=0.4u ng=1
+XMN6O CMPBO OUT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP7 CMP CMPB VRECT VRECT sg13_hv_pmos w=12u l=0.4u ng=2
+XMN7 CMP CMPB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 
 * enable latch, EN = ACT and (EN or not CMP)
 * It sets only while the comparator output is low, so the first active turn-on is a real crossing.
@@ -66,25 +77,51 @@ XMN9 EN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * While the switch is on under ACT, 3 uA more into TRB lowers the threshold by about 10 mV and
 * speeds the TRB edge, so the switch opens ahead of the current reversal. CAL never sees it.
 XMPLD LD IB VRECT VRECT sg13_hv_pmos w=1.2u l=2u ng=1  $ 3 uA
-XMSLD TRB PG LD VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
+XMSLD TRB GL LD VRECT sg13_hv_pmos w=0.5u l=0.4u ng=1
 
-* pull-up predriver, PG = not (CMP and EN)
-XMP10A PG CMP VRECT VRECT sg13_hv_pmos w=8u l=0.4u ng=1
-XMP10B PG EN VRECT VRECT sg13_hv_pmos w=8u l=0.4u ng=1
-XMN10A PG CMP N10 VSS sg13_hv_nmos w=16u l=0.45u ng=2
-XMN10B N10 EN VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2
+* gate level sense
+XMP20 GL GATE VRECT VRECT sg13_hv_pmos w=2u l=0.4u ng=1  $ GL falls once GATE is near VRECT
+XMN20 GL GATE VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XMP21 GHI GL VRECT VRECT sg13_hv_pmos w=4u l=0.4u ng=1
+XMN21 GHI GL VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMP22 GLO GATE VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1  $ GLO rises once GATE is near VSS
+XMN22 GLO GATE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMP23 PGL PG VRECT VRECT sg13_hv_pmos w=2u l=0.4u ng=1  $ PGL falls once the pull-up is off
+XMN23 PGL PG VSS VSS sg13_hv_nmos w=1u l=1u ng=1
 
-* pull-down predriver, NG = not CMP and EN
-XMP11A NN CMPB VRECT VRECT sg13_hv_pmos w=4u l=0.4u ng=1
-XMP11B NN EN VRECT VRECT sg13_hv_pmos w=4u l=0.4u ng=1
-XMN11A NN CMPB N11 VSS sg13_hv_nmos w=8u l=0.45u ng=1
-XMN11B N11 EN VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1
-XMP12 NG NN VRECT VRECT sg13_hv_pmos w=24u l=0.4u ng=2
-XMN12 NG NN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+* pull-up pulse, PG = not (CMP and EN and NG low and GATE not yet high)
+XMP24A P24A ENB VRECT VRECT sg13_hv_pmos w=4u l=0.4u ng=1
+XMP24B P24B NG P24A VRECT sg13_hv_pmos w=4u l=0.4u ng=1
+XMP24C UP GHI P24B VRECT sg13_hv_pmos w=4u l=0.4u ng=1
+XMN24A UP ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN24B UP NG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMN24C UP GHI VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1
+XMP25A PG CMP VRECT VRECT sg13_hv_pmos w=4u l=0.4u ng=1
+XMP25B PG UP VRECT VRECT sg13_hv_pmos w=16u l=0.4u ng=2
+XMN25A PG CMP N25 VSS sg13_hv_nmos w=32u l=0.45u ng=4
+XMN25B N25 UP VSS VSS sg13_hv_nmos w=32u l=0.45u ng=4
 
-* output stage, off while EN is low
-XMPF GATE PG VRECT VRECT sg13_hv_pmos w=160u l=0.4u ng=16  $ 2.2 pF to 0.7 V in 0.3 ns at tt
-XMNF GATE NG VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10  $ 2.2 pF from VRECT to 0.7 V in 0.3 ns at tt
+* pull-down pulse, NG = not CMP and pull-up off and GATE not yet low
+XMP26A P26 GLO VRECT VRECT sg13_hv_pmos w=6u l=0.4u ng=1
+XMP26B DN PGL P26 VRECT sg13_hv_pmos w=6u l=0.4u ng=1
+XMN26A DN GLO VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMN26B DN PGL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP27A NGI CMPBO VRECT VRECT sg13_hv_pmos w=2u l=0.4u ng=1
+XMP27B NGI DN VRECT VRECT sg13_hv_pmos w=4u l=0.4u ng=1
+XMN27A NGI CMPBO N27 VSS sg13_hv_nmos w=24u l=0.45u ng=2
+XMN27B N27 DN VSS VSS sg13_hv_nmos w=24u l=0.45u ng=2
+XMP28 NG NGI VRECT VRECT sg13_hv_pmos w=48u l=0.4u ng=4
+XMN28 NG NGI VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1
+
+* output stage
+* Each output device conducts only for a pulse that ends once GATE has reached its rail, and
+* a keeper driven one stage earlier holds GATE between edges. At either edge the other output
+* device is therefore already off, so the pair never conducts at once.
+XMPF GATE PG VRECT VRECT sg13_hv_pmos w=128u l=0.4u ng=16  $ 2.2 pF to 0.7 V in 0.1 ns at tt, with no pull-down to fight
+XMNF GATE NG VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10  $ 2.2 pF from VRECT to 0.7 V in 0.2 ns at tt
+XMPK1 PK ENB VRECT VRECT sg13_hv_pmos w=8u l=0.4u ng=1
+XMPK2 GATE CMPBO PK VRECT sg13_hv_pmos w=8u l=0.4u ng=1
+XMNK GATE CMPB VSS VSS sg13_hv_nmos w=8u l=0.45u ng=1  $ 300 ohm, holds GATE against the drain edge
 
 * hold the switch off while the latch is clear
 * A passive drive from the opposite terminal closed this switch while the cross-coupled pMOS
@@ -93,18 +130,9 @@ XMNF GATE NG VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10  $ 2.2 pF from VRECT to 0
 XMNT GATE ENB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2  $ 75 ohm, holds 2.2 pF against the coupling of the drain edge
 
 * down-shift to VDD
-XMP13 CD CMP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
-XMN13 CD CMP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
-XMP14 C CD VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
-XMN14 C CD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMP30 CD CMP VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMN30 CD CMP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMP31 C CD VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
+XMN31 C CD VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* wire loads
-XCSI SI VSS cparasitic c=3f
-XCA TRA VSS cparasitic c=3f
-XCB TRB VSS cparasitic c=3f
-XCO OUT VSS cparasitic c=1f
-XCPG PG VSS cparasitic c=5f
-XCNG NG VSS cparasitic c=5f
-XCG GATE VSS cparasitic c=10f
-XCC C VSS cparasitic c=2f
 .ends cmp_cg

@@ -1,6 +1,6 @@
 * LDO regulator, 1.8 V from VRECT
 
-.subckt ldo VRECT VREG VSNS VREF VSS IB
+.subckt ldo VRECT VREG VSNS VREF VSS IB EN
 
 * bias input and mirrors
 XMB0 IB IB VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1          $ takes the 5 uA from the bias block
@@ -10,7 +10,7 @@ XMB3 PG IB VRECT VRECT sg13_hv_pmos w=24u l=2u ng=6         $ 30 uA buffer pull-
 
 * symmetrical OTA, FB on the side that drives OUT up
 XMT TAIL NB VSS VSS sg13_hv_nmos w=8u l=2u ng=2             $ 8 x XMB2, 10 uA tail
-XM1 D1 VREF TAIL VSS sg13_hv_nmos w=20u l=1u ng=2          $ wide for gm/I near weak inversion
+XM1 D1 VRS TAIL VSS sg13_hv_nmos w=20u l=1u ng=2           $ wide for gm/I near weak inversion
 XM2 D2 FB TAIL VSS sg13_hv_nmos w=20u l=1u ng=2
 XM3 D1 D1 VRECT VRECT sg13_hv_pmos w=4u l=0.5u ng=1
 XM4 D2 D2 VRECT VRECT sg13_hv_pmos w=4u l=0.5u ng=1
@@ -40,8 +40,25 @@ XR1 VSNS FB VSS rhigh w=1u l=150u b=0                       $ 3 uA, above the pa
 XR2 FB FM VSS rhigh w=1u l=150u b=0
 XR3 FM VSS VSS rhigh w=1u l=150u b=0
 
+* enable
+* With EN low both pull-ups hold the buffer and the pass gate at VRECT, so the pass device is off.
+XME1 PG EN VRECT VRECT sg13_hv_pmos w=24u l=0.45u ng=4      $ lifts the 9 pF gate in a few ns
+XME2 OUT EN VRECT VRECT sg13_hv_pmos w=2u l=0.45u ng=1      $ turns the follower off
+XMEP ENB EN VRECT VRECT sg13_hv_pmos w=1u l=0.45u ng=1
+XMEN ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* soft start
+* The OTA sees VREF through an RC that EN low holds at VSS. Once enabled, the set point ramps up
+* from zero, so VREG rises from below to 1.8 V and never overshoots; with no load only the
+* divider would discharge an overshoot from the 220 nF. The RC also keeps VRECT's edges, coupled
+* through the input pair, off the host reference.
+XRS VREF VRS VSS rhigh w=1u l=225u b=0                      $ 300 kohm, 0.6 us with XCS
+XCS VRS VSS cap_cmim w=36u l=36u                            $ 2 pF
+XMES VRS ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1            $ long, so its leakage leaves VRS alone
+
 * wire loads
 XC1 PG VSS cparasitic c=50f
 XC2 OUT VSS cparasitic c=5f
 XC3 FB VSS cparasitic c=5f
+XC4 ENB VSS cparasitic c=2f
 .ends ldo

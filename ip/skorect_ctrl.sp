@@ -1,15 +1,15 @@
 * Calibration logic, cosimulated
 
-.subckt skorect_ctrl CLK RST_N RDY C1 C2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4
+.subckt skorect_ctrl CLK RST_N RDY HI C1 C2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4
 + T2_0 T2_1 T2_2 T2_3 T2_4 DONE SAT VDD VSS
 
 * sample the inputs at half the rail
-AIN [%vd(C2 VSS) %vd(C1 VSS) %vd(RDY VSS) %vd(RST_N VSS) %vd(CLK VSS)]
-+ [c2_d c1_d rdy_d rst_n_d clk_d] ctrl_in
+AIN [%vd(HI VSS) %vd(C2 VSS) %vd(C1 VSS) %vd(RDY VSS) %vd(RST_N VSS) %vd(CLK VSS)]
++ [hi_d c2_d c1_d rdy_d rst_n_d clk_d] ctrl_in
 
 * run the logic in Icarus
 * d_cosim maps the first node of each list to the vector's MSB.
-ACTRL [c2_d c1_d rdy_d rst_n_d clk_d]
+ACTRL [hi_d c2_d c1_d rdy_d rst_n_d clk_d]
 + [sat_d done_d t2_4_d t2_3_d t2_2_d t2_1_d t2_0_d t1_4_d t1_3_d t1_2_d t1_1_d t1_0_d act_d cal_d] ctrl_logic
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/skorect_ctrl.vvp"] delay=100p
 

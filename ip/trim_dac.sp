@@ -75,7 +75,4 @@ XSB4 N4 T4 TRB VRECT sg13_hv_pmos w=0.3u l=0.4u ng=1
 XUC NC ID VRECT VRECT sg13_hv_pmos w=1u l=10u ng=1
 XSC NC CALB TRB VRECT sg13_hv_pmos w=0.3u l=0.4u ng=1
 
-* wire loads
-XCA TRA VSS cparasitic c=4f
-XCB TRB VSS cparasitic c=4f
 .ends trim_dac

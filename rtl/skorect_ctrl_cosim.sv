@@ -4,7 +4,7 @@
 // Keep one input and one output vector, because the simulator bridge maps
 // ports by position and bit 0 of the SPICE list is the vector's MSB.
 module skorect_ctrl_cosim (
-  input  logic [4:0]  in,
+  input  logic [5:0]  in,
   output logic [13:0] out
 );
 
@@ -14,6 +14,7 @@ module skorect_ctrl_cosim (
     .rdy   (in[2]),
     .c1    (in[3]),
     .c2    (in[4]),
+    .hi    (in[5]),
     .cal   (out[0]),
     .act   (out[1]),
     .t1    (out[6:2]),

@@ -1,39 +1,44 @@
 #!/usr/bin/env bash
-# Design-review runs at the typical corner, recorded in doc/runs
+# Design-review runs, recorded in doc/runs
 set -uo pipefail
 cd "$(dirname "$0")/.."
-run=${1:?which run: field-on, act-edge or field-loss}
+run=${1:?which run: field-on, field-loss, act-edge or start-low}
 mkdir -p doc/runs
 config=scripts/review.toml
 
+# bench and default corners of each run; a second argument gives the corners (tt,ss_cold)
 case "$run" in
   field-on)
-    # drive estimated for 2.3 Vp at 1 mA once switching is active
-    bench=field_on; at="drive=${DRIVE:-3.15}" ;;
+    bench=field_on; corners=tt,ss_cold; at="" ;;
+  field-loss)
+    bench=field_loss; corners=tt,ss_cold; at="" ;;
   act-edge)
     # eight clock delays across one 73.7 ns field cycle
-    bench=act_edge; at="t_clk=$(seq -s, 20 9.2 85 | sed 's/\([0-9.]*\)/\1n/g')" ;;
-  field-loss)
-    bench=field_loss; at="" ;;
+    bench=act_edge; corners=ff_hot; at="t_clk=$(seq -s, 20 9.2 85 | sed 's/\([0-9.]*\)/\1n/g')" ;;
+  start-low)
+    bench=start_low; corners=tt,ss_cold,ss_hot,ff_hot; at="" ;;
   *)
     echo "unknown run $run"; exit 2 ;;
 esac
+corners=${2:-$corners}
+out=${REVIEW_OUT:-build/signoff/review.sim.$bench}
 
 # run it, keeping going on a failure so that the failure is recorded too
-echo "running $bench at tt ${at:+(--at $at)}"
-signoff sim "$config" "$bench" --corner tt --samples 0 ${at:+--at "$at"}
+command="signoff sim $config $bench -j 2 --corner $corners --samples 0${at:+ --at $at} --out $out"
+echo "running: $command"
+$command
 status=$?
 
 # record every figure and error that each point printed
-out=doc/runs/$bench.txt
+record=doc/runs/$bench.txt
 {
-  echo "# $bench at tt, schematic, made by: make $run"
-  echo "# command: signoff sim $config $bench --corner tt --samples 0 ${at:+--at $at}"
+  echo "# $bench, schematic, made by: make $run"
+  echo "# command: $command"
   echo "# signoff sim exit status: $status"
-  for log in build/signoff/review.sim.$bench/spec/$bench/*/run.log; do
+  for log in "$out"/spec/$bench/*/run.log; do
     echo "## $(basename "$(dirname "$log")")"
     grep -E '^[a-z_0-9]+ += |^Error|Timestep too small' "$log" | sed 's/  */ /g'
   done
-} > "$out"
-echo "recorded in $out"
+} > "$record"
+echo "recorded in $record"
 exit $status

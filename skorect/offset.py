@@ -19,7 +19,10 @@ SLOW_SLOPE_MIN_V_S = 1e3
 SLOW_SLOPE_MAX_V_S = 1e6
 
 REQUIRED_COLUMNS = ("time", "ac1", "ac2", "c1", "c2", "vdd")
-RAMPS_PER_TERMINAL = 2
+
+# One ramp a terminal before calibration, then one at the lowest and one at the highest VRECT
+RESIDUAL_LABELS = ("low", "high")
+RAMPS_PER_TERMINAL = 1 + len(RESIDUAL_LABELS)
 
 
 class WaveformError(Exception):
@@ -31,6 +34,7 @@ class Offsets:
     pre_mv: tuple
     res_mv: tuple
     codes: tuple = None
+    res_ramps_mv: tuple = None
 
     @property
     def offset_pre_mv(self):
@@ -172,13 +176,15 @@ def measure(path):
     The offset of comparator x is the voltage of ACx at which Cx turns on, on a
     slow falling ramp through zero while the other terminal sits high. It is
     positive when the comparator turns on above 0 V. The first ramp of each
-    terminal runs before calibration and the second one after it.
+    terminal runs before calibration, and the others after it at the lowest
+    and the highest VRECT; the residual is the larger of those in size.
     """
     waves = read_waveforms(path)
     time = waves["time"]
     threshold = waves["vdd"] / 2
     pre = []
     res = []
+    res_ramps = []
     for comparator, (sense, other) in enumerate((("ac1", "ac2"), ("ac2", "ac1")), start=1):
         windows = ramp_windows(time, waves[sense], waves[other])
         if len(windows) != RAMPS_PER_TERMINAL:
@@ -186,10 +192,12 @@ def measure(path):
         trips = [1e3 * trip_voltage(time, waves[sense], waves[f"c{comparator}"], threshold, start, stop)
                  for start, stop in windows]
         pre.append(trips[0])
-        res.append(trips[-1])
+        res.append(max(trips[1:], key=abs))
+        res_ramps.append(tuple(trips[1:]))
 
     codes = (final_code(waves, 1), final_code(waves, 2))
-    return Offsets(pre_mv=tuple(pre), res_mv=tuple(res), codes=None if None in codes else codes)
+    return Offsets(pre_mv=tuple(pre), res_mv=tuple(res), codes=None if None in codes else codes,
+                   res_ramps_mv=tuple(res_ramps))
 
 
 def report(offsets):
@@ -202,6 +210,10 @@ def report(offsets):
         f"offset_pre_mv = {offsets.offset_pre_mv:.4f}",
         f"offset_res_mv = {offsets.offset_res_mv:.4f}",
     ]
+    if offsets.res_ramps_mv is not None:
+        for comparator, trips in enumerate(offsets.res_ramps_mv, start=1):
+            for label, trip in zip(RESIDUAL_LABELS, trips):
+                lines.append(f"offset{comparator}_res_{label}_mv = {trip:.4f}")
     if offsets.codes is not None:
         lines.append(f"code1 = {offsets.codes[0]}")
         lines.append(f"code2 = {offsets.codes[1]}")

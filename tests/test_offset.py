@@ -43,13 +43,16 @@ def comparator(sense, trip_mv, edge_v=1e-3):
     return VDD * np.clip(0.5 + (trip - sense) / edge_v, 0.0, 1.0)
 
 
-def write_case(name, pre, res, directions=(-1, -1), codes=None, extra=None, delay=0.0):
-    """Write a wrdata file with ramps before and after calibration."""
-    starts = {"pre1": 0.5e-6, "pre2": 2.6e-6, "res1": 8.0e-6, "res2": 10.1e-6}
+def write_case(name, pre, res, directions=(-1, -1), codes=None, extra=None, delay=0.0,
+               res_high=None):
+    """Write a wrdata file with ramps before calibration and at the low and the high VRECT after it."""
+    starts = {"pre1": 0.5e-6, "pre2": 2.6e-6, "res1": 8.0e-6, "res2": 10.1e-6,
+              "high1": 12.2e-6, "high2": 14.3e-6}
+    res_high = res if res_high is None else res_high
 
     # Uneven time steps, as the simulator takes them, and fine ones on the edges
     rng = np.random.default_rng(7)
-    steps = rng.uniform(2e-9, 6e-9, size=3100)
+    steps = rng.uniform(2e-9, 6e-9, size=4300)
     coarse = np.concatenate(([0.0], np.cumsum(steps)))
     fine = [start + np.arange(-EDGE_TIME - 2e-9, 10e-9, 0.05e-9) for start in starts.values()]
     time = np.unique(np.concatenate([coarse] + fine))
@@ -57,7 +60,7 @@ def write_case(name, pre, res, directions=(-1, -1), codes=None, extra=None, dela
     ac2 = np.full_like(time, VRECT)
     c1 = np.zeros_like(time)
     c2 = np.zeros_like(time)
-    for phase, offsets in (("pre", pre), ("res", res)):
+    for phase, offsets in (("pre", pre), ("res", res), ("high", res_high)):
         for comparator_index, (sense, output) in enumerate(((ac1, c1), (ac2, c2))):
             direction = directions[comparator_index]
             start = starts[f"{phase}{comparator_index + 1}"]
@@ -271,6 +274,33 @@ def test_missing_ramp():
 
     path = write_case("missing_ramp", (5.0, -5.0), (1.0, -1.0), extra=flat)
     assert_fails(path)
+
+
+def test_worst_of_low_and_high_vrect():
+    # The residual is the larger of the two ramps after calibration, with its sign
+    print("\ncase residuals 1.0 and -0.5 mV at the low VRECT, 2.6 and -0.4 mV at the high one")
+    path = write_case("low_and_high", (6.0, -3.0), (1.0, -0.5), res_high=(2.6, -0.4))
+    result = run_script(path)
+    values = figures(result.stdout)
+    print(f"  offset_res_mv = {values['offset_res_mv']}")
+    assert result.returncode == 0
+    assert values["offset_res_mv"] == pytest.approx(2.6, abs=TOLERANCE_MV)
+    assert values["offset1_res_mv"] == pytest.approx(2.6, abs=TOLERANCE_MV)
+    assert values["offset2_res_mv"] == pytest.approx(-0.5, abs=TOLERANCE_MV)
+    assert values["offset1_res_low_mv"] == pytest.approx(1.0, abs=TOLERANCE_MV)
+    assert values["offset2_res_high_mv"] == pytest.approx(-0.4, abs=TOLERANCE_MV)
+
+
+def test_missing_high_vrect_ramp():
+    print("\ncase record without the ramps at the high VRECT")
+
+    def flat(columns):
+        late = columns["time"] > 11.5e-6
+        for name in ("v(ac1)", "v(ac2)"):
+            columns[name][late] = VRECT
+
+    path = write_case("missing_high_ramp", (5.0, -5.0), (1.0, -1.0), extra=flat)
+    assert_fails(path, says="expected 3")
 
 
 def test_delayed_comparator_on_ramp():

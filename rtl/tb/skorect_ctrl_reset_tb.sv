@@ -8,6 +8,7 @@ module skorect_ctrl_reset_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'bx;
   logic       rdy = 1'bx;
+  logic       hi = 1'bx;
   logic       c1 = 1'bx;
   logic       c2 = 1'bx;
   logic       cal;
@@ -19,7 +20,7 @@ module skorect_ctrl_reset_tb;
   int         unknowns = 0;
 
   skorect_ctrl dut (
-    .clk, .rst_n, .rdy, .c1, .c2, .cal, .act, .t1, .t2, .done, .sat
+    .clk, .rst_n, .rdy, .hi, .c1, .c2, .cal, .act, .t1, .t2, .done, .sat
   );
 
   always #(CLOCK_PERIOD / 2.0) clk = ~clk;
@@ -55,6 +56,7 @@ module skorect_ctrl_reset_tb;
     // Release with RDY low
     $display("phase release, RDY low");
     rdy = 1'b0;
+    hi = 1'b0;
     c1 = 1'b0;
     c2 = 1'b0;
     @(negedge clk);
@@ -68,6 +70,7 @@ module skorect_ctrl_reset_tb;
     // Run a calibration with toggling comparators
     $display("phase calibration");
     rdy = 1'b1;
+    hi = 1'b1;
     repeat (80) begin
       c1 = $urandom % 2;
       c2 = $urandom % 2;

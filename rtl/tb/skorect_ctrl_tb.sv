@@ -15,6 +15,7 @@ module skorect_ctrl_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       rdy = 1'b0;
+  logic       hi = 1'b0;
   logic       c1 = 1'b0;
   logic       c2 = 1'b0;
   logic       cal;
@@ -31,7 +32,7 @@ module skorect_ctrl_tb;
   int      checks = 0;
 
   skorect_ctrl dut (
-    .clk, .rst_n, .rdy, .c1, .c2, .cal, .act, .t1, .t2, .done, .sat
+    .clk, .rst_n, .rdy, .hi, .c1, .c2, .cal, .act, .t1, .t2, .done, .sat
   );
 
   always #(CLOCK_PERIOD / 2.0) clk = ~clk;
@@ -98,11 +99,18 @@ module skorect_ctrl_tb;
     end
   endtask
 
-  // Walk a calibration from a start event (RDY or reset release) and check it
-  task automatic check_sequence(input real off1, input real off2, input string label);
+  // Walk a start from RDY or reset release to calibrated ACT and check it
+  // HI rises so that edge hi_edge is the first to sample it (0: already high,
+  // negative: never), and is low on edge glitch_edge alone (negative: never).
+  // The time-out starts CAL when HI does not. HI is let go during the search,
+  // since it is not watched once CAL has started.
+  task automatic run_sequence(input real off1, input real off2, input int hi_edge,
+                              input int glitch_edge, input string label);
+    int         act_first;
     int         cal_rise;
     int         cal_fall;
     int         act_rise;
+    int         expected_cal;
     int         position;
     int         bit_under_test;
     logic [4:0] expected1;
@@ -111,30 +119,51 @@ module skorect_ctrl_tb;
     logic [4:0] pattern2;
     logic       expected_sat;
 
-    $display("case %s: offsets %0.2f mV and %0.2f mV", label, off1, off2);
+    $display("case %s: offsets %0.2f mV and %0.2f mV, HI on edge %0d", label, off1, off2, hi_edge);
     offset1 = off1;
     offset2 = off2;
     expected1 = expected_code(off1);
     expected2 = expected_code(off2);
     expected_sat = (expected1 == 0) || (expected1 == 31) || (expected2 == 0) || (expected2 == 31);
+    act_first = -1;
     cal_rise = -1;
     cal_fall = -1;
     act_rise = -1;
 
-    for (int edge_index = 1; edge_index <= 100; edge_index++) begin
+    if (hi_edge < 0)
+      expected_cal = 3 + 512;
+    else if (glitch_edge >= 0)
+      expected_cal = glitch_edge + 1 + 9;
+    else
+      expected_cal = hi_edge + 9;
+    if (expected_cal < 11)
+      expected_cal = 11;
+
+    for (int edge_index = 1; edge_index <= 700; edge_index++) begin
+      if (cal_rise < 0)
+        hi = (hi_edge >= 0) && (edge_index >= hi_edge) && (edge_index != glitch_edge);
+      else
+        hi = 1'b0;
       step(1);
 
-      if (cal && cal_rise < 0)
+      if (act && act_first < 0)
+        act_first = edge_index;
+      if (cal && cal_rise < 0) begin
         cal_rise = edge_index;
+        check(!act, "ACT still high with CAL");
+      end
       if (!cal && cal_rise >= 0 && cal_fall < 0)
         cal_fall = edge_index;
-      if (act && act_rise < 0) begin
+      if (act && cal_fall >= 0 && act_rise < 0) begin
         act_rise = edge_index;
-        check(done, "DONE not raised with ACT");
+        check(done, "DONE not raised with calibrated ACT");
       end
 
-      if (cal_rise < 0)
-        check(!act && !done && t1 == 5'd16 && t2 == 5'd16, "outputs moved before CAL");
+      // Waiting, then uncalibrated with the reset code
+      if (cal_rise < 0) begin
+        check(!done && !sat && t1 == 5'd16 && t2 == 5'd16, "outputs moved before CAL");
+        check(act == (act_first >= 0), "ACT fell before CAL");
+      end
 
       // Trial code in every bit window, MSB first
       if (cal_rise >= 0 && cal_fall < 0) begin
@@ -149,12 +178,17 @@ module skorect_ctrl_tb;
         check(!act && !done, "ACT or DONE during CAL");
       end
 
+      if (cal_fall >= 0 && act_rise < 0)
+        check(!act && !done && !cal, "ACT, DONE or CAL in the hand-over");
+
       if (act_rise >= 0 && edge_index >= act_rise + 20)
         break;
     end
 
     // Timing
-    check(cal_rise == 8, $sformatf("CAL rose %0d clocks after the start, expected 8", cal_rise));
+    check(act_first == 3, $sformatf("ACT rose %0d clocks after the start, expected 3", act_first));
+    check(cal_rise == expected_cal,
+          $sformatf("CAL rose %0d clocks after the start, expected %0d", cal_rise, expected_cal));
     check(cal_fall - cal_rise == 40, $sformatf("CAL high for %0d clocks, expected 40", cal_fall - cal_rise));
     check(act_rise - cal_fall == 2, $sformatf("ACT rose %0d clocks after CAL fell, expected 2", act_rise - cal_fall));
 
@@ -169,23 +203,25 @@ module skorect_ctrl_tb;
       check(residual(off2, t2) <= LSB_MV / 2.0 && residual(off2, t2) > -LSB_MV / 2.0,
             $sformatf("residual 2 of %0.2f mV", residual(off2, t2)));
     end
-    $display("  codes %0d and %0d, sat %0b, CAL at clock %0d for %0d clocks, ACT %0d clocks later",
-             t1, t2, sat, cal_rise, cal_fall - cal_rise, act_rise - cal_fall);
+    $display("  codes %0d and %0d, sat %0b, ACT at clock %0d, CAL at %0d for %0d clocks, ACT %0d clocks later",
+             t1, t2, sat, act_first, cal_rise, cal_fall - cal_rise, act_rise - cal_fall);
   endtask
 
-  // Field loss: RDY falls, and everything returns to the waiting state
+  // Check the waiting state with every output low and the reset code
+  task automatic check_cleared(input string message);
+    check(!cal && !act && !done && !sat && t1 == 5'd16 && t2 == 5'd16, message);
+  endtask
+
+  // Field loss: RDY falls between clock edges, and everything clears at once
   task automatic drop_rdy(input string label);
     $display("case %s: RDY falls", label);
     @(negedge clk);
     #3;
     rdy = 1'b0;
     #0.1;
-    check(!cal && !act, "CAL or ACT still high after RDY fell");
-    step(3);
-    check(!cal && !act && !done && !sat && t1 == 5'd16 && t2 == 5'd16,
-          "not back to the reset state 3 clocks after RDY fell");
+    check_cleared("outputs not cleared at once when RDY fell");
     step(20);
-    check(!cal && !act && !done, "left the waiting state without RDY");
+    check_cleared("left the waiting state without RDY");
   endtask
 
   task automatic raise_rdy;
@@ -194,111 +230,142 @@ module skorect_ctrl_tb;
     rdy = 1'b1;
   endtask
 
+  // Lose RDY after a number of clocks in a start, then run a whole start
+  task automatic loss_after(input int clocks, input int hi_edge, input string label);
+    $display("case RDY lost %0d clocks into a start (%s)", clocks, label);
+    offset1 = 20.0;
+    offset2 = -20.0;
+    raise_rdy();
+    for (int edge_index = 1; edge_index <= clocks; edge_index++) begin
+      hi = (hi_edge >= 0) && (edge_index >= hi_edge);
+      step(1);
+    end
+    drop_rdy(label);
+  endtask
+
   initial begin
     $display("skorect_ctrl_tb: LSB %0.1f mV, clock %0.3f ns", LSB_MV, CLOCK_PERIOD);
 
     // Reset state
     #100;
-    check(!cal && !act && !done && !sat && t1 == 5'd16 && t2 == 5'd16, "reset state");
+    check_cleared("reset state");
     @(negedge clk);
     rst_n = 1'b1;
+    hi = 1'b1;
     step(30);
-    check(!cal && !act && t1 == 5'd16, "started without RDY");
+    check_cleared("started without RDY");
+    hi = 1'b0;
 
-    // Offsets of both signs
+    // Offsets of both signs, HI some time into the uncalibrated phase
     raise_rdy();
-    check_sequence(0.0, 0.0, "zero");
+    run_sequence(0.0, 0.0, 20, -1, "zero");
     drop_rdy("after zero");
     raise_rdy();
-    check_sequence(7.3, -7.3, "both signs");
+    run_sequence(7.3, -7.3, 5, -1, "both signs");
     drop_rdy("after both signs");
     raise_rdy();
-    check_sequence(-11.1, 5.0, "swapped signs");
+    run_sequence(-11.1, 5.0, 0, -1, "swapped signs, HI already high");
     drop_rdy("after swapped signs");
 
     // Code boundaries
     raise_rdy();
-    check_sequence(4.0, -4.0, "on a boundary");
+    run_sequence(4.0, -4.0, 40, -1, "on a boundary");
     drop_rdy("after boundary");
     raise_rdy();
-    check_sequence(3.98, -4.02, "below a boundary");
+    run_sequence(3.98, -4.02, 40, -1, "below a boundary");
     drop_rdy("after below");
     raise_rdy();
-    check_sequence(4.02, -3.98, "above a boundary");
+    run_sequence(4.02, -3.98, 40, -1, "above a boundary");
     drop_rdy("after above");
     raise_rdy();
-    check_sequence(1.0, -1.0, "half an LSB");
+    run_sequence(1.0, -1.0, 40, -1, "half an LSB");
     drop_rdy("after half");
 
     // Ends of the range and beyond
     raise_rdy();
-    check_sequence(-29.9, 29.9, "inside the range ends");
+    run_sequence(-29.9, 29.9, 10, -1, "inside the range ends");
     drop_rdy("after range ends");
     raise_rdy();
-    check_sequence(-30.0, 30.5, "at the range ends");
+    run_sequence(-30.0, 30.5, 10, -1, "at the range ends");
     drop_rdy("after saturation");
     raise_rdy();
-    check_sequence(-45.0, 45.0, "beyond the range");
+    run_sequence(-45.0, 45.0, 10, -1, "beyond the range");
     drop_rdy("after beyond");
     raise_rdy();
-    check_sequence(2.5, 60.0, "one comparator beyond");
+    run_sequence(2.5, 60.0, 10, -1, "one comparator beyond");
     drop_rdy("after one beyond");
 
-    // RDY lost while settling
-    $display("case RDY lost while settling");
+    // HI that drops for one clock restarts its count
     raise_rdy();
-    step(4);
-    drop_rdy("while settling");
-    raise_rdy();
-    check_sequence(-6.6, 12.2, "recovery after settling loss");
-    drop_rdy("after settling recovery");
+    run_sequence(-6.6, 12.2, 30, 35, "HI low for one clock");
+    drop_rdy("after the HI glitch");
 
-    // RDY lost in the search
-    $display("case RDY lost in the search");
-    offset1 = 20.0;
-    offset2 = -20.0;
+    // Time-out without HI
     raise_rdy();
-    step(8 + 19);
-    check(cal, "CAL low in the search");
-    drop_rdy("in the search");
-    raise_rdy();
-    check_sequence(9.1, -3.3, "recovery after search loss");
+    run_sequence(9.1, -3.3, -1, -1, "time-out");
+    drop_rdy("after the time-out");
 
-    // RDY lost in ACTIVE, then recovery
+    // RDY lost in every state, then a whole start with no stale state
+    loss_after(1, -1, "waiting for the synchroniser");
+    raise_rdy();
+    run_sequence(-17.7, 0.7, 8, -1, "recovery from the wait");
+    drop_rdy("after wait recovery");
+
+    loss_after(4 + 5, 0, "uncalibrated, HI counting");
+    raise_rdy();
+    run_sequence(5.5, -2.1, 0, -1, "recovery with HI still high");
+    drop_rdy("after uncalibrated recovery");
+
+    loss_after(300, -1, "uncalibrated, time-out counting");
+    raise_rdy();
+    run_sequence(-1.5, 7.7, -1, -1, "recovery into a whole time-out");
+    drop_rdy("after time-out recovery");
+
+    loss_after(11 + 19, 0, "in the search");
+    raise_rdy();
+    run_sequence(9.1, -3.3, 0, -1, "recovery after search loss");
+    drop_rdy("after search recovery");
+
+    loss_after(11 + 41, 0, "in the hand-over");
+    raise_rdy();
+    run_sequence(3.3, 3.3, 0, -1, "recovery after hand-over loss");
+
+    // RDY lost while active, then back
     step(5);
     drop_rdy("while active");
     raise_rdy();
-    check_sequence(-17.7, 0.7, "recovery after active loss");
-    drop_rdy("after active recovery");
+    run_sequence(-17.7, 0.7, 0, -1, "recovery after active loss");
 
-    // RDY lost between CAL and ACT
-    $display("case RDY lost in the hand-over");
-    offset1 = 0.0;
-    offset2 = 0.0;
-    raise_rdy();
-    step(8 + 40);
-    check(!cal && !act, "not in the hand-over");
-    drop_rdy("in the hand-over");
-    check(!act, "ACT rose after RDY loss in the hand-over");
+    // A RDY dip shorter than a clock still clears everything
+    $display("case RDY low for 20 ns while active");
+    @(negedge clk);
+    #3;
+    rdy = 1'b0;
+    #0.1;
+    check_cleared("outputs not cleared by a short RDY dip");
+    #20;
+    rdy = 1'b1;
+    #1;
+    check_cleared("outputs not cleared after a short RDY dip");
+    run_sequence(12.0, -9.0, 0, -1, "recovery after a short dip");
 
     // RDY already high at reset release
     $display("case reset release with RDY high");
     rst_n = 1'b0;
-    rdy = 1'b1;
     #0.1;
-    check(!cal && !act && !done && t1 == 5'd16 && t2 == 5'd16, "reset did not act at once");
+    check_cleared("reset did not act at once");
     step(4);
     @(negedge clk);
     #5;
     rst_n = 1'b1;
-    check_sequence(13.0, -13.0, "reset release with RDY high");
+    run_sequence(13.0, -13.0, 0, -1, "reset release with RDY high");
 
     // Reset while active
     $display("case reset while active");
     step(3);
     rst_n = 1'b0;
     #0.1;
-    check(!cal && !act && !done && !sat && t1 == 5'd16 && t2 == 5'd16, "reset while active");
+    check_cleared("reset while active");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
