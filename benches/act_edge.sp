@@ -26,7 +26,7 @@
 .save v(ac1) v(ac2) v(vrect) v(vdd) v(xdut.act_h) v(xdut.cal) v(xdut.xcore.g1) v(xdut.xcore.g2)
 + @r.xdut.xrvss1.r1[i] @r.xdut.xrvss2.r1[i]
 .option reltol=1e-3 xtrtol=7 method=trap
-.tran 1n {t_stop} uic
+.tran 1n {t_stop} 0 0.25n uic
 
 .csparam t_stop={t_stop}
 

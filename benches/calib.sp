@@ -143,7 +143,7 @@ set num_threads=1
 * keep the default trtol for the XSPICE bridges too; with trtol at 1 the run stopped on
 * 'timestep too small' during calibration
 option xtrtol=7
-tran 1n $&t_stop 0 4n uic
+tran 1n $&t_stop 0 0.25n uic
 
 * sequence timing, with sentinels for a measure that fails
 let t_rdy_s = 1

@@ -24,8 +24,8 @@
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(ampl) v(rst_n) v(done) v(vdd)
 + v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal) v(xdut.rdyh) v(xdut.xldo.pg)
-.option reltol=1e-3 xtrtol=7 method=gear
-.tran 1n {t_stop} uic
+.option reltol=1e-3 xtrtol=7 method=trap
+.tran 1n {t_stop} 0 0.25n uic
 
 .csparam t_stop={t_stop}
 .csparam t_rst={t_rst}

@@ -28,8 +28,8 @@
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(done) v(vdd) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal)
 * Gear at 1e-4: at 1e-3 the run stopped with 'timestep too small' at its first step at tt and
 * after DONE at ss_cold.
-.option reltol=1e-4 xtrtol=7 method=gear
-.tran 1n {t_stop} uic
+.option reltol=1e-3 xtrtol=7 method=trap
+.tran 1n {t_stop} 0 0.25n uic
 
 .csparam t_stop={t_stop}
 .csparam t_rst={t_rst}

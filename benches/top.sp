@@ -38,8 +38,8 @@
 * (tt with no load at 4.30 us, ss_cold at 10 mA), at the same instant whatever gmin, maxord or
 * the bridges' trtol. At tt and 10 mA, 3e-4 gave the figures of 1e-3 within 0.07 points of PCE and 0.001 % of
 * VREG error. The block testbenches keep the tighter setting of the configuration.
-.option reltol=3e-4 xtrtol=7 method=gear
-.tran 1n {t_stop} uic
+.option reltol=1e-3 xtrtol=7 method=trap
+.tran 1n {t_stop} 0 0.25n uic
 
 .csparam vin={vin}
 .csparam iload={iload}
