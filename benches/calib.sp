@@ -153,7 +153,7 @@ let t_done_s = 1
 meas tran t_rdy_s when v(xdut.rdy)=0.5 rise=1
 meas tran t_cal_s when v(xdut.cal)=0.5 rise=1
 meas tran t_cal_end_s when v(xdut.cal)=0.5 fall=1
-meas tran t_done_s when v(done)=0.5 rise=1
+meas tran t_done_s when v(done)=0.5 rise=1 td=$&t_rst
 meas tran vrect_low_v find v(vrect) at=$&t_res2
 meas tran vrect_high_v find v(vrect) at=$&t_vhi
 let t_rdy_us = t_rdy_s*1e6

@@ -53,9 +53,11 @@
 run
 
 * reset release to calibrated switching (DONE)
+* DONE is read only after reset release, since the logic's output bridge drives an unknown
+* state for the first picoseconds, before VDD is up.
 let t_done_s = 1
 meas tran t_rst_s when v(rst_n)=0.5 rise=1
-meas tran t_done_s when v(done)=0.5 rise=1
+meas tran t_done_s when v(done)=0.5 rise=1 td=$&t_rst_s
 let t_active_us = (t_done_s - t_rst_s)*1e6
 
 * input and output power over whole cycles

@@ -36,6 +36,27 @@ because the beta multiplier also has a zero-current solution. The `ldo_loop` tes
 transient reported VREG = 2.03 V, a point that breaks Kirchhoff's current law. The DC check uses
 a continued `.dc` sweep instead of `op`.
 
+**VREG overshot at start and stayed high.** In the `uic` start of `top` the pass gate began
+near -5 V, and the enable pull-up of 4 um took about 100 ns to lift it, while the pass device put
+5.4 nC into VREG (+24.5 mV). At no load only the 3 uA divider discharges 220 nF, so VREG sat at
+1.8219 to 1.8232 V through the window (tt, no load), and the drift check cannot see a held
+overshoot. The reference now has a soft start (300 kohm and 2 pF, about 0.6 us) and is held at
+VSS while EN is low, and the enable pull-up is 24 um wide. The first 10 ns then put 1.38 nC into
+VREG, and VREG rises from below its set point (`top`, tt, no load).
+
+**Spikes on VREG at ss_hot, 2.3 Vp, 10 mA.** A bench that replays VRECT from a `top` window into
+the LDO and the bias alone (`ldo_edge`) gives the ripple of `top` (43.4 mV against 43.7 mV).
+Splitting the supplies found the path: with the pass device's source and body on a clean supply
+the ripple falls to 0.15 mV, with everything else on a clean supply it stays at 41.8 mV. The
+1 nH lead of the VRECT capacitor puts edges of +117 and -65 mV in about 1 ns on the VRECT pin.
+Near dropout (VSD about 0.125 V) the pass device is in triode and its current follows them by
+about 7 mA, which rings VREG's 100 pF against its own lead. A pass device twice as wide with a
+60 uA follower raised VREG at a VRECT of 1.80 V from 1.7385 V to 1.7535 V, but moved the spike
+minimum only from 1.7613 to 1.7663 V and took the phase margin at ss_hot down to 40.6 degrees,
+so it was not kept. VREG holds its band without it (1.7613 V against 1.746 V, `top`, ss_hot,
+10 mA). Feeding the pass device from the decoupled core node behind the VRECT strap is the fix
+still to try.
+
 ## Rectifier core
 
 **The kit's wire resistance model could not be used in a schematic.** The sign-off command
@@ -60,6 +81,16 @@ threshold voltage. The reference diode is now built from fingers of the unit wid
 **The logic chain cost 1 ns.** The first inverter after the comparator drove a fanout of about
 17. The inverters and predrivers are now tapered.
 
+**A single CAL switch on the sense input conducted while the bridge was passive.** With a coil
+on the terminals during calibration (calib at tt, nominal), the terminal fell to about -0.68 V,
+one body diode under VSS. The sense switch, with its gate at VSS in CAL, then had a gate-source
+voltage above its threshold and pulled the shorted input toward the coil. Comparator 2 trimmed
+to code 4 instead of 13 and its residual was -22.3 mV. The switch is now a T: two series devices
+whose middle node is held at VSS in CAL, so neither sees the negative terminal across its gate.
+The reference side carries the same series pair, always on, and off dummies for the shunt. The
+same run then trimmed both comparators to code 13, with residuals of 0.02 mV at the low and
+0.53 mV at the high VRECT.
+
 ## Calibration logic and the calib testbench
 
 **Both coil terminals at VRECT closed both switches.** With the passive drive each nMOS gate
@@ -78,6 +109,18 @@ about 10 mV, so on a ramp of a few mV/us the comparator and switch cycle every 1
 terminal is well below the trip point. Such a run was stopped by the 10-minute limit. After
 calibration the slow ramp now stops at -3 mV and steps to -30 mV. A trip below -3 mV is taken on
 the step and reads more negative, so the check can only become stricter.
+
+**calib took 17 to 19 minutes a run.** With a coil on the terminals during the uncalibrated
+phase and CAL, the header's gear method at a relative tolerance of 1e-4 spent about 10 minutes
+on the 5.1 us coil phase. The trapezoidal rule at 1e-3 stopped on 'timestep too small' at the
+first active edge of the pulsed gate driver, and so did gear at 1e-3. Gear at 3e-4 gave the same
+codes and offsets within 0.01 mV. The coil phase now ends 4.3 us after reset release, once DONE
+is high, the residual ramps start at 6 mV instead of 12 mV at the same 10 mV/us, and the coil is
+switched at a zero crossing of its source, because cutting it during a diode's conduction
+stopped the run at the VSS strap. A run at tt now takes about 10 minutes. The shorter ramp moved
+the residuals at tt from -0.67 to -0.32 mV (low VRECT) and from 0.38 to 0.14 mV (high VRECT),
+with the same code, so the measurement settles to within about 0.4 mV after the step onto the
+ramp, against the 3 mV limit.
 
 ## Passive bridge
 
@@ -99,6 +142,39 @@ body diodes carry the passive current. This reopens review case 2 (passive VRECT
 edges of the switch current into spikes of about 0.2 V on VRECT, which the pass device coupled
 to VREG, so the worst-case VREG error at tt and 1 mA was 4.4 % with VREG at 1.801 V between the
 edges. 200 pF of MIM decoupling at the pMOS sources and 100 pF at VREG were added.
+
+## Drawn core
+
+**The straps grew over their budget once the comparator was drawn.** The longer core made each
+coil strap 0.187 ohm and each VSS strap 0.217 ohm against 0.15 and 0.1 ohm. The coil straps now
+continue the two outer AC plates on TopMetal2 (two stripes, 0.0622 ohm), and each VSS strap is
+three TopMetal1 stripes under them (0.0886 ohm), with a notch around the sense tap.
+
+**The extracted comparator is twice as slow as its schematic.** `core_delay` on the extracted
+core (`signoff run signoff/rect_core.toml`) first gave 3.48 ns on and 5.76 ns off at tt, against
+1.61 and 1.71 ns on the schematic. TRB carried 204 fF of wire, because it ran up to the channel
+under the bridge and back down to the DAC, and OUT, driven by a 2 um pMOS, carried 73 fF. TRA
+and TRB now run straight down to the DAC and the output stage sits at the row ends beside its
+spines, which gave 3.04 and 4.46 ns at tt. Every node of the driver chain still carried 85 to
+150 fF, because each net ran on a track across the whole row to a field of spines. The
+comparator rows are now in signal order, inner nets have short spines among their devices,
+tracks are shared where spans do not meet, and TRB, D and OUT take the tracks nearest their rows
+with an empty neighbour. TRB fell to 36 fF and OUT to 14 fF, and the extracted delays to 1.94 ns
+on and 2.40 ns off at tt (1.93 to 2.41 ns on and 2.40 to 2.78 ns off over the corners,
+`core_delay`). Each femtofarad on TRB costs about 10 ps at turn-off, and the TopMetal1 VSS strap
+over the comparator adds 2 to 8 fF to each node. The schematic is already at 1.61 ns on at tt,
+over the 1.5 ns budget, so cmp_on also needs faster stages in the comparator. Both rows stay
+open.
+
+**LVS refused the estimated wire loads.** The comparator's schematic carried `cparasitic` wire
+loads, which LVS counts as ideal elements that cannot be drawn. They were removed. The
+whole-circuit rows, which still simulate the core's schematic, therefore see no wire load in the
+comparators, and the extracted delays above are the measure of what the wiring adds.
+
+**A top point on the extracted core took 32 minutes.** Magic extracts the bridge finger by
+finger (960 pMOS and 240 nMOS), so one `top` point at tt and 10 mA ran nine times longer than on
+the schematic, close to the bench's 40-minute limit. The configuration of the whole circuit
+therefore still simulates the core's schematic in this release.
 
 ## Testbenches
 
@@ -164,119 +240,54 @@ drive integrator like load current and wound the drive up, and the drive and set
 rang with a period of about 1.6 us. The integrator now takes the aid's current less the
 currents into both off-chip capacitors.
 
+**The logic outputs were timed too early.** `field_on` printed DONE at 5.1e-11 s and CAL
+before RDY. The benches timed the outputs at half of VDD, exactly where the bridge from the
+logic drives an unknown state, and divided by v(vdd), which starts at 0 V. The outputs are now
+timed at 70 % of the nominal VDD, and nothing before reset release counts.
+
+**RDY did not fall in the field-loss run.** The bench brought the field back at a fixed 40 us,
+when VRECT had been under the off-threshold for only about 1.5 us and by at most 30 mV, which
+the bias's filtering and hysteresis ride through. The bench now brings the field back 3 us after
+RDY falls. The run has not been repeated with this release's sequence.
+
+**The level control of the link let the peak overshoot.** In `field_on` the peak lags while the
+passive bridge charges VRECT, then overshoots once the charging current falls: 2.71 Vp at tt and
+2.74 Vp at ss_cold near RDY, and 3.06 V just after CAL in an earlier run. The proportional and
+integral control (ki 4e6, kp 3) is too slow for the change of load at RDY. Open.
+
+**Whole-circuit runs stopped with "timestep too small".** After the pulsed gate driver was
+adopted, runs stopped at the first active turn-on (`calib`), at the first calibrated turn-on
+(`top` at tt with no load and ss_cold with 10 mA) or after ACT at low VRECT (field-on), and two
+of nine `make sweep` points of the previous circuits stopped the same way (tt, -20 C, 2.3 Vp at
+4.31 us). gmin, maxord, the bridges' trtol, a shunt capacitance on every node and hysteresis on
+the logic's bridges only moved the stop. The node voltages of the sweep point, written for its
+last 0.1 us, showed the cause: the last accepted step was 1 ns long, the maximum that the print
+step of 1 ns allows, and across it comparator 2's inverter chain went from one rail to the middle
+of its swing (CMPB from 0.004 to 1.03 V, NN from 1.89 to 0.86 V). The step control had stepped
+over an edge of a few hundred picoseconds, and no step from that point converged. The benches of
+the whole circuit now limit the step to 0.25 ns. The sweep point then ran through (PCE 92.3 %,
+VREG within 1.70 %), and so did `top` at tt with no load (iq 452.6 uA) and at ss_cold with
+10 mA, which had stopped in the next revision.
+
+**start_low stopped at its first step.** With the straps at the top level, the core's side of
+the VRECT strap began at 0 V under `uic` while the pin was precharged, so the first step charged
+the core's decoupling through 8 mohm, and the trapezoidal rule stopped at 1.25 ps. The
+testbenches now start the core's side of every strap with its pin.
+
 ## Whole circuit
 
 **VREG misses its band at ss_hot with 10 mA.** With the window now on a settled rail, the
 `top` point at ss_hot, 2.3 Vp and 10 mA settles VRECT at 1.87 V, 0.44 V under the peak, against
 the plan's 2.05 V. The LDO is then near dropout, VRECT's ripple reaches VREG, and VREG dips to
 3.13 % under 1.8 V (`make signoff`). The drop comes from the switch and strap resistance and
-from comparators that are slower than their budget (2.22 ns on, 2.26 ns off at ss_hot). Open:
-faster comparators or a lower-resistance bridge within the gate-charge budget.
+from comparators that are slower than their budget (2.22 ns on, 2.26 ns off at ss_hot). The
+straps from the drawn geometry (0.062 ohm a coil leg, 0.089 ohm a VSS strap, against 0.15 and
+0.1 ohm) and the new LDO brought the point to VRECT 1.916 V and VREG within 2.15 % (`top`, ss_hot,
+10 mA, schematic), inside the band but still under the 2.05 V of the plan.
 
 **The quiescent current is 596 uA at tt.** About 60 % of it is the channel current of the two
 gate drivers' output pMOS, which is more than the 143 uA that charging two 2.2 pF gates to
-2.4 V at 13.56 MHz needs, so crowbar current in the drivers is the first suspect. Open.
-
-**Two of nine sweep points stop the simulator.** `make sweep` (`top` at tt with 10 mA over 2.3,
-2.55 and 2.8 Vp and -20, 27 and 85 C) stopped with "timestep too small" at -20 C, 2.3 Vp
-(4.31 us) and at 27 C, 2.8 Vp (5.07 us), in the first microsecond of active switching after ACT
-at 3.93 us. The other seven points gave VREG within 2.25 % and PCE of 89.8 to 93.9 %. The cause
-is not found yet; it is the same kind of stop as in the next revision (last entry), which meets
-it far more often.
-
-## Next revision
-
-The entries below were met while building the next revision of Skorect: the start-up sequence
-(RDY with hysteresis under the passive floor, RDYH enabling the LDO, an uncalibrated phase and
-HI with a time-out), the LDO's soft start, a comparator whose gate driver never conducts through
-both output devices, a T-shaped sense switch, the straps moved to the top level, the drawn and
-extracted core, and a `calib` testbench with a coil on the terminals. Its whole-circuit
-testbenches stop the simulator (last entry), so this release keeps the previous circuits, and
-the drawn core is of the next revision.
-
-**A single CAL switch on the sense input conducted while the bridge was passive.** With a coil
-on the terminals during calibration (`calib` at tt, nominal), the terminal fell to about
--0.68 V, one body diode under VSS. The sense switch, with its gate at VSS in CAL, then had a
-gate-source voltage above its threshold and pulled the shorted input toward the coil.
-Comparator 2 trimmed to code 4 instead of 13 and its residual was -22.3 mV. The switch became a
-T: two series devices whose middle node is held at VSS in CAL, so neither sees the negative
-terminal across its gate. The reference side carries the same series pair, always on, and off
-dummies for the shunt. The same run then trimmed both comparators to the same code, with
-residuals under 0.6 mV.
-
-**calib took 17 to 19 minutes a run.** With the coil on during the uncalibrated phase and CAL,
-gear at a relative tolerance of 1e-4 spent about 10 minutes on the 5.1 us coil phase. Gear at
-3e-4 gave the same codes and offsets within 0.01 mV in two thirds of the time. The coil phase was
-cut to end once DONE is high, and the residual ramps start at 6 mV instead of 12 mV at the same
-10 mV/us, which brought a run at tt to about 10 minutes. The shorter ramp moved the residuals at
-tt from -0.67 to -0.32 mV (low VRECT) and from 0.38 to 0.14 mV (high VRECT) with the same code,
-so the measurement settles to within about 0.4 mV after the step onto the ramp.
-
-**VREG overshot at start and stayed high.** In the `uic` start of `top` the pass gate began
-near -5 V, and the enable pull-up of 4 um took about 100 ns to lift it, while the pass device put
-5.4 nC into VREG (+24.5 mV). At no load only the 3 uA divider discharges 220 nF, so VREG sat at
-1.8219 to 1.8232 V through the window (tt, no load). A soft start on the reference (300 kohm and
-2 pF, about 0.6 us), held at VSS while EN is low, and an enable pull-up of 24 um cut the charge
-in the first 10 ns to 1.38 nC, and VREG then rose from under its set point.
-
-**Spikes on VREG at ss_hot, 2.3 Vp, 10 mA.** A testbench that replays VRECT from a `top` window
-into the LDO and the bias alone gave the ripple of `top` (43.4 mV against 43.7 mV). Splitting
-the supplies found the path: with the pass device's source and body on a clean supply the
-ripple fell to 0.15 mV, with everything else on a clean supply it stayed at 41.8 mV. The 1 nH
-lead of the VRECT capacitor puts edges of +117 and -65 mV in about 1 ns on the VRECT pin. Near
-dropout (VSD about 0.125 V) the pass device is in triode and its current follows them by about
-7 mA, which rings VREG's 100 pF against its own lead. A pass device twice as wide with a 60 uA
-follower moved the spike minimum only from 1.7613 to 1.7663 V and took the phase margin at
-ss_hot down to 40.6 degrees, so it was not kept. Feeding the pass device from the decoupled
-core node behind the VRECT strap is the fix still to try.
-
-**The logic outputs were timed too early.** The field-on testbench printed DONE at 5.1e-11 s
-and CAL before RDY. It timed the outputs at half of VDD, exactly where the bridge from the logic
-drives an unknown state, and divided by v(vdd), which starts at 0 V. The outputs are now timed
-at 70 % of the nominal VDD, and nothing before reset release counts.
-
-**RDY did not fall in the field-loss run.** The testbench brought the field back at a fixed
-40 us, when VRECT had been under the off-threshold for only about 1.5 us and by at most 30 mV.
-It now brings the field back 3 us after RDY falls.
-
-**The level control of the link let the peak overshoot.** In the field-on run the peak lagged
-while the passive bridge charged VRECT, then overshot once the charging current fell: 2.71 Vp at
-tt and 2.74 Vp at ss_cold near RDY. The proportional and integral control (ki 4e6, kp 3) is too
-slow for the change of load at RDY. Open.
-
-**The straps grew over their budget once the comparator was drawn.** The longer core made each
-coil strap 0.187 ohm and each VSS strap 0.217 ohm against 0.15 and 0.1 ohm. The coil straps now
-continue the two outer AC plates on TopMetal2 in two stripes (0.0622 ohm), and each VSS strap is
-three TopMetal1 stripes under them (0.0886 ohm), with a notch around the sense tap.
-
-**The extracted comparator was twice as slow as its schematic.** `core_delay` on the extracted
-core first gave 3.48 ns on and 5.76 ns off at tt, against 1.61 and 1.71 ns on the schematic.
-Every comparator net ran on a track across its whole row to a field of spines, so the driver
-chain carried 85 to 150 fF a node, and TRB, the weakly driven first-stage output, 125 fF. The
-comparator rows are now in signal order, inner nets have short spines among their devices,
-tracks are shared where spans do not meet, and TRB, D and OUT take the tracks nearest their rows
-with an empty neighbour. TRB fell to 36 fF and OUT to 14 fF, and the extracted delays to 1.94 ns
-on and 2.40 ns off at tt (1.93 to 2.41 ns on and 2.40 to 2.78 ns off over the corners). Each
-femtofarad on TRB costs about 10 ps at turn-off. The schematic is already at 1.61 ns on at tt,
-so cmp_on also needs faster stages.
-
-**A top point on the extracted core took 32 minutes.** Magic extracts the bridge finger by
-finger (960 pMOS and 240 nMOS), so one `top` point at tt and 10 mA ran nine times longer than on
-the schematic, close to the testbench's 40-minute limit.
-
-**LVS refuses the estimated wire loads.** The comparator's schematic carries `cparasitic` wire
-loads, which LVS counts as ideal elements that cannot be drawn.
-
-**The next revision stops the simulator.** Its whole-circuit runs stopped with "timestep too
-small" at the first active turn-on (`calib` in the uncalibrated phase), at the first calibrated
-turn-on (`top` at tt with no load, ss_cold with 10 mA), after ACT at low VRECT (field-on), at the
-coil's switching in `calib`, and at the first step of the start-from-low testbench. The failing
-instant stayed the same with gmin at 1e-10, maxord 2 or the bridges' trtol at 1, and moved by
-under 40 ns with a shunt capacitance of 1 or 10 fF on every node. Gear at 3e-4 ran some points through and not
-others, and 1e-4 ran the few points tried at two to four times the run time. Hysteresis on the
-logic's input bridges (0.4 to 0.6 of VDD) or 1 ns edges on its output bridges moved the stop of
-`top` at tt with no load from 4.30 us to between 4.82 and 5.59 us, but did not remove it. It happened with the pulsed gate driver and, less
-often, with the previous driver in the same revision, with the drawn straps and with the previous ones. Without the comparator's
-wire loads, which LVS refuses, `calib` stopped on every mismatch sample at tt and ss_cold. The
-cause is not found yet. The previous circuits stop far less often (two of nine sweep points, none
-of the points of `make signoff`), so this release keeps them.
+2.4 V at 13.56 MHz needs, so crowbar current in the drivers is the first suspect. The gate
+driver now fires each output device for a pulse that ends once the gate has reached its rail,
+with a keeper driven one stage earlier, so the output pair never conducts at once. The
+quiescent current at tt with no load fell to 453 uA (`top`, schematic).
