@@ -2,10 +2,9 @@
 
 .include ../ip/skorect.sp
 
-* Gear at a relative tolerance of 3e-4 gave the offsets of the header's 1e-4 within 0.01 mV at tt
-* in two thirds of the time. The trapezoidal rule at 1e-3 stopped on 'timestep too small' at the
-* first active edge of the pulsed gate driver.
-.option method=gear reltol=3e-4
+* The trapezoidal rule at 1e-3, with the 0.25 ns maximum step of the tran line, gave the codes of
+* gear at 3e-4 and residuals within 0.04 mV at tt, in two thirds of the time.
+.option method=trap reltol=1e-3
 
 .param freq=13.56e6
 .param period={1/freq}

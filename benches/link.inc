@@ -87,10 +87,11 @@ BAMP ampl 0 V={min(max(v(ampl1),0),a_mult*a0)}
 CRECT vrect n1 100n IC={vrect0}
 * the coil terminals start at VRECT, where the bridge is off; from 0 V the pMOS would charge the
 * tuning capacitor from VRECT in the first picoseconds, which stopped ngspice at ss_hot
-* The core's side of each strap starts with its pin, or the first step drives the core's
-* decoupling through 8 mohm, which stopped the trapezoidal rule at its first step.
+* The core's side of the VRECT strap starts with its pin, or the first step drives the core's
+* decoupling through 8 mohm, which stopped the trapezoidal rule at its first step. The coil
+* straps' core side starts at 0 V: started at VRECT, ss_cold stopped at its first step.
 .ic v(vrect)={vrect0} v(ac1)={vrect0} v(ac2)={vrect0}
-.ic v(xdut.sp)={vrect0} v(xdut.acd1)={vrect0} v(xdut.acd2)={vrect0}
+.ic v(xdut.sp)={vrect0}
 RRECT n1 n2 9m
 LRECT n2 n2i 1n
 * 1 mohm of the 10 mohm ESR senses the current for the settling aid; a branch current in its

@@ -23,12 +23,17 @@
 .param t_clk=20n
 .param vrect0=1.40
 .param vreg0=0
-.param t_stop=20u
+* VREG charges from 0 V through the LDO as VRECT rises, and HI waits for it: the tt run reached
+* CAL at 17.8 us, so DONE needs a window of 25.5 us.
+.param t_stop=26u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(done) v(vdd) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal)
 * Gear at 1e-4: at 1e-3 the run stopped with 'timestep too small' at its first step at tt and
 * after DONE at ss_cold.
 .option reltol=1e-3 xtrtol=7 method=trap
+* The pass gate starts at VRECT, as RDYH low holds it; from 0 V the pass device would dump
+* 8 nC from VRECT into VREG in the first 20 ns.
+.ic v(xdut.xldo.pg)={vrect0}
 .tran 1n {t_stop} 0 0.25n uic
 
 .csparam t_stop={t_stop}

@@ -15,7 +15,7 @@ of the kit, and the calibration logic runs on the host's 1.2 V rail.
  | rect_bridge  MP1/MP2 cross-coupled to VRECT           |    | skorect_ctrl     |
  |              MN1/MN2 switches from AC1/AC2 to VSS     |<---| T1, T2 (5 bits)  |<-- 12 x lvl_up
  | cmp_cg x2    common gate, enable latch, gate driver   |<---| CAL, ACT         |    (VDD to VRECT)
- | trim_dac x2  5-bit offset-binary current DAC          |--->| C1, C2, RDY      |
+ | trim_dac x2  5-bit offset-binary current DAC          |--->| C1, C2, RDY, HI  |
  +---------------------------+---------------------------+    +------------------+
         VRECT -- 100 nF      | bias currents, RDY
  bias (beta multiplier) -----+----> ldo (symmetrical OTA, buffer, pMOS pass) --> VREG -- 220 nF -- load
@@ -54,16 +54,10 @@ hold at 6.4 us a settling aid on the board node VRECT brings the rail to its ste
 the drive is then held for a window of 14 field cycles on the link alone. The testbench refuses
 a point whose peak is more than 1 % off or whose VRECT moves by 20 mV or more across the window.
 
-`make sweep` (schematic, recorded in `doc/runs/`) stopped ngspice at two of its nine points and
-gave VREG within 2.25 % and PCE of 89.8 to 93.9 % at the other seven. `make crossings`
-(schematic, recorded) found every block working at the crossing corners, with the comparator
-over its delay budget as at the main corners.
-
 One `top` point simulates 7.7 us and took 3 minutes 38 seconds of one core (`make sim`, tt,
 10 mA, timed with `time`), within the plan's budget of 5 minutes. `make signoff` took 24 minutes on 8 cores, while a review run shared the
-machine. A whole CI run (`.ci/run` on a clean clone with an empty HOME, both configurations at once)
-spent 1316 s on set-up and sign-off on 8 cores, and ended with SIGNOFF OPEN for both, with every
-failure on the list of open items.
+machine. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 19 minutes 52
+seconds on 8 cores, of which the sign-off run took 1188 s, and ended with SIGNOFF OPEN.
 
 ## Getting started
 
@@ -92,33 +86,26 @@ Other targets:
 | `make signoff` | every check of both configurations: the drawn core (`signoff/rect_core.toml`) and every row of the specification at every corner, with mismatch where the rows ask for it (`signoff/skorect.toml`) |
 | `make layout` | draws `rect_core` with Magic into `build/gds/rect_core.gds` and prints each strap's layer, size and resistance |
 | `make layout-png` | the picture of the drawn core, `doc/rect_core.png` |
-| `make field-on` | field-on run from VRECT at 0 V through reset release to regulation, recorded in `doc/runs/` |
-| `make field-loss` | field loss and return with reset held high, recorded in `doc/runs/` |
-| `make act-edge` | ACT edge swept across the field cycle, recorded in `doc/runs/` |
+| `make field-on` | field-on run from VRECT at 0 V through reset release to regulation at tt and ss_cold, recorded in `doc/runs/` |
+| `make field-loss` | field loss and return with reset held high at tt and ss_cold, recorded in `doc/runs/` |
+| `make act-edge` | both hand-overs (first uncalibrated switching and calibrated ACT) swept across the field cycle at ff_hot, recorded in `doc/runs/` |
 | `make sweep` | `top` at tt with 10 mA over 2.3, 2.55 and 2.8 Vp and -20, 27 and 85 C, recorded in `doc/runs/` |
 | `make crossings` | each block's shortest testbench at the crossing corners, recorded in `doc/runs/` |
 | `make blocks` | the block testbenches `cmp_delay` and `ldo_dc` at `CORNER` (default tt) |
 
 ## Drawn core
 
-The drawn `rect_core` is the core of the next revision, not of this release: its comparators
-have a gate driver whose output pair never conducts at once and a T-shaped sense switch, and its
-straps to the pads are resistors of the top level. The whole-circuit testbenches of that
-revision stop ngspice with "timestep too small" (see the design notes), so this release
-simulates the previous core, and LVS of the drawn core against this release's schematic fails
-(listed in `signoff/pending`).
-
-One Magic script, `layout/rect_core.tcl`, places the kit's device generators and draws the wires
-by coordinates. The core measures 775.6 um by 436.6 um. The comparators and DACs are mirrored,
-the input devices of each comparator are interleaved finger by finger with a dummy at each end,
-the DAC unit sources form a common-centroid array with dummies, the bridge switches sit in guard
-rings, and the decoupling capacitors sit at the pMOS sources inside the core. Against the
-next revision's schematic (commit adec7f6) it passed DRC in the kit's KLayout deck and LVS in
-netgen (`signoff run signoff/rect_core.toml --only drc,lvs,pex`).
+`rect_core` (the bridge, both comparators and both trim DACs) is drawn by one Magic script,
+`layout/rect_core.tcl`, which places the kit's device generators and draws the wires by
+coordinates. The core measures 775.6 um by 436.6 um. The comparators and DACs are mirrored, the
+input devices of each comparator are interleaved finger by finger with a dummy at each end, the
+DAC unit sources form a common-centroid array with dummies, the bridge switches sit in guard
+rings, and the decoupling capacitors sit at the pMOS sources inside the core.
 
 ![rect_core](doc/rect_core.png)
 
-`make layout` prints each strap from the drawn geometry:
+The straps between the pads and the core are resistors of the top level, `ip/skorect.sp`, with
+the values that `make layout` prints from the drawn geometry:
 
 | Strap | Layer | Length x width | Resistance |
 |---|---|---|---|
@@ -126,9 +113,11 @@ netgen (`signoff run signoff/rect_core.toml --only drc,lvs,pex`).
 | VRECT | TopMetal2 | 21.4 um x 28 um | 0.0084 ohm |
 | VSS (S1, S2) | TopMetal1, 3 stripes | 314.5 um x 63.9 um | 0.0886 ohm |
 
-The comparator delays of the extracted core of the next revision (`core_delay`, run by
-`signoff sim signoff/rect_core.toml` at each corner) were 1.94 ns on and 2.40 ns off at tt, and
-up to 2.41 and 2.78 ns at ss_hot, against the plan's 1.5 and 2 ns.
+`signoff run signoff/rect_core.toml` checks the drawn core: DRC in the kit's KLayout deck, LVS
+in netgen, capacitance-only extraction, and the comparator delays of the extracted core
+(`core_delay`). In this release the whole-circuit rows still simulate the core's schematic,
+because the extracted comparators miss their delay budget and one `top` point on the extracted
+core took 32 minutes (see `signoff/pending`).
 
 ## Ports
 
@@ -141,20 +130,37 @@ up to 2.41 and 2.78 ns at ss_hot, against the plan's 1.5 and 2 ns.
 | VDD | supply | 1.2 V | logic rail of the host |
 | VSS | ground | | |
 | CLK | input | VDD | 13.56 MHz clock of the calibration logic |
-| RST_N | input | VDD | active-low reset; release it once VRECT is above 1.6 V |
+| RST_N | input | VDD | active-low reset; release it once VDD is up |
 | DONE | output | VDD | calibration finished and active switching enabled |
 | SAT | output | VDD | a trim code ended at 0 or 31 |
 
 ## Start-up
 
+You release RST_N once VDD is up. Nothing of VRECT needs to be watched by the host, because the
+IP sequences itself from the flags of its bias.
+
+| Flag | Domain | Meaning | Threshold at tt (`bias_start`, schematic) |
+|---|---|---|---|
+| RDY | VDD | bias good and VRECT above the on-threshold, with hysteresis | on 1.298 V, off 1.132 V |
+| RDYH | VRECT | the same flag in the VRECT domain, enables the LDO | as RDY |
+| HI | VDD | VRECT in the running range | 1.746 V |
+
 With ACT low the bridge is passive. Each pMOS conducts to VRECT, and each nMOS gate is held at
-VSS until its enable latch arms, so the nMOS body diodes carry the return current. (Driving each
-nMOS gate from the opposite coil terminal, as first planned, let the bridge conduct backwards
-while the coil voltage was below VRECT; see the design review.) After reset
-release the logic waits for RDY from the bias and 8 more clocks, asserts CAL, and searches both
-trim codes in parallel, MSB first, at 8 clocks a bit. CAL then falls and ACT follows 2 clocks
-later. From reset release to ACT takes 50 clocks (3.69 us). If RDY falls at any time, because the
-field was lost, ACT and CAL drop at once and the logic calibrates again when RDY returns.
+VSS until its enable latch arms, so the nMOS body diodes carry the return current. Both RDY
+thresholds are set under the lowest passive VRECT of the plan (about 1.45 V at ss_cold, 2.3 Vp,
+1 mA), so that the passive bridge alone brings RDY up. The LDO's pass gate is tied to VRECT while RDYH is low, and its reference then rises
+through a soft start, so VREG does not overshoot.
+
+Two clocks after RDY and RST_N are both high, the logic sets ACT with the reset code 16, and the
+comparators switch the bridge uncalibrated, which lifts VRECT into the running range. Once HI has
+been high for 8 consecutive clocks, or after a time-out of 512 clocks, the logic asserts CAL and
+searches both trim codes in parallel, MSB first, at 8 clocks a bit. CAL then falls, ACT returns 2
+clocks later with the calibrated codes, and DONE rises. At tt, from a precharged VRECT, DONE came
+3.85 us after reset release (`top`, 10 mA, schematic).
+
+If RDY falls at any time, because the field was lost, every register of the logic is cleared at
+once, ACT and CAL drop, the enable latches are cleared and the LDO is disabled. The sequence
+starts again when RDY returns.
 
 ## Repository
 
