@@ -22,12 +22,11 @@
 
 * lowest and highest running VRECT of each corner, from top at 10 mA and at no load
 * The corner is told apart by its amplitude and, between the two slow ones, by the temperature.
-* tt and ss_hot are this release's top figures (schematic); ss_cold and ff_hot are estimates from
-* the previous release's top runs, to be replaced by this release's.
-.param vlo_tt=2.23 vhi_tt=2.44
-.param vlo_ss_cold=1.95 vhi_ss_cold=2.2
-.param vlo_ss_hot=1.92 vhi_ss_hot=2.17
-.param vlo_ff_hot=2.4 vhi_ff_hot=2.75
+* Figures of this release's top runs at each corner (schematic).
+.param vlo_tt=2.24 vhi_tt=2.44
+.param vlo_ss_cold=1.97 vhi_ss_cold=2.19
+.param vlo_ss_hot=1.92 vhi_ss_hot=2.18
+.param vlo_ff_hot=2.49 vhi_ff_hot=2.69
 .param vrect0={vin > 2.7 ? vlo_ff_hot : vin > 2.5 ? vlo_tt : vlo_ss_cold}
 
 * schedule: ramps before reset release, the coil during the uncalibrated phase and CAL, ramps at

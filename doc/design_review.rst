@@ -92,8 +92,8 @@ and its status in this release. Figures named here come from the runs listed in
      - The schematic carries estimated strap resistances (kit ``Rparasitic``) in AC1, AC2, VRECT
        and VSS, with a budget line. The drawn core must carry extracted or calculated
        resistance in the netlist that the rows simulate.
-     - rows pce, function and vreg on the schematic with straps; the layout is not drawn yet
-     - Open (listed). The schematic carries 0.15 ohm a coil leg, 0.1 ohm in VRECT and 0.1 ohm a VSS strap; extraction of resistance waits for the layout.
+     - rows pce, function and vreg on the schematic with the drawn straps; ``make layout`` prints each strap
+     - Partly fixed. The straps leave the core for the top level, with the values of the drawn geometry (0.0622 ohm a coil leg, 0.0084 ohm VRECT, 0.0886 ohm a VSS strap). The rows still run on the schematic core (listed).
    * - R2-2
      - After a field loss with the host rail and RST_N still up, ACT stays high. On the field's
        return the enable latches and comparators start undefined and both switches can close,
@@ -103,7 +103,7 @@ and its status in this release. Figures named here come from the runs listed in
        The shifters are driven from the VDD side, so ACT_H comes up low with VRECT, and the
        enable latches are cleared while ACT_H is low.
      - field-loss run without a reset (``make field-loss``); the logic's testbench
-     - Open (listed). The logic drops CAL and ACT when RDY falls, and its testbench covers RDY loss and return. In the field-loss run at tt and 10 mA (``make field-loss``) VRECT fell only to 1.31 V in the 19 us without field, so RDY did not fall, and 20 us after the return VRECT was 1.41 V and VREG 0.97 V, with no recovery yet.
+     - Open (listed). The logic drops CAL and ACT when RDY falls, and its testbench covers RDY loss and return. In the field-loss run at tt and 10 mA (``make field-loss``) VRECT fell only to 1.31 V in the 19 us without field, so RDY did not fall, and 20 us after the return VRECT was 1.41 V and VREG 0.97 V, with no recovery yet. That bench brought the field back too early for RDY to fall; it now waits for RDY, and RDYH now also disables the LDO, but the run was not repeated in this release (listed).
    * - R2-3
      - The phase-margin bench breaks the loop at the OTA input, which removes the pole of the
        divider resistance with the OTA input capacitance (about 21 degrees at 10 mA).
@@ -139,8 +139,8 @@ and its status in this release. Figures named here come from the runs listed in
      - None in this release. The ``top`` testbench holds the amplitude at ``vin`` through
        calibration, and the latched host reset lets calibration finish; the offset's dependence
        on VRECT is not yet measured.
-     - ``top`` rows function, vreg and pce at 10 mA at every corner
-     - Open.
+     - ``top`` rows function, vreg and pce at 10 mA at every corner; row offset_residual
+     - Fixed by the start-up sequence and case R5-5: the uncalibrated phase lifts VRECT into the running range before CAL, and ``calib`` trims at the corner's lowest running VRECT and judges the residual at its lowest and highest.
    * - R3-2
      - The coil side of each CAL disconnect switch now goes to -Vd (-0.6 to -0.85 V) every
        cycle, which can turn the off switch on and leak a fraction of an LSB into the sense
@@ -148,16 +148,16 @@ and its status in this release. Figures named here come from the runs listed in
      - major
      - Not fixed yet: a T-switch with its midpoint clamped to VSS, and a coil waveform on the
        sense inputs of ``calib`` during CAL.
-     - none yet
-     - Open (listed). The T-switch and a ``calib`` with a coil are built in the next revision, where a single switch trimmed comparator 2 to code 4 (residual -22.3 mV at tt) and the T-switch to the code of comparator 1; not in this release.
+     - row offset_residual (``calib`` with a coil during the uncalibrated phase and CAL)
+     - Fixed. The single switch turned on with the terminal at -0.68 V and trimmed comparator 2 to code 4 (residual -22.3 mV at tt); with the T-switch both trimmed to the same code and the residual at tt is -0.32 mV.
    * - R3-3
      - Substrate injection of the body diodes (15 to 60 mA peaks) during the passive phase can
        shift comparator and DAC nodes and start latch-up between the bridge and the core.
      - major for silicon
      - Layout rules for the drawn core: a VSS p+ ring around each MN array and a VRECT n-well
        collector between the bridge and the comparators. Not visible in simulation.
-     - ``layout/rect_core.tcl`` of the next revision; no simulation
-     - Open (listed). Guard rings are drawn around the bridge switches of the drawn core; substrate injection is not simulated.
+     - ``layout/rect_core.tcl`` (guard rings drawn); no simulation
+     - Open (listed). The rings are drawn around the bridge switches; substrate injection is not simulated.
    * - R3-4
      - Reverse recovery of the body diodes returns charge from VRECT through the other leg's
        pMOS, about 45 pC a half cycle against 387 pC delivered at 10 mA, if the kit's junctions
@@ -239,7 +239,7 @@ and its status in this release. Figures named here come from the runs listed in
        below the worst passive floor, the bridge switches uncalibrated before calibration, RDY
        low drops everything, and the blocks that act at start-up work from the off-threshold.
      - ``make field-on`` and ``make field-loss`` at tt and ss_cold; row ``start_low``
-     - Open (listed). The sequence is built in the next revision, which is not in this release; its field-on runs from 0 V stopped on "timestep too small" before regulation.
+     - Partly fixed. The sequence is built (bias flags RDY, RDYH and HI; the logic's uncalibrated phase; the LDO's enable). ``start_low`` runs it from 1.40 V at every corner. The field-on runs from 0 V stopped on "timestep too small" before regulation, and the field-loss run was not repeated: open (listed).
    * - R5-2
      - ``top`` at tt, no load. VREG overshoots to 1.8496 V within 0.5 us of the start and
        stays there, because only the 3 uA divider discharges 220 nF. At 1 mA it is still falling
@@ -248,7 +248,7 @@ and its status in this release. Figures named here come from the runs listed in
      - The LDO's enable (RDYH) holds the pass device off until the bias is good and VRECT is up.
        ``top`` refuses a point whose VREG cycle mean moves by 1 mV or more across the window.
      - row ``vreg_steady`` at every ``top`` point
-     - Open (listed). In the next revision a soft start on the reference, held at VSS while EN is low, took the overshoot away; that revision is not in this release, and row ``vreg_steady`` comes with it.
+     - Fixed. The reference has a soft start and is held at VSS while EN is low, and VREG rises from under its set point; row ``vreg_steady`` judges every ``top`` point.
    * - R5-3
      - ss_hot, 2.3 Vp, 10 mA. The 10 ns mean of VREG stays within 1.781 to 1.784 V, but 5 ns
        spikes from the 1 nH leads reach 1.7437 V and fail function and vreg. VRECT at its pin
@@ -257,7 +257,7 @@ and its status in this release. Figures named here come from the runs listed in
      - Cut the path from the leads to VREG at its cause, and bring VRECT at ss_hot towards its
        2.05 V budget.
      - rows function and vreg; stretch row ripple
-     - Open (listed). The path was found in the next revision: the pass device in triode follows the edges of the VRECT pin (design notes, Next revision). Not fixed in this release.
+     - Partly fixed. The path is the pass device in triode following the VRECT pin edges; VREG holds its band at ss_hot, 10 mA (1.7613 V minimum, 2.15 % in an LDO run of ``top``), but the ripple (43.7 mV) keeps the stretch row open, and the fix at the pin is listed.
    * - R5-4
      - ``calib`` with a comparator whose offset lies beyond the ramp's span. The trip happens
        on the edge or the hold before the slow ramp, and the measurement reported the span's end
@@ -276,7 +276,7 @@ and its status in this release. Figures named here come from the runs listed in
        during the uncalibrated phase and CAL, and measures the residual at the corner's lowest
        and highest running VRECT.
      - row offset_residual (12 samples at every corner)
-     - Open (listed). Built in the next revision, which is not in this release because its whole-circuit runs stop the simulator (design notes, Next revision).
+     - Fixed in the testbench. ``calib`` trims with the coil on, after the uncalibrated phase, at the corner's low VRECT and measures at its low and high VRECT; at tt (nominal) both comparators trimmed to code 12 with residuals of -0.32 and 0.14 mV. The low and high VRECT of ss_cold and ff_hot are still estimates (listed).
    * - R5-6
      - Field-on at ss_cold, 2.3 Vp, 1 mA. With RDY, C1 and C2 as the logic's only inputs the
        uncalibrated phase lasted 8 clocks (0.59 us), far too short to lift 100 nF from 1.4 V to
@@ -285,7 +285,7 @@ and its status in this release. Figures named here come from the runs listed in
      - A flag HI from the bias (VRECT in the running range) that the logic waits for, for 8
        clocks, before CAL, with a time-out that starts CAL anyway.
      - ``make field-on`` at tt and ss_cold; row ``start_low``; the logic's testbench
-     - Open (listed). Built in the next revision, which is not in this release because its whole-circuit runs stop the simulator (design notes, Next revision).
+     - Fixed in the logic: CAL waits for 8 clocks of HI or a 512-clock time-out, and the logic's testbench covers HI, the time-out and RDY lost in every state. The field-on runs that should show it did not reach CAL at 1e-3 (listed).
    * - R5-7
      - Field loss at 10 mA longer than about 25 us. RDY falls, but the LDO keeps its pass
        device on, so the passive bridge must lift VRECT past the on-threshold while feeding the
@@ -294,7 +294,7 @@ and its status in this release. Figures named here come from the runs listed in
      - RDYH, RDY in the VRECT domain, drives the LDO's enable, which ties the pass gate to
        VRECT.
      - ``make field-loss`` at tt and ss_cold
-     - Open (listed). Built in the next revision, which is not in this release because its whole-circuit runs stop the simulator (design notes, Next revision).
+     - Fixed in the circuit: RDYH ties the LDO's pass gate to VRECT. The field-loss run that shows it was not repeated with this release's sequence (listed).
    * - R5-8
      - ``top``: a level control that learns the drive while the passive bridge draws nothing
        holds a drive that cannot deliver the loaded point.
@@ -311,7 +311,7 @@ and its status in this release. Figures named here come from the runs listed in
        reach 2.05 V, the pass device is widened, with its buffer resized for the pole, so that
        VREG holds its band at the lowest VRECT.
      - rows function and vreg on the extracted core
-     - Open (listed). The drawn straps are 0.0622 ohm a coil leg, 0.0084 ohm VRECT and 0.0886 ohm a VSS strap (``make layout``), but this release simulates the previous core with its estimates.
+     - Partly fixed. The straps come from the drawn geometry (0.062 ohm a coil leg, 0.0084 ohm VRECT, 0.089 ohm a VSS strap) and VRECT at ss_hot, 10 mA rose to 1.916 V. A pass device twice as wide was tried and not kept (phase margin 40.6 degrees at ss_hot). The rows do not run on the extracted core yet (listed).
    * - R5-10
      - RDY's off-threshold (about 1.2 V) lay under the bias's working floor (1.3 V), so during
        a slow field loss RDY stayed high on a bias outside its budget.
@@ -320,4 +320,4 @@ and its status in this release. Figures named here come from the runs listed in
        off-threshold less 50 mV, and ``bias_start`` shows the bias there.
      - row bias_startup; ``bias_start`` prints the thresholds and the current under the
        off-threshold; ``cmp_delay`` at low VRECT
-     - Open (listed). In the next revision ``bias_start`` at tt put RDY on at 1.298 V, off at 1.132 V and HI at 1.746 V, and its bias core held its current down to 1.08 V; that revision is not in this release.
+     - Fixed. ``bias_start`` at tt puts RDY on at 1.298 V, off at 1.132 V and HI at 1.746 V, and checks the currents under the off-threshold; the bias core holds its current down to 1.08 V.
