@@ -1,9 +1,11 @@
 """Writes build/extracted/rect_core_merged.spice from Magic's flat netlist build/extracted/rect_core.spice."""
 
+import os
 import re
 import sys
 
 SOURCE = "build/extracted/rect_core.spice"
+SCHEMATIC = "ip/rect_core.sp"
 TARGET = "build/extracted/rect_core_merged.spice"
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 AVERAGED = ("ad", "as", "pd", "ps")
@@ -39,6 +41,60 @@ def split_params(fields):
     return nodes, params
 
 
+def device_key(model, drain, gate, source, bulk, length, width):
+    return (model, frozenset((drain.lower(), source.lower())), gate.lower(), bulk.lower(),
+            round(length * 1e9), round(width * 1e9))
+
+
+def read_subcircuits(path, subcircuits):
+    # collect every subcircuit of the schematic and of its includes
+    folder = os.path.dirname(path)
+    current = None
+    for line in read_lines(path):
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        word = fields[0].lower()
+        if word == ".include":
+            read_subcircuits(os.path.join(folder, fields[1].strip("'\"")), subcircuits)
+        elif word == ".subckt":
+            current = fields[1].lower()
+            subcircuits[current] = (fields[2:], [])
+        elif word == ".ends":
+            current = None
+        elif current:
+            subcircuits[current][1].append(fields)
+
+
+def flatten(subcircuits, name, nets, prefix, path, found):
+    ports, body = subcircuits[name]
+    local = dict(zip((port.lower() for port in ports), nets))
+    for fields in body:
+        if fields[0][0].upper() != "X":
+            continue
+        nodes, params = split_params(fields[1:])
+        *pins, cell = nodes
+        cell = cell.lower()
+        mapped = [local.get(pin.lower(), prefix + pin.lower()) for pin in pins]
+        instance = fields[0].lower()
+        if cell in subcircuits:
+            flatten(subcircuits, cell, mapped, f"{prefix}{instance}_", f"{path}{instance}.", found)
+        elif cell in MOS_MODELS:
+            fingers = number(params.get("ng", "1"))
+            key = device_key(cell, *mapped, number(params["l"]), number(params["w"]) / fingers)
+            found.setdefault(key, []).append((path + instance, number(params["w"])))
+
+
+def schematic_devices(cell):
+    # schematic transistors by model, flat nets and finger size, named by their instance path
+    subcircuits = {}
+    read_subcircuits(SCHEMATIC, subcircuits)
+    ports = subcircuits[cell][0]
+    found = {}
+    flatten(subcircuits, cell, [port.lower() for port in ports], "", "", found)
+    return found
+
+
 def main():
     print(f"reading {SOURCE}")
     lines = read_lines(SOURCE)
@@ -48,10 +104,13 @@ def main():
     capacitors = {}
     mos_count = cap_count = 0
     cap_total = 0.0
+    cell = None
 
     for line in lines:
         fields = line.split()
         if not fields or line.startswith("*") or fields[0].lower() == ".subckt":
+            if fields and fields[0].lower() == ".subckt":
+                cell = fields[1]
             header.append(line)
             continue
         if fields[0].lower() == ".ends":
@@ -91,6 +150,11 @@ def main():
         merged["m"] += copies
         mos_count += 1
 
+    # name each merged device after the one schematic transistor that it stands for, so that
+    # probes such as @n.xdut.xcore.xcmp1.xmpf.nsg13_hv_pmos[ids] reach it
+    schematic = schematic_devices(cell.lower())
+    named = 0
+
     # write the merged subcircuit
     out = list(header)
     out.insert(1, "* parallel fingers merged by scripts/merge_extracted.py")
@@ -98,8 +162,15 @@ def main():
         model, drain, gate, source, bulk, fixed = key
         copies = merged["m"]
         sizes = " ".join(f"{name}={value}" for name, value in fixed)
+        size = dict(fixed)
+        width = number(size["w"])
+        matches = schematic.get(device_key(model, drain, gate, source, bulk, number(size["l"]), width), [])
+        instance = f"XM{index}"
+        if len(matches) == 1 and abs(matches[0][1] - width * copies) <= 1e-3 * matches[0][1]:
+            instance = matches[0][0]
+            named += 1
         out.append(
-            f"XM{index} {drain} {gate} {source} {bulk} {model} {sizes}"
+            f"{instance} {drain} {gate} {source} {bulk} {model} {sizes}"
             f" ad={scaled(merged['ad'] / copies, 'p', 1e-12)} as={scaled(merged['as'] / copies, 'p', 1e-12)}"
             f" pd={scaled(merged['pd'] / copies, 'u', 1e-6)} ps={scaled(merged['ps'] / copies, 'u', 1e-6)}"
             f" m={copies:.0f}"
@@ -113,7 +184,7 @@ def main():
         handle.write("\n".join(out) + "\n")
 
     merged_total = sum(capacitors.values())
-    print(f"{mos_count} transistors merged into {len(devices)}")
+    print(f"{mos_count} transistors merged into {len(devices)}, {named} named after the schematic")
     print(f"{cap_count} capacitors merged into {len(capacitors)}, {cap_total * 1e15:.1f} fF kept as {merged_total * 1e15:.1f} fF")
     print(f"wrote {TARGET}")
     if abs(merged_total - cap_total) > 1e-6 * cap_total:
