@@ -19,8 +19,8 @@ build/.deps: requirements.txt
 -include rtl/rtl.mk
 -include layout/layout.mk
 
-# The whole circuit at typical with 10 mA at VREG
-sim: deps rtl
+# The whole circuit at typical with 10 mA at VREG, on the drawn core
+sim: deps rtl layout
 	signoff sim $(CONFIG) top --corner $(CORNER) --samples 0 --at iload=0.01
 
 # Logic testbench figures for the rtl bench of the configuration
@@ -42,19 +42,19 @@ pending:
 	@cat signoff/pending
 
 # Runs for the design review, recorded in doc/runs
-field-on act-edge field-loss: deps rtl
+field-on act-edge field-loss: deps rtl layout
 	bash scripts/review_run.sh $@
 
 # The whole circuit at tt, 10 mA, over 2.3 to 2.8 Vp and -20 to 85 C, recorded in doc/runs
-sweep: deps rtl
+sweep: deps rtl layout
 	bash scripts/sweep.sh
 
 # Each block's shortest testbench at the crossing corners, recorded in doc/runs
-crossings: deps rtl
+crossings: deps rtl layout
 	bash scripts/crossings.sh
 
 # Block testbenches at one corner
-blocks: deps rtl
+blocks: deps rtl layout
 	signoff sim scripts/blocks.toml cmp_delay --corner $(CORNER) --samples 0
 	signoff sim scripts/blocks.toml ldo_dc --corner $(CORNER) --samples 0
 
