@@ -3,10 +3,11 @@
 .include ../ip/skorect.sp
 .include link.inc
 
-* VRECT precharged to 1.40 V, VREG and bias at zero, AC1-AC2 peak held at vpk by the PI, 1 mA load
-* The start lies 50 mV under the ss_cold passive floor at 2.3 Vp (1.45 V). The ss_cold field-on run
-* printed 1.71 V just before RDY, but VRECT was still rising there and the peak had overshot to
-* 2.74 V, so that figure is not a floor.
+* VRECT brought to 1.40 V in 0.2 us, VREG and the bias from zero, AC1-AC2 peak held at vpk by the
+* PI, 1 mA load. The start lies 50 mV under the ss_cold passive floor at 2.3 Vp (1.45 V).
+* Every node starts at 0 V and a bench source lifts VRECT, because a uic start with VRECT alone
+* at 1.40 V left the bias's detectors in a state that no supply ramp gives: RDY and HI rose
+* within 5 ns at ss_cold and CAL began at the passive floor.
 .param vpk=2.3
 .param vset={vpk}
 .param a_mult=10
@@ -19,21 +20,21 @@
 .param t_hold=1
 .param t_off=1
 .param t_on=2
-.param t_rst=0.2u
+.param t_rst=0.3u
 .param t_clk=20n
-.param vrect0=1.40
+.param vrect0=0
+.param v_pre=1.40
+.param t_pre=0.2u
 .param vreg0=0
 * VREG charges from 0 V through the LDO as VRECT rises, and HI waits for it: the tt run reached
 * CAL at 17.8 us, so DONE needs a window of 25.5 us.
 .param t_stop=26u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(done) v(vdd) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal)
-* Gear at 1e-4: at 1e-3 the run stopped with 'timestep too small' at its first step at tt and
-* after DONE at ss_cold.
 .option reltol=1e-3 xtrtol=7 method=trap
-* The pass gate starts at VRECT, as RDYH low holds it; from 0 V the pass device would dump
-* 8 nC from VRECT into VREG in the first 20 ns.
-.ic v(xdut.xldo.pg)={vrect0}
+
+* precharge: tracks a ramp to v_pre, then lets go over 20 ns
+BPRE 0 vrect I={10*(v_pre*min(time/t_pre,1) - v(vrect))*min(max((t_pre+20n-time)/20n,0),1)}
 .tran 1n {t_stop} 0 0.25n uic
 
 .csparam t_stop={t_stop}

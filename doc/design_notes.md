@@ -171,10 +171,22 @@ loads, which LVS counts as ideal elements that cannot be drawn. They were remove
 whole-circuit rows, which still simulate the core's schematic, therefore see no wire load in the
 comparators, and the extracted delays above are the measure of what the wiring adds.
 
-**A top point on the extracted core took 32 minutes.** Magic extracts the bridge finger by
-finger (960 pMOS and 240 nMOS), so one `top` point at tt and 10 mA ran nine times longer than on
-the schematic, close to the bench's 40-minute limit. The configuration of the whole circuit
-therefore still simulates the core's schematic in this release.
+**A top point on the extracted core took 30 minutes.** Magic extracts the bridge finger by
+finger, 1632 transistors in all, so one `top` point at tt and 10 mA ran for 29 minutes 44
+seconds. The time goes to the transistors, not to the 1488 wire capacitors: dropping the
+capacitors made `core_delay` slower to run and 30 % faster in its delays. `make layout` now also
+writes a netlist in which parallel fingers with the same terminals and length are one device
+with `m` (222 transistors, every capacitor kept), and the whole-circuit configuration simulates
+it. `core_delay` gives the same delays on both netlists within 0.02 %, and the `top` point at tt
+and 10 mA ran in 6 minutes 8 seconds with its figures within 0.4 % of Magic's netlist (PCE
+92.63 %, VREG error 0.98 %, iq 469 uA). Merging into one device with summed width and `ng`
+instead moved the turn-on delay by 2.7 %, because the model does not treat `ng` fingers like
+separate devices.
+
+**The benches' device probes found no device in an extracted core.** `top` reads the current of
+the comparators' output pMOS by its schematic name, and Magic's netlist names its devices
+anew, so the 30-minute run printed no figures. The merged netlist names each device after its
+schematic instance where one exists (212 of 222).
 
 ## Testbenches
 
