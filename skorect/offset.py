@@ -18,6 +18,11 @@ MIN_RAMP_SWING_V = 0.01
 SLOW_SLOPE_MIN_V_S = 1e3
 SLOW_SLOPE_MAX_V_S = 1e6
 
+# Output level at which the comparator counts as switching, as a share of the threshold, and the
+# stretch of ramp before it that a line is fitted through
+KICK_FRACTION = 0.05
+FIT_TIME_S = 100e-9
+
 REQUIRED_COLUMNS = ("time", "ac1", "ac2", "c1", "c2", "vdd")
 
 # One ramp a terminal before calibration, then one at the lowest and one at the highest VRECT
@@ -122,11 +127,13 @@ def slow_ramp(time, sense, start, stop):
     ends = np.flatnonzero(edges == -1)
     if begins.size == 0:
         raise WaveformError(f"no slow ramp in the window from {time[start]:.4g} s to {time[stop - 1]:.4g} s")
-    longest = int(np.argmax(ends - begins))
-    ramp_start, ramp_stop = start + begins[longest], start + ends[longest]
-    if time[ramp_stop - 1] - time[ramp_start] < MIN_RAMP_TIME_S:
-        raise WaveformError(f"no slow ramp of at least {MIN_RAMP_TIME_S:.3g} s from {time[start]:.4g} s")
-    return ramp_start, ramp_stop
+    # Take the first run long enough to be the ramp, since the comparator's kick at its trip
+    # can split the ramp in two
+    for begin, end in zip(begins, ends):
+        ramp_start, ramp_stop = start + begin, start + end
+        if time[ramp_stop - 1] - time[ramp_start] >= MIN_RAMP_TIME_S:
+            return ramp_start, ramp_stop
+    raise WaveformError(f"no slow ramp of at least {MIN_RAMP_TIME_S:.3g} s from {time[start]:.4g} s")
 
 
 def trip_voltage(time, sense, output, threshold, start, stop):
@@ -153,12 +160,23 @@ def trip_voltage(time, sense, output, threshold, start, stop):
             f"comparator on at {time[early]:.4g} s, on {where} before the slow ramp from "
             f"{1e3 * sense[ramp_start]:+.1f} mV began: its offset lies beyond the ramp's span")
 
-    # Interpolate the output crossing, then the sense voltage at that time
+    # Interpolate the output crossing
     index = early - 1
     level = output[index:index + 2] - threshold[index:index + 2]
     fraction = level[0] / (level[0] - level[1])
     crossing = time[index] + fraction * (time[index + 1] - time[index])
-    return float(np.interp(crossing, time[index:index + 2], sense[index:index + 2]))
+
+    # Read the ramp from a line through its last stretch before the output starts to move.
+    # The switching comparator kicks its own sense terminal by several millivolts for about a
+    # nanosecond, so the terminal itself at the crossing does not say where the ramp was.
+    moving = np.flatnonzero(output[ramp_start:early + 1] > KICK_FRACTION * threshold[ramp_start:early + 1])
+    quiet_end = ramp_start + (moving[0] if moving.size else early + 1 - ramp_start)
+    fit = np.flatnonzero(time[ramp_start:quiet_end] >= time[max(quiet_end - 1, ramp_start)] - FIT_TIME_S)
+    fit_index = ramp_start + fit
+    if fit_index.size < 2:
+        return float(np.interp(crossing, time[index:index + 2], sense[index:index + 2]))
+    slope, intercept = np.polyfit(time[fit_index] - crossing, sense[fit_index], 1)
+    return float(intercept)
 
 
 def final_code(waves, comparator):

@@ -333,3 +333,23 @@ def test_trip_on_hold_after_calibration_refused():
     print("\ncase residual beyond the span, comparator 2 on during the hold")
     path = write_case("trip_on_hold_residual", (5.0, -5.0), (1.0, 55.0), delay=5e-9)
     assert_fails(path, says="on the hold before the slow ramp")
+
+
+def test_kick_on_sense_at_trip():
+    # The switching comparator kicks its own sense terminal by -5 mV while its output moves;
+    # the trip is where the ramp was, not where the kicked terminal is
+    print("\ncase -5 mV kick on both sense terminals during every output edge")
+
+    def kick(columns):
+        time = columns["time"]
+        for sense, output in (("v(ac1)", "v(xip.c1)"), ("v(ac2)", "v(xip.c2)")):
+            rising = np.flatnonzero(np.diff((columns[output] > VDD / 2).astype(int)) == 1) + 1
+            for index in rising:
+                kicked = (time >= time[index] - 1e-9) & (time <= time[index] + 1e-9)
+                columns[sense][kicked] -= 5e-3
+
+    path = write_case("kick_on_sense", (6.0, -4.0), (1.1, -2.4), extra=kick)
+    measured = offset.measure(path)
+    print(f"  measured before {measured.pre_mv}, after {measured.res_mv}")
+    assert measured.pre_mv == pytest.approx((6.0, -4.0), abs=TOLERANCE_MV)
+    assert measured.res_mv == pytest.approx((1.1, -2.4), abs=TOLERANCE_MV)

@@ -122,6 +122,16 @@ the residuals at tt from -0.67 to -0.32 mV (low VRECT) and from 0.38 to 0.14 mV 
 with the same code, so the measurement settles to within about 0.4 mV after the step onto the
 ramp, against the 3 mV limit.
 
+**The comparator's own kick was read as its offset.** On the extracted core, sample 5 of `calib`
+at tt gave a residual of -3.10 mV for comparator 2 at the high VRECT, against 3 mV. The
+waveform showed the comparator turning on at +0.65 mV of the ramp; as its output rose, the
+switch it drives kicked the sense terminal to -4.58 mV for about a nanosecond, and the
+measurement read the terminal at the output's crossing, inside the kick. The kick moved other
+readings by 0.3 to 0.5 mV either way. The measurement now reads the ramp from a line through its
+last 100 ns before the output starts to move, and takes the first slow stretch long enough to be
+the ramp, since the kick can split it in two. Sample 5 then reads 0.63 mV, and a test with a
+-5 mV kick at every trip covers it.
+
 ## Passive bridge
 
 **The passive drive from the opposite terminal made the bridge run backwards.** The plan drove
