@@ -40,6 +40,7 @@ BPRE 0 vrect I={10*(v_pre*min(time/t_pre,1) - v(vrect))*min(max((t_pre+20n-time)
 .csparam t_stop={t_stop}
 .csparam t_rst={t_rst}
 .csparam vdd_nom={vdd}
+.csparam t_pre={t_pre}
 
 .control
 run
@@ -69,7 +70,7 @@ end
 
 * VRECT in the running range after DONE, with HI high
 meas tran vrect_done_v avg v(vrect) from=$&t_window to=$&t_stop
-meas tran vrect_start_v find v(vrect) at=20n
+meas tran vrect_start_v find v(vrect) at=$&t_pre
 meas tran hi_done min v(xdut.hi) from=$&t_window to=$&t_stop
 meas tran vreg_end_v avg v(vreg) from=$&t_window to=$&t_stop
 if vrect_done_v < 1.75 | vrect_done_v > 2.9 | hi_done < 0.9 * $&vdd_nom
