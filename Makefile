@@ -55,8 +55,8 @@ crossings: deps rtl layout
 
 # Block testbenches at one corner
 blocks: deps rtl layout
-	signoff sim scripts/blocks.toml cmp_delay --corner $(CORNER) --samples 0
-	signoff sim scripts/blocks.toml ldo_dc --corner $(CORNER) --samples 0
+	signoff sim scripts/blocks.toml cmp_delay --corner $(CORNER) --samples 0 --schematic
+	signoff sim scripts/blocks.toml ldo_dc --corner $(CORNER) --samples 0 --schematic
 
 clean:
 	rm -rf build

@@ -39,8 +39,13 @@ RA1 A1 AC1 0.5
 VA2 A2 0 {vrect+0.05}
 RA2 A2 AC2 0.5
 
+* straps between the core and the pins, as in the top level
+RSP SP VRECT 0.0084
+RS1 S1 0 0.0886
+RS2 S2 0 0.0886
+
 XDUT AC1 AC2 VRECT 0 VDD IB1 IB2 ID1 ID2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4
-+ T2_0 T2_1 T2_2 T2_3 T2_4 C1 C2 rect_core
++ T2_0 T2_1 T2_2 T2_3 T2_4 C1 C2 SP S1 S2 rect_core
 
 * one comparator on its own supply, switching its nMOS switch at 13.56 MHz
 * The terminal falls at 55 ns and one whole period lies between 50 ns and 123.75 ns.

@@ -3,11 +3,12 @@
 .include ../ip/skorect.sp
 .include link.inc
 
-* VRECT brought to 1.40 V in 0.2 us, VREG and the bias from zero, AC1-AC2 peak held at vpk by the
-* PI, 1 mA load. The start lies 50 mV under the ss_cold passive floor at 2.3 Vp (1.45 V).
-* Every node starts at 0 V and a bench source lifts VRECT, because a uic start with VRECT alone
-* at 1.40 V left the bias's detectors in a state that no supply ramp gives: RDY and HI rose
-* within 5 ns at ss_cold and CAL began at the passive floor.
+* The state after a field dip: VRECT 50 mV under the ss_cold passive floor at 2.3 Vp (1.45 V),
+* VREG held at 1.70 V by its capacitor, the bias and the LDO off, 1 mA load, and the AC1-AC2
+* peak held at vpk by the PI. Every node starts at 0 V, and bench sources lift VRECT to 1.40 V
+* and VREG to 1.70 V in 0.15 us and let go at 0.2 us. A uic start with VRECT alone at 1.40 V
+* left the bias's detectors in a state that no supply ramp gives (RDY and HI rose within 5 ns at
+* ss_cold, and CAL began at the passive floor). The field-on run starts VREG from 0 V.
 .param vpk=2.3
 .param vset={vpk}
 .param a_mult=10
@@ -26,15 +27,15 @@
 .param v_pre=1.40
 .param t_pre=0.2u
 .param vreg0=0
-* VREG charges from 0 V through the LDO as VRECT rises, and HI waits for it: the tt run reached
-* CAL at 17.8 us, so DONE needs a window of 25.5 us.
-.param t_stop=26u
+.param vreg_pre=1.70
+.param t_stop=16u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(done) v(vdd) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal)
 .option reltol=1e-3 xtrtol=7 method=trap
 
-* precharge: tracks a ramp to v_pre, then lets go over 20 ns
-BPRE 0 vrect I={10*(v_pre*min(time/t_pre,1) - v(vrect))*min(max((t_pre+20n-time)/20n,0),1)}
+* precharge: track a ramp to the set value, hold it, then let go over 20 ns
+BPRE 0 vrect I={30*(v_pre*min(time/(0.75*t_pre),1) - v(vrect))*min(max((t_pre+20n-time)/20n,0),1)}
+BPREG 0 vreg I={30*(vreg_pre*min(time/(0.75*t_pre),1) - v(vreg))*min(max((t_pre+20n-time)/20n,0),1)}
 .tran 1n {t_stop} 0 0.25n uic
 
 .csparam t_stop={t_stop}

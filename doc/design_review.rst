@@ -267,7 +267,7 @@ and its status in this release. Figures named here come from the runs listed in
        or the hold.
      - ``tests/test_offset.py``: a trip on the edge, one on the hold, and one on the hold after
        calibration
-     - Fixed. The three tests fail on the earlier measurement and pass on this one.
+     - Fixed. The three tests fail on the earlier measurement and pass on this one. The measurement also reads the ramp rather than the terminal, which the switching comparator kicks by several millivolts (``test_kick_on_sense_at_trip``).
    * - R5-5
      - The offset is trimmed at one VRECT and used at another (2.0 V in ``calib``, 1.87 to
        2.65 V running), so the residual row holds only at the trimming VRECT.
@@ -276,7 +276,7 @@ and its status in this release. Figures named here come from the runs listed in
        during the uncalibrated phase and CAL, and measures the residual at the corner's lowest
        and highest running VRECT.
      - row offset_residual (12 samples at every corner)
-     - Fixed in the testbench. ``calib`` trims with the coil on, after the uncalibrated phase, at the corner's low VRECT and measures at its low and high VRECT; at tt (nominal) both comparators trimmed to code 12 with residuals of -0.32 and 0.14 mV. The low and high VRECT of ss_cold and ff_hot are still estimates (listed).
+     - Fixed in the testbench. ``calib`` trims with the coil on, after the uncalibrated phase, at the corner's low VRECT and measures at its low and high VRECT, both taken from this release's ``top`` runs at each corner (tt 2.24 and 2.44 V, ss_cold 1.97 and 2.19 V, ss_hot 1.92 and 2.18 V, ff_hot 2.49 and 2.69 V). The residual at the high VRECT reads 0.4 to 0.9 mV more positive than at the low one (``calib`` with 12 samples, extracted core).
    * - R5-6
      - Field-on at ss_cold, 2.3 Vp, 1 mA. With RDY, C1 and C2 as the logic's only inputs the
        uncalibrated phase lasted 8 clocks (0.59 us), far too short to lift 100 nF from 1.4 V to

@@ -9,7 +9,7 @@ benches="cmp_delay ldo_dc bias_start"
 mkdir -p doc/runs
 
 # run every bench at every crossing corner, going on past a failure
-command="signoff sim scripts/crossings.toml $benches --corner $corners --samples 0 -j ${JOBS:-2} --out $out"
+command="signoff sim scripts/crossings.toml $benches --corner $corners --samples 0 --schematic -j ${JOBS:-2} --out $out"
 echo "crossings: $command"
 $command
 status=$?

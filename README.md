@@ -115,9 +115,13 @@ the values that `make layout` prints from the drawn geometry:
 
 `signoff run signoff/rect_core.toml` checks the drawn core: DRC in the kit's KLayout deck, LVS
 in netgen, capacitance-only extraction, and the comparator delays of the extracted core
-(`core_delay`). In this release the whole-circuit rows still simulate the core's schematic,
-because the extracted comparators miss their delay budget and one `top` point on the extracted
-core took 32 minutes (see `signoff/pending`).
+(`core_delay`). `make layout` also extracts the core (`signoff extract`) and writes a netlist
+in which the parallel fingers of each device are one device with `m`
+(`scripts/merge_extracted.py`, 1632 transistors into 222, every wire capacitance kept). The
+whole-circuit configuration simulates that netlist for `rect_core`, so `top`, `calib` and
+`start_low` run on the drawn core, while the bias, the LDO and the shifters are schematics. One
+`top` point at tt with 10 mA took 6 minutes 8 seconds on it, against 29 minutes 44 seconds on
+Magic's netlist as extracted, with figures within 0.4 %.
 
 ## Ports
 

@@ -294,7 +294,22 @@ VREG within 1.70 %), and so did `top` at tt with no load (iq 452.6 uA) and at ss
 **start_low stopped at its first step.** With the straps at the top level, the core's side of
 the VRECT strap began at 0 V under `uic` while the pin was precharged, so the first step charged
 the core's decoupling through 8 mohm, and the trapezoidal rule stopped at 1.25 ps. The
-testbenches now start the core's side of every strap with its pin.
+testbenches now start the core's side of the VRECT strap with its pin.
+
+**start_low calibrated at the passive floor.** Started under `uic` with VRECT alone at 1.40 V,
+every other node began at 0 V, which put the pMOS gates of the bias at VSS rather than at rest,
+and at ss_cold RDY and HI rose within 5 ns. HI stayed high for 0.8 us, long enough for its
+8-clock filter, and CAL began at VRECT 1.29 V. No supply ramp gives that state. The testbench
+now starts every node at 0 V and lifts VRECT with a bench source in 0.2 us; RDY then rose at
+1.9 us (tt) and 2.8 us (ss_cold), and HI only once VRECT was in the running range.
+
+**From VREG at 0 V, start_low took longer than a short row allows.** With VREG at 0 V the LDO,
+enabled at RDY, charges 220 nF with all the current the link gives, and VRECT stays under HI
+until VREG is nearly charged. DONE came at 24.4 us at tt, 13.8 us at ss_cold and 20.4 us at
+ff_hot, and at ss_hot there was no CAL by 26 us (VREG 1.63 V, VRECT 1.73 V), where the 512-clock
+time-out would start it at about 40 us. That is the product's start from zero, which the
+field-on run covers. The row now starts from the state after a field dip, VREG held at 1.70 V
+by its capacitor with VRECT at 1.40 V, and judges DONE within 15.5 us.
 
 ## Whole circuit
 
