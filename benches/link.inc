@@ -99,6 +99,13 @@ LRECT n2 n2i 1n
 RCAPI n2i n2j 1m
 VCAPI n2j 0 0
 
+* precharge from 0 V, where a deck sets t_pre: bench sources track a ramp to v_pre at VRECT and
+* vreg_pre at VREG over three quarters of t_pre, hold, and let go over 20 ns. Every node then
+* starts at 0 V, a state that the first step can always solve.
+.param t_pre=0 v_pre=0 vreg_pre=0
+BPRE 0 vrect I={(t_pre > 0)*30*(v_pre*min(time/max(0.75*t_pre,1p),1) - v(vrect))*min(max((t_pre+20n-time)/20n,0),1)}
+BPREG 0 vreg I={(t_pre > 0)*30*(vreg_pre*min(time/max(0.75*t_pre,1p),1) - v(vreg))*min(max((t_pre+20n-time)/20n,0),1)}
+
 * off-chip capacitor at VREG, 220 nF with ESR and ESL, and the load
 CREG vreg n3 220n IC={vreg0}
 .ic v(vreg)={vreg0}

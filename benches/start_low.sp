@@ -33,9 +33,6 @@
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(done) v(vdd) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal)
 .option reltol=1e-3 xtrtol=7 method=trap
 
-* precharge: track a ramp to the set value, hold it, then let go over 20 ns
-BPRE 0 vrect I={30*(v_pre*min(time/(0.75*t_pre),1) - v(vrect))*min(max((t_pre+20n-time)/20n,0),1)}
-BPREG 0 vreg I={30*(vreg_pre*min(time/(0.75*t_pre),1) - v(vreg))*min(max((t_pre+20n-time)/20n,0),1)}
 .tran 1n {t_stop} 0 0.25n uic
 
 .csparam t_stop={t_stop}

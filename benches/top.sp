@@ -13,8 +13,11 @@
 .param t_meas=7.7u
 .param t_stop={t_meas+14*period}
 
-.param vrect0=2.0
-.param vreg0=1.8
+* VRECT and VREG lifted from 0 V to 2.0 V and 1.8 V in 0.2 us with the bias at zero. A uic
+* start at 2.0 V stopped the extracted core at its first step at ff_hot.
+.param vrect0=0
+.param vreg0=0
+.param t_pre=0.2u v_pre=2.0 vreg_pre=1.8
 .param t_clk=20n
 * level control: PI on the peak until DONE (ki in 1/s, kp), then the settling aid (kip in 1/s,
 * kaid in V/(A s), gaid in S)
