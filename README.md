@@ -23,41 +23,44 @@ of the kit, and the calibration logic runs on the host's 1.2 V rail.
 
 ## Results
 
-The figures below are schematic simulations, of the whole circuit (`top`) or of one block, made
-by `make signoff` (`signoff run signoff/skorect.toml`) on 2026-12-23 unless a row says otherwise.
-Its table is written to `build/signoff/skorect/spec/table.md`. Rows that are not met yet are
+The whole-circuit figures below simulate the drawn and extracted rectifier core (`rect_core`,
+capacitance-only extraction, parallel fingers merged) with the bias, the LDO and the level
+shifters as schematics. Each comes from `signoff sim signoff/skorect.toml BENCH --corner C
+--samples 0|12` at the four corners of the configuration, run on 2026-12-24 while this release
+was built; `make signoff` runs the same benches and judges every row. Rows that are not met are
 listed, with their figures, in `signoff/pending`.
 
 | Quantity | Limit | Figure | Testbench and corner |
 |---|---|---|---|
-| VREG error at 10 mA, tt (function_tt) | 3 % | 0.84 % | `top`, tt, 10 mA |
-| VREG error at 10 mA, every corner (function) | 3 % | 0.84 % (tt) to 3.13 % (ss_hot, not met) | `top`, four corners, 10 mA |
-| VREG error, 0 to 10 mA (vreg) | 3 % | 0.39 % to 3.13 % (ss_hot, 10 mA, not met) | `top`, four corners, three loads |
-| PCE at 10 mA | at least 70 % | 88.5 % (ss_hot) to 92.8 % (ff_hot) | `top`, four corners, 10 mA |
-| VRECT at 10 mA | reported | 1.87 V (ss_hot) to 2.43 V (ff_hot) | `top`, four corners, 10 mA |
-| Quiescent current, no load | 500 uA | 596 uA (not met), of which about 60 % is gate drive | `top`, tt, 0 mA |
-| Reset release to ACT | 8 us | 3.63 us | `top`, every point |
-| Share of switch charge through body diodes | reported | 0.14 % at tt, 10 mA | `top` |
-| AC1-AC2 peak error in the window (vin_held) | 1 % | 0.47 % at worst | `top`, every point |
-| VRECT drift across the window (vrect_steady) | 20 mV | 9.3 mV at worst (1 mA points) | `top`, every point |
-| Residual offset, 12 mismatch samples | 3 mV | 1.33 mV at worst (ss_hot) | `calib`, four corners |
-| Offset before trim (comparator 1) | reported | sigma 3.9 mV over 12 samples | `calib`, tt |
-| LDO phase margin, 0.1 and 10 mA, -20 and 85 C | at least 45 deg | 61.6 deg at worst | `ldo_loop`, four corners |
-| Bias start-up, 100 us and 1 us ramps | 5 us | 0.37 to 0.46 us | `bias_start`, four corners |
-| VREG ripple at 10 mA (stretch) | 1 mV | 26 mV (tt) to 70 mV (ss_hot), not met | `top`, four corners |
-| Comparator delay on and off | 1.5 ns and 2 ns (budget) | 1.78 and 1.92 ns at tt, 2.22 and 2.26 ns at ss_hot (earlier run of `make blocks`) | `cmp_delay`, tt and ss_hot |
+| VREG error at 10 mA, tt (function_tt) | 3 % | 0.98 % | `top`, tt, 10 mA |
+| VREG error at 10 mA, every corner (function) | 3 % | 0.98 % (tt), 1.12 % (ff_hot), 3.19 % (ss_cold, not met), 4.99 % (ss_hot, not met) | `top`, four corners, 10 mA |
+| VREG error at 1 mA | 3 % | 0.63 % or better | `top`, four corners, 1 mA |
+| PCE at 10 mA | at least 70 % | 88.2 % (ss_hot) to 93.5 % (ff_hot) | `top`, four corners, 10 mA |
+| VRECT at 10 mA | reported | 1.83 V (ss_hot) to 2.44 V (ff_hot) | `top`, four corners, 10 mA |
+| Quiescent current at 10 mA, tt | reported | 469 uA (the iq row judges the point with no load) | `top`, tt, 10 mA |
+| Reset release to DONE, VRECT lifted to 2.0 V | 8 us | 4.44 to 4.74 us | `top`, four corners, 10 mA |
+| Residual offset, 12 mismatch samples, low and high running VRECT | 3 mV | 2.87 mV at worst (ss_hot), 1.55 mV at tt | `calib`, four corners |
+| Offset before trim | reported | -2.1 to 12.9 mV over the 48 samples | `calib`, four corners |
+| VREG ripple at 10 mA (stretch) | 1 mV | 27 mV (tt) to 95 mV (ss_hot), not met | `top`, four corners |
+| Comparator delay on and off, extracted | 1.5 ns and 2 ns (budget) | 1.94 and 2.40 ns at tt, up to 2.41 and 2.78 ns at ss_hot (not met) | `core_delay`, four corners |
 | Calibration logic | 0 failures, 0 unknowns | 0 and 0 | `rtl` (Icarus) |
 
-A `top` point starts with VRECT at 2.0 V and VREG at 1.8 V and the bias at zero, and a level
-control outside the IP holds the AC1-AC2 peak at the corner's amplitude. From DONE until the
-hold at 6.4 us a settling aid on the board node VRECT brings the rail to its steady value, and
-the drive is then held for a window of 14 field cycles on the link alone. The testbench refuses
-a point whose peak is more than 1 % off or whose VRECT moves by 20 mV or more across the window.
+On the core's schematic (the same benches with `--schematic`) the quiescent current at tt with no
+load was 452 uA, and VREG held its band at every corner with 10 mA (2.24 % at ss_hot, 1.97 % at
+ss_cold). The extracted comparators are 0.3 to 0.7 ns slower, which lowers VRECT at the slow
+corners until the LDO runs out of headroom.
 
-One `top` point simulates 7.7 us and took 3 minutes 38 seconds of one core (`make sim`, tt,
-10 mA, timed with `time`), within the plan's budget of 5 minutes. `make signoff` took 24 minutes on 8 cores, while a review run shared the
-machine. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 19 minutes 52
-seconds on 8 cores, of which the sign-off run took 1188 s, and ended with SIGNOFF OPEN.
+A `top` point lifts VRECT to 2.0 V and VREG to 1.8 V from 0 V in 0.2 us with the bias at zero,
+and a level control outside the IP holds the AC1-AC2 peak at the corner's amplitude. From DONE
+until the hold at 7.4 us a settling aid on the board node VRECT brings the rail to its steady
+value, and the drive is then held for a window of 14 field cycles on the link alone. The
+testbench refuses a point whose peak is more than 1 % off, whose VRECT moves by 20 mV or more, or
+whose VREG cycle mean moves by 1 mV or more across the window.
+
+The whole-circuit testbenches limit the time step to 0.25 ns. With the step limited only by the
+1 ns print step, ngspice stepped over comparator edges and stopped with "timestep too small"
+(see the design notes). One `top` point at tt with 10 mA on the extracted core takes about
+6 minutes of one core, a `calib` run about 8 minutes.
 
 ## Getting started
 
