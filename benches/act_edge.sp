@@ -10,9 +10,10 @@
 .param iload=1e-3
 .param a0={vin*(0.6+0.42*sqrt(iload*1e3))}
 .param a_mult=10
-.param ki=4e6
-.param kp=3
+.param ki=1.6e7
+.param kp=8
 .param pi_all=1
+.param lc_log=1
 .param kip=0 kaid=0 gaid=0
 .param t_hold=1
 .param t_off=1

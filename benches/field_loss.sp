@@ -9,9 +9,10 @@
 .param a_mult=10
 .param iload=0.01
 .param a0={vpk*(0.6+0.42*sqrt(iload*1e3))}
-.param ki=4e6
-.param kp=3
+.param ki=1.6e7
+.param kp=8
 .param pi_all=1
+.param lc_log=1
 * no settling aid: the run is about the return of the field, not a steady point
 .param kip=0 kaid=0 gaid=0
 .param t_hold=1

@@ -9,9 +9,10 @@
 .param a_mult=10
 .param iload=1e-3
 .param a0={vpk*(0.6+0.42*sqrt(iload*1e3))}
-.param ki=4e6
-.param kp=3
+.param ki=1.6e7
+.param kp=8
 .param pi_all=1
+.param lc_log=1
 .param kip=0 kaid=0 gaid=0
 .param t_hold=1
 .param t_off=1
@@ -23,7 +24,7 @@
 .param t_stop=60u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(ampl) v(rst_n) v(done) v(vdd)
-+ v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal) v(xdut.rdyh) v(xdut.xldo.pg)
++ v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal) v(xdut.rdyh) v(xdut.xldo.pg) i(viac)
 .option reltol=1e-3 xtrtol=7 method=trap
 .tran 1n {t_stop} 0 0.25n uic
 
@@ -100,6 +101,17 @@ if vin_err_pct > 1
   set failed = 1
 end
 
+* power taken from the coil, over the 2 us before CAL (uncalibrated) and over the last 5 us
+let pin = (v(ac1) - v(ac2)) * i(viac)
+let pin_uncal_mw = -1
+if t_cal > 2.5u
+  let t_uncal = t_cal - 2u
+  meas tran pin_uncal avg pin from=$&t_uncal to=$&t_cal
+  let pin_uncal_mw = pin_uncal * 1e3
+end
+meas tran pin_end avg pin from=$&t_tail to=$&t_stop
+let pin_end_mw = pin_end * 1e3
+
 * figures in microseconds, with a sentinel where the measure failed
 let t_rdy_us = t_rdy * 1e6
 let t_act_us = t_act * 1e6
@@ -121,6 +133,7 @@ if t_reg < 0
 end
 print vrect_floor_v t_rdy_us t_act_us t_cal_us vrect_cal_v t_done_us t_reg_us
 print vrect_end_v vreg_end_v vin_pk_v vin_min_v vin_max_v vin_err_pct
-wrdata field_on_trace.txt v(vrect) v(vreg) v(pk) v(ampl) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal) v(done) v(xdut.xldo.pg)
+print pin_uncal_mw pin_end_mw
+wrdata field_on_trace.txt v(vrect) v(vreg) v(pk) v(ampl) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal) v(done) v(xdut.xldo.pg) pin
 .endc
 .end

@@ -76,11 +76,16 @@ CERR ef 0 1n
 * the drive is pulled back hard outside 0 to a_mult a0; a clamp that switched the integrator off
 * with comparisons stopped ngspice with "timestep too small"
 * The PI pauses while the field is off, since the peak is then zero and it would wind up.
+* With lc_log = 1 both PI gains scale with the drive (gain scheduling). While the bridge carries
+* a large current the peak hardly moves with the drive, and a fixed-gain PI then backed off a
+* wound-up drive so slowly that the peak overshot by 18 % at RDY.
+.param lc_log=0
+BSCH sch 0 V={lc_log ? max(v(ampl0),0.1*a0)/a0 : 1}
 BINT 0 ampl0 I={1n*(v(run)*((v(done) > 0.5*vdd)*kaid*v(ef)
-+ + max(v(done) < 0.5*vdd, pi_all)*v(env)*ki*(vset-v(pk)))
++ + max(v(done) < 0.5*vdd, pi_all)*v(env)*ki*v(sch)*(vset-v(pk)))
 + - 1e9*(max(v(ampl0)-a_mult*a0,0) - max(-v(ampl0),0)))}
 CINT ampl0 0 1n IC={a0}
-BPRP ampl1 0 V={v(ampl0)+v(run)*max(v(done) < 0.5*vdd, pi_all)*kp*(vset-v(pk))}
+BPRP ampl1 0 V={v(ampl0)+v(run)*max(v(done) < 0.5*vdd, pi_all)*kp*v(sch)*(vset-v(pk))}
 BAMP ampl 0 V={min(max(v(ampl1),0),a_mult*a0)}
 
 * off-chip capacitor at VRECT, 100 nF with ESR and ESL
