@@ -21,7 +21,9 @@
 .param t_back=3u
 .param t_rst=0.3u
 .param t_clk=20n
-.param vrect0=2.0
+* VRECT starts at 1.95 V because a start at exactly 2.0 V stopped ngspice at ss_cold in its first
+* step ("timestep too small", node s1), with either level control and with gear
+.param vrect0=1.95
 .param vreg0=1.8
 .param t_stop=100u
 

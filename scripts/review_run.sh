@@ -22,9 +22,16 @@ case "$run" in
 esac
 corners=${2:-$corners}
 out=${REVIEW_OUT:-build/signoff/review.sim.$bench}
+jobs=${REVIEW_JOBS:-2}
+
+# extra points from the environment, for example REVIEW_AT=t_stop=60u for a shortened run
+if [ -n "${REVIEW_AT:-}" ]; then
+  at="${at:+$at }--at $REVIEW_AT"
+  at=${at#--at }
+fi
 
 # run it, keeping going on a failure so that the failure is recorded too
-command="signoff sim $config $bench -j 2 --corner $corners --samples 0${at:+ --at $at} --out $out"
+command="signoff sim $config $bench -j $jobs --corner $corners --samples 0${at:+ --at $at} --out $out"
 echo "running: $command"
 $command
 status=$?
