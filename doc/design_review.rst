@@ -239,7 +239,7 @@ and its status in this release. Figures named here come from the runs listed in
        below the worst passive floor, the bridge switches uncalibrated before calibration, RDY
        low drops everything, and the blocks that act at start-up work from the off-threshold.
      - ``make field-on`` and ``make field-loss`` at tt and ss_cold; row ``start_low``
-     - Partly fixed. The sequence is built (bias flags RDY, RDYH and HI; the logic's uncalibrated phase; the LDO's enable). ``start_low`` runs it from 1.40 V at every corner. The field-on runs from 0 V stopped on "timestep too small" before regulation, and the field-loss run was not repeated: open (listed).
+     - Partly fixed. The sequence is built (bias flags RDY, RDYH and HI; the logic's uncalibrated phase; the LDO's enable). The field-on runs from 0 V reached VREG's band for good at 21.0 us (tt) and 28.9 us (ss_cold), schematic, and ``start_low`` reaches DONE at every corner on the extracted core. The field-loss run did not see RDY fall in 39 us without field (listed).
    * - R5-2
      - ``top`` at tt, no load. VREG overshoots to 1.8496 V within 0.5 us of the start and
        stays there, because only the 3 uA divider discharges 220 nF. At 1 mA it is still falling
@@ -257,7 +257,7 @@ and its status in this release. Figures named here come from the runs listed in
      - Cut the path from the leads to VREG at its cause, and bring VRECT at ss_hot towards its
        2.05 V budget.
      - rows function and vreg; stretch row ripple
-     - Partly fixed. The path is the pass device in triode following the VRECT pin edges; VREG holds its band at ss_hot, 10 mA (1.7613 V minimum, 2.15 % in an LDO run of ``top``), but the ripple (43.7 mV) keeps the stretch row open, and the fix at the pin is listed.
+     - Partly fixed. The path is the pass device in triode following the VRECT pin edges. On the extracted core VRECT at ss_hot, 10 mA is 1.83 V and VREG misses its band (4.99 %), and the ripple keeps the stretch row open (listed).
    * - R5-4
      - ``calib`` with a comparator whose offset lies beyond the ramp's span. The trip happens
        on the edge or the hold before the slow ramp, and the measurement reported the span's end
@@ -285,7 +285,7 @@ and its status in this release. Figures named here come from the runs listed in
      - A flag HI from the bias (VRECT in the running range) that the logic waits for, for 8
        clocks, before CAL, with a time-out that starts CAL anyway.
      - ``make field-on`` at tt and ss_cold; row ``start_low``; the logic's testbench
-     - Fixed in the logic: CAL waits for 8 clocks of HI or a 512-clock time-out, and the logic's testbench covers HI, the time-out and RDY lost in every state. The field-on runs that should show it did not reach CAL at 1e-3 (listed).
+     - Fixed. CAL waits for 8 clocks of HI or a 512-clock time-out, and the logic's testbench covers HI, the time-out and RDY lost in every state. In the field-on runs HI started calibration with VRECT at 1.75 V (tt) and 1.82 V (ss_cold).
    * - R5-7
      - Field loss at 10 mA longer than about 25 us. RDY falls, but the LDO keeps its pass
        device on, so the passive bridge must lift VRECT past the on-threshold while feeding the
@@ -294,7 +294,7 @@ and its status in this release. Figures named here come from the runs listed in
      - RDYH, RDY in the VRECT domain, drives the LDO's enable, which ties the pass gate to
        VRECT.
      - ``make field-loss`` at tt and ss_cold
-     - Fixed in the circuit: RDYH ties the LDO's pass gate to VRECT. The field-loss run that shows it was not repeated with this release's sequence (listed).
+     - Fixed in the circuit: RDYH ties the LDO's pass gate to VRECT. The field-loss run has not yet shown it, because RDY did not fall within 39 us without field (listed).
    * - R5-8
      - ``top``: a level control that learns the drive while the passive bridge draws nothing
        holds a drive that cannot deliver the loaded point.
@@ -311,7 +311,7 @@ and its status in this release. Figures named here come from the runs listed in
        reach 2.05 V, the pass device is widened, with its buffer resized for the pole, so that
        VREG holds its band at the lowest VRECT.
      - rows function and vreg on the extracted core
-     - Partly fixed. The straps come from the drawn geometry (0.062 ohm a coil leg, 0.0084 ohm VRECT, 0.089 ohm a VSS strap) and VRECT at ss_hot, 10 mA rose to 1.916 V. A pass device twice as wide was tried and not kept (phase margin 40.6 degrees at ss_hot). The rows do not run on the extracted core yet (listed).
+     - Open. The straps come from the drawn geometry (0.062 ohm a coil leg, 0.0084 ohm VRECT, 0.089 ohm a VSS strap) and the rows run on the extracted core, where VRECT at ss_hot, 10 mA is 1.83 V and function and vreg miss at ss_hot and ss_cold (listed). A pass device twice as wide was tried on the schematic and not kept (phase margin 40.6 degrees at ss_hot).
    * - R5-10
      - RDY's off-threshold (about 1.2 V) lay under the bias's working floor (1.3 V), so during
        a slow field loss RDY stayed high on a bias outside its budget.

@@ -162,8 +162,23 @@ Two clocks after RDY and RST_N are both high, the logic sets ACT with the reset 
 comparators switch the bridge uncalibrated, which lifts VRECT into the running range. Once HI has
 been high for 8 consecutive clocks, or after a time-out of 512 clocks, the logic asserts CAL and
 searches both trim codes in parallel, MSB first, at 8 clocks a bit. CAL then falls, ACT returns 2
-clocks later with the calibrated codes, and DONE rises. At tt, from a precharged VRECT, DONE came
-3.85 us after reset release (`top`, 10 mA, schematic).
+clocks later with the calibrated codes, and DONE rises. With VRECT lifted
+to 2.0 V, DONE came 4.44 to 4.74 us after reset release (`top`, 10 mA, four corners, extracted
+core).
+
+From the field's start with every rail at 0 V, 2.3 Vp held at the coil and 1 mA (`make field-on`,
+schematic, recorded in `doc/runs/field_on.txt`):
+
+| | tt | ss_cold |
+|---|---|---|
+| VRECT 50 ns before RDY | 1.481 V | 1.523 V |
+| RDY, ACT, CAL, DONE | 4.49, 4.67, 14.84, 17.94 us | 6.24, 6.44, 9.46, 12.56 us |
+| VREG in its 3 % band for good | 21.0 us | 28.9 us |
+| VREG over the last 5 us | 1.7989 to 1.8032 V | 1.7920 to 1.7974 V |
+
+From the state after a field dip (VRECT 1.40 V, VREG 1.70 V, bias and LDO off, 1 mA), the
+`start_low` row reached DONE at 9.5 us (tt), 10.3 us (ss_cold and ss_hot) and 8.9 us (ff_hot)
+with VRECT between 1.98 and 2.12 V (extracted core).
 
 If RDY falls at any time, because the field was lost, every register of the logic is cleared at
 once, ACT and CAL drop, the enable latches are cleared and the LDO is disabled. The sequence

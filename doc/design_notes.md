@@ -272,10 +272,30 @@ when VRECT had been under the off-threshold for only about 1.5 us and by at most
 the bias's filtering and hysteresis ride through. The bench now brings the field back 3 us after
 RDY falls. The run has not been repeated with this release's sequence.
 
-**The level control of the link let the peak overshoot.** In `field_on` the peak lags while the
-passive bridge charges VRECT, then overshoots once the charging current falls: 2.71 Vp at tt and
-2.74 Vp at ss_cold near RDY, and 3.06 V just after CAL in an earlier run. The proportional and
-integral control (ki 4e6, kp 3) is too slow for the change of load at RDY. Open.
+**The level control of the link let the peak overshoot.** In the field-on run the peak reached
+2.73 Vp before RDY at tt (+18 %) with ki 4e6 and kp 3. While the bridge clamps the peak, the
+peak hardly moves with the drive, so the drive wound up to 5 to 10 times its steady value and
+the fixed-gain PI backed off too slowly. With `lc_log = 1` both gains now scale with the drive,
+and the field-on, field-loss and act-edge runs use ki 1.6e7 and kp 8: the peak stays within
++3.8 % before RDY and holds 2.300 Vp at the end (field-on, tt and ss_cold, schematic). Gains of
+3e7 and 12 oscillated, and 8e6 and 5 overshot by 6.3 %. `top` and `start_low` keep the fixed
+gains.
+
+**The uncalibrated bridge draws about 70 mW.** In the field-on runs the coil delivered 73 mW
+at tt and 54 mW at ss_cold during the uncalibrated phase, against about 3 mW once calibrated,
+and holding 2.3 Vp took six times the running drive while VRECT sat near 1.72 V, just under HI.
+When CAL then turns the bridge passive, the energy stored in the link lifts the peak to 3.0 V.
+The `act_edge` run sees no current through a switch while its terminal is high at ff_hot, so
+the cause is not found. Open.
+
+**RDY rises above its tap's threshold.** In the field-on runs RDY rose at VRECT 1.49 V at tt and
+1.52 V at ss_cold, against the 1.30 V that `bias_start` gives for the tap, so bias good sets it.
+The margin under the ss_cold passive floor is thin. Open.
+
+**RDY still did not fall with the field off for 39 us.** Over 39 us without field VRECT fell only to 1.21 V
+(tt) and 1.41 V (ss_cold), above the off-threshold: below about 1.4 V the LDO stops drawing, and
+only the quiescent current drains 100 nF, at 2 to 3 mV/us. VREG meanwhile collapsed to 0.71 V
+with DONE still high. Open.
 
 **Whole-circuit runs stopped with "timestep too small".** After the pulsed gate driver was
 adopted, runs stopped at the first active turn-on (`calib`), at the first calibrated turn-on
