@@ -248,7 +248,7 @@ and its status in this release. Figures named here come from the runs listed in
      - The LDO's enable (RDYH) holds the pass device off until the bias is good and VRECT is up.
        ``top`` refuses a point whose VREG cycle mean moves by 1 mV or more across the window.
      - row ``vreg_steady`` at every ``top`` point
-     - Fixed. The reference has a soft start and is held at VSS while EN is low, and VREG rises from under its set point; row ``vreg_steady`` judges every ``top`` point.
+     - Fixed at start: the reference has a soft start and is held at VSS while EN is low, and VREG rises from under its set point; row ``vreg_steady`` judges every ``top`` point. On the extracted core it misses at ss_cold with 10 mA (1.55 mV), where the LDO near dropout follows VRECT (listed).
    * - R5-3
      - ss_hot, 2.3 Vp, 10 mA. The 10 ns mean of VREG stays within 1.781 to 1.784 V, but 5 ns
        spikes from the 1 nH leads reach 1.7437 V and fail function and vreg. VRECT at its pin

@@ -34,11 +34,11 @@ listed, with their figures, in `signoff/pending`.
 |---|---|---|---|
 | VREG error at 10 mA, tt (function_tt) | 3 % | 0.98 % | `top`, tt, 10 mA |
 | VREG error at 10 mA, every corner (function) | 3 % | 0.98 % (tt), 1.12 % (ff_hot), 3.19 % (ss_cold, not met), 4.99 % (ss_hot, not met) | `top`, four corners, 10 mA |
-| VREG error at 1 mA | 3 % | 0.63 % or better | `top`, four corners, 1 mA |
+| VREG error at 1 mA | 3 % | 0.28 % (ss_hot) to 1.11 % (ff_hot) | `top`, four corners, 1 mA |
 | PCE at 10 mA | at least 70 % | 88.2 % (ss_hot) to 93.5 % (ff_hot) | `top`, four corners, 10 mA |
 | VRECT at 10 mA | reported | 1.83 V (ss_hot) to 2.44 V (ff_hot) | `top`, four corners, 10 mA |
 | Quiescent current at 10 mA, tt | reported | 469 uA (the iq row judges the point with no load) | `top`, tt, 10 mA |
-| Reset release to DONE, VRECT lifted to 2.0 V | 8 us | 4.44 to 4.74 us | `top`, four corners, 10 mA |
+| Reset release to DONE, VRECT lifted to 2.0 V (cal_time) | 8 us | 4.44 to 4.81 us | `top`, four corners, 1 and 10 mA |
 | Residual offset, 12 mismatch samples, low and high running VRECT | 3 mV | 2.87 mV at worst (ss_hot), 1.55 mV at tt | `calib`, four corners |
 | Offset before trim | reported | -2.1 to 12.9 mV over the 48 samples | `calib`, four corners |
 | VREG ripple at 10 mA (stretch) | 1 mV | 27 mV (tt) to 95 mV (ss_hot), not met | `top`, four corners |
