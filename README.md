@@ -37,7 +37,7 @@ listed, with their figures, in `signoff/pending`.
 | VREG error at 1 mA | 3 % | 0.28 % (ss_hot) to 1.11 % (ff_hot) | `top`, four corners, 1 mA |
 | PCE at 10 mA | at least 70 % | 88.2 % (ss_hot) to 93.5 % (ff_hot) | `top`, four corners, 10 mA |
 | VRECT at 10 mA | reported | 1.83 V (ss_hot) to 2.44 V (ff_hot) | `top`, four corners, 10 mA |
-| Quiescent current at 10 mA, tt | reported | 469 uA (the iq row judges the point with no load) | `top`, tt, 10 mA |
+| Quiescent current, no load, tt (iq) | 500 uA | 477 uA | `top`, tt, 0 mA |
 | Reset release to DONE, VRECT lifted to 2.0 V (cal_time) | 8 us | 4.44 to 4.81 us | `top`, four corners, 1 and 10 mA |
 | Residual offset, 12 mismatch samples, low and high running VRECT | 3 mV | 2.87 mV at worst (ss_hot), 1.55 mV at tt | `calib`, four corners |
 | Offset before trim | reported | -2.1 to 12.9 mV over the 48 samples | `calib`, four corners |
@@ -45,8 +45,8 @@ listed, with their figures, in `signoff/pending`.
 | Comparator delay on and off, extracted | 1.5 ns and 2 ns (budget) | 1.94 and 2.40 ns at tt, up to 2.41 and 2.78 ns at ss_hot (not met) | `core_delay`, four corners |
 | Calibration logic | 0 failures, 0 unknowns | 0 and 0 | `rtl` (Icarus) |
 
-On the core's schematic (the same benches with `--schematic`) the quiescent current at tt with no
-load was 452 uA, and VREG held its band at every corner with 10 mA (2.24 % at ss_hot, 1.97 % at
+On the core's schematic (the same benches with `--schematic`, started at 2.0 V under `uic`) the
+quiescent current at tt with no load was 452 uA, and VREG held its band at every corner with 10 mA (2.24 % at ss_hot, 1.97 % at
 ss_cold). The extracted comparators are 0.3 to 0.7 ns slower, which lowers VRECT at the slow
 corners until the LDO runs out of headroom.
 
