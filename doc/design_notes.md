@@ -178,8 +178,8 @@ open.
 
 **LVS refused the estimated wire loads.** The comparator's schematic carried `cparasitic` wire
 loads, which LVS counts as ideal elements that cannot be drawn. They were removed. The
-whole-circuit rows, which still simulate the core's schematic, therefore see no wire load in the
-comparators, and the extracted delays above are the measure of what the wiring adds.
+whole-circuit rows simulate the extracted core, which carries the drawn wiring's capacitance
+instead; the core's schematic alone has none.
 
 **A top point on the extracted core took 30 minutes.** Magic extracts the bridge finger by
 finger, 1632 transistors in all, so one `top` point at tt and 10 mA ran for 29 minutes 44
@@ -270,7 +270,7 @@ timed at 70 % of the nominal VDD, and nothing before reset release counts.
 **RDY did not fall in the field-loss run.** The bench brought the field back at a fixed 40 us,
 when VRECT had been under the off-threshold for only about 1.5 us and by at most 30 mV, which
 the bias's filtering and hysteresis ride through. The bench now brings the field back 3 us after
-RDY falls. The run has not been repeated with this release's sequence.
+RDY falls. Its run with this release's sequence is the entry on the field off for 39 us below.
 
 **The level control of the link let the peak overshoot.** In the field-on run the peak reached
 2.73 Vp before RDY at tt (+18 %) with ki 4e6 and kp 3. While the bridge clamps the peak, the
@@ -309,7 +309,7 @@ of its swing (CMPB from 0.004 to 1.03 V, NN from 1.89 to 0.86 V). The step contr
 over an edge of a few hundred picoseconds, and no step from that point converged. The benches of
 the whole circuit now limit the step to 0.25 ns. The sweep point then ran through (PCE 92.3 %,
 VREG within 1.70 %), and so did `top` at tt with no load (iq 452.6 uA) and at ss_cold with
-10 mA, which had stopped in the next revision.
+10 mA, which had stopped before.
 
 **start_low stopped at its first step.** With the straps at the top level, the core's side of
 the VRECT strap began at 0 V under `uic` while the pin was precharged, so the first step charged
@@ -322,6 +322,19 @@ and at ss_cold RDY and HI rose within 5 ns. HI stayed high for 0.8 us, long enou
 8-clock filter, and CAL began at VRECT 1.29 V. No supply ramp gives that state. The testbench
 now starts every node at 0 V and lifts VRECT with a bench source in 0.2 us; RDY then rose at
 1.9 us (tt) and 2.8 us (ss_cold), and HI only once VRECT was in the running range.
+
+**top stopped at its first step on the extracted core at ff_hot.** Started under `uic` with
+VRECT and the coil terminals at 2.0 V and every other node at 0 V, the first step did not
+converge at ff_hot on the extracted core (node S1), whether or not the core's side of the
+straps started with its pin, and with gear as well. `top` and `start_low` now start every node
+at 0 V, and bench sources lift VRECT and VREG to their start values in 0.2 us with the bias at
+zero. DONE then comes 0.6 to 0.9 us later than before (4.44 to 4.81 us), which leaves VREG less
+time to settle before the window at ss_cold.
+
+**The block testbench cmp_delay had the core's old ports.** At the crossing corners it stopped
+with "Too few parameters for subcircuit type rect_core", because the core had gained the strap
+ports SP, S1 and S2. It now has them, with the drawn straps' resistance, and the block
+testbenches run on the schematic, since the extracted core carries no separate comparator.
 
 **From VREG at 0 V, start_low took longer than a short row allows.** With VREG at 0 V the LDO,
 enabled at RDY, charges 220 nF with all the current the link gives, and VRECT stays under HI
