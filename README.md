@@ -67,11 +67,12 @@ The whole-circuit testbenches limit the time step to 0.25 ns. With the step limi
 Two commands do all the set-up on a fresh machine and run the design:
 
 ```
-make sim     # the whole circuit at typical with 10 mA at VREG (one top point, schematic)
+make sim     # the whole circuit at typical with 10 mA at VREG (one top point, extracted core)
 make test    # the offset-measurement tests and the logic testbenches
 ```
 
-Both install the Python packages of `requirements.txt` and build the logic first. `make sim`
+Both install the Python packages of `requirements.txt` and build the logic first, and `make sim`
+also draws and extracts the core. `make sim`
 prints the figures of the point and judges every row of the `top` testbench on it, and it exits
 with status 1 while any of them is missed there (in this release the stretch row ripple, and
 iq, whose own point is the one with no load). The project
@@ -87,14 +88,14 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make signoff` | every check of both configurations: the drawn core (`signoff/rect_core.toml`) and every row of the specification at every corner, with mismatch where the rows ask for it (`signoff/skorect.toml`) |
-| `make layout` | draws `rect_core` with Magic into `build/gds/rect_core.gds` and prints each strap's layer, size and resistance |
+| `make layout` | draws `rect_core` with Magic into `build/gds/rect_core.gds`, prints each strap's layer, size and resistance, and writes the extracted netlist with merged fingers that the whole-circuit testbenches simulate |
 | `make layout-png` | the picture of the drawn core, `doc/rect_core.png` |
 | `make field-on` | field-on run from VRECT at 0 V through reset release to regulation at tt and ss_cold, recorded in `doc/runs/` |
 | `make field-loss` | field loss and return with reset held high at tt and ss_cold, recorded in `doc/runs/` |
 | `make act-edge` | both hand-overs (first uncalibrated switching and calibrated ACT) swept across the field cycle at ff_hot, recorded in `doc/runs/` |
 | `make sweep` | `top` at tt with 10 mA over 2.3, 2.55 and 2.8 Vp and -20, 27 and 85 C, recorded in `doc/runs/` |
 | `make crossings` | each block's shortest testbench at the crossing corners, recorded in `doc/runs/` |
-| `make blocks` | the block testbenches `cmp_delay` and `ldo_dc` at `CORNER` (default tt) |
+| `make blocks` | the block testbenches `cmp_delay` and `ldo_dc` at `CORNER` (default tt), on the schematic |
 
 ## Drawn core
 
