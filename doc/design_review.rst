@@ -248,7 +248,7 @@ and its status in this release. Figures named here come from the runs listed in
      - The LDO's enable (RDYH) holds the pass device off until the bias is good and VRECT is up.
        ``top`` refuses a point whose VREG cycle mean moves by 1 mV or more across the window.
      - row ``vreg_steady`` at every ``top`` point
-     - Fixed at start: the reference has a soft start and is held at VSS while EN is low, and VREG rises from under its set point; row ``vreg_steady`` judges every ``top`` point. On the extracted core it misses at ss_cold with 10 mA (1.55 mV), where the LDO near dropout follows VRECT (listed).
+     - Fixed at start: the reference has a soft start and is held at VSS while EN is low, and VREG rises from under its set point; row ``vreg_steady`` judges every ``top`` point. On the extracted core it missed at ss_cold and at ss_hot with no load (up to 2.36 mV), because the soft start's time constant nearly doubles at ss_cold and its tail was still moving the set point; with the soft-start resistor halved every ``top`` point holds it (0.54 mV at worst, ff_hot with no load, extracted core).
    * - R5-3
      - ss_hot, 2.3 Vp, 10 mA. The 10 ns mean of VREG stays within 1.781 to 1.784 V, but 5 ns
        spikes from the 1 nH leads reach 1.7437 V and fail function and vreg. VRECT at its pin
@@ -311,7 +311,7 @@ and its status in this release. Figures named here come from the runs listed in
        reach 2.05 V, the pass device is widened, with its buffer resized for the pole, so that
        VREG holds its band at the lowest VRECT.
      - rows function and vreg on the extracted core
-     - Open. The straps come from the drawn geometry (0.062 ohm a coil leg, 0.0084 ohm VRECT, 0.089 ohm a VSS strap) and the rows run on the extracted core, where VRECT at ss_hot, 10 mA is 1.83 V and function and vreg miss at ss_hot and ss_cold (listed). A pass device twice as wide was tried on the schematic and not kept (phase margin 40.6 degrees at ss_hot).
+     - Open. The straps come from the drawn geometry (0.062 ohm a coil leg, 0.0084 ohm VRECT, 0.089 ohm a VSS strap) and the rows run on the extracted core, where VRECT at ss_hot, 10 mA is 1.83 V and function and vreg miss at ss_hot (4.96 %, listed) and hold at ss_cold (2.96 %). A pass device twice as wide was tried on the schematic and not kept (phase margin 40.6 degrees at ss_hot).
    * - R5-10
      - RDY's off-threshold (about 1.2 V) lay under the bias's working floor (1.3 V), so during
        a slow field loss RDY stayed high on a bias outside its budget.

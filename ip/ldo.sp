@@ -51,8 +51,9 @@ XMEN ENB EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 * The OTA sees VREF through an RC that EN low holds at VSS. Once enabled, the set point ramps up
 * from zero, so VREG rises from below to 1.8 V and never overshoots; with no load only the
 * divider would discharge an overshoot from the 220 nF. The RC also keeps VRECT's edges, coupled
-* through the input pair, off the host reference.
-XRS VREF VRS VSS rhigh w=1u l=225u b=0                      $ 300 kohm, 0.6 us with XCS
+* through the input pair, off the host reference. The ramp's tail sets how soon VREG stops moving,
+* and rhigh nearly doubles at ss_cold, so the time constant is kept short.
+XRS VREF VRS VSS rhigh w=1u l=112u b=0                      $ 150 kohm, 0.3 us with XCS
 XCS VRS VSS cap_cmim w=36u l=36u                            $ 2 pF
 XMES VRS ENB VSS VSS sg13_hv_nmos w=1u l=1u ng=1            $ long, so its leakage leaves VRS alone
 

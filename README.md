@@ -33,22 +33,24 @@ listed, with their figures, in `signoff/pending`.
 | Quantity | Limit | Figure | Testbench and corner |
 |---|---|---|---|
 | VREG error at 10 mA, tt (function_tt) | 3 % | 0.98 % | `top`, tt, 10 mA |
-| VREG error at 10 mA, every corner (function) | 3 % | 0.98 % (tt), 1.12 % (ff_hot), 3.19 % (ss_cold, not met), 4.99 % (ss_hot, not met) | `top`, four corners, 10 mA |
-| VREG error at 1 mA | 3 % | 0.28 % (ss_hot) to 1.11 % (ff_hot) | `top`, four corners, 1 mA |
-| PCE at 10 mA | at least 70 % | 88.2 % (ss_hot) to 93.5 % (ff_hot) | `top`, four corners, 10 mA |
+| VREG error at 10 mA, every corner (function) | 3 % | 0.98 % (tt), 1.11 % (ff_hot), 2.96 % (ss_cold), 4.96 % (ss_hot, not met) | `top`, four corners, 10 mA |
+| VREG error at no load and at 1 mA | 3 % | 0.24 % (ss_hot, 1 mA) to 1.29 % (ff_hot, no load) | `top`, four corners, 1 mA |
+| PCE at 10 mA | at least 70 % | 88.1 % (ss_hot) to 93.5 % (ff_hot) | `top`, four corners, 10 mA |
 | VRECT at 10 mA | reported | 1.83 V (ss_hot) to 2.44 V (ff_hot) | `top`, four corners, 10 mA |
-| Quiescent current, no load, tt (iq) | 500 uA | 477 uA | `top`, tt, 0 mA |
+| Quiescent current, no load, tt (iq) | 500 uA | 478 uA | `top`, tt, 0 mA |
 | Reset release to DONE, VRECT lifted to 2.0 V (cal_time) | 8 us | 4.44 to 4.81 us | `top`, four corners, 1 and 10 mA |
 | Residual offset, 12 mismatch samples, low and high running VRECT | 3 mV | 2.87 mV at worst (ss_hot), 1.55 mV at tt | `calib`, four corners |
 | Offset before trim | reported | -2.1 to 12.9 mV over the 48 samples | `calib`, four corners |
-| VREG ripple at 10 mA (stretch) | 1 mV | 27 mV (tt) to 95 mV (ss_hot), not met | `top`, four corners |
+| VREG ripple at 10 mA (stretch) | 1 mV | 24 mV (ff_hot) to 95 mV (ss_hot), not met | `top`, four corners |
 | Comparator delay on and off, extracted | 1.5 ns and 2 ns (budget) | 1.94 and 2.40 ns at tt, up to 2.41 and 2.78 ns at ss_hot (not met) | `core_delay`, four corners |
 | Calibration logic | 0 failures, 0 unknowns | 0 and 0 | `rtl` (Icarus) |
 
 On the core's schematic (the same benches with `--schematic`, started at 2.0 V under `uic`) the
 quiescent current at tt with no load was 452 uA, and VREG held its band at every corner with 10 mA (2.24 % at ss_hot, 1.97 % at
 ss_cold). The extracted comparators are 0.3 to 0.7 ns slower, which lowers VRECT at the slow
-corners until the LDO runs out of headroom.
+corners until the LDO runs out of headroom. At ss_hot with 10 mA VREG's cycle mean is 1.766 V,
+and the spikes of the VRECT capacitor's lead, which the pass device passes near dropout, take it
+down to 1.711 V.
 
 A `top` point lifts VRECT to 2.0 V and VREG to 1.8 V from 0 V in 0.2 us with the bias at zero,
 and a level control outside the IP holds the AC1-AC2 peak at the corner's amplitude. From DONE
@@ -60,7 +62,8 @@ whose VREG cycle mean moves by 1 mV or more across the window.
 The whole-circuit testbenches limit the time step to 0.25 ns. With the step limited only by the
 1 ns print step, ngspice stepped over comparator edges and stopped with "timestep too small"
 (see the design notes). One `top` point at tt with 10 mA on the extracted core takes about
-6 minutes of one core, a `calib` run about 8 minutes.
+6 minutes of one core, a `calib` run about 8 minutes. A whole `make signoff` takes about
+75 minutes on 8 cores, most of it in the 48 mismatch runs of `calib`.
 
 ## Getting started
 
@@ -154,9 +157,11 @@ IP sequences itself from the flags of its bias.
 | HI | VDD | VRECT in the running range | 1.746 V |
 
 With ACT low the bridge is passive. Each pMOS conducts to VRECT, and each nMOS gate is held at
-VSS until its enable latch arms, so the nMOS body diodes carry the return current. Both RDY
-thresholds are set under the lowest passive VRECT of the plan (about 1.45 V at ss_cold, 2.3 Vp,
-1 mA), so that the passive bridge alone brings RDY up. The LDO's pass gate is tied to VRECT while RDYH is low, and its reference then rises
+VSS until its enable latch arms, so the nMOS body diodes carry the return current. RDY's tap
+thresholds lie under the lowest passive VRECT of the plan (about 1.45 V at ss_cold, 2.3 Vp,
+1 mA). RDY also waits for the bias to be good, and in the field-on runs below that came later,
+at a VRECT of 1.48 V (tt) and 1.52 V (ss_cold), which the passive bridge reached there. The margin
+of that level against the passive floor at every corner is not simulated yet. The LDO's pass gate is tied to VRECT while RDYH is low, and its reference then rises
 through a soft start, so VREG does not overshoot.
 
 Two clocks after RDY and RST_N are both high, the logic sets ACT with the reset code 16, and the
@@ -164,7 +169,7 @@ comparators switch the bridge uncalibrated, which lifts VRECT into the running r
 been high for 8 consecutive clocks, or after a time-out of 512 clocks, the logic asserts CAL and
 searches both trim codes in parallel, MSB first, at 8 clocks a bit. CAL then falls, ACT returns 2
 clocks later with the calibrated codes, and DONE rises. With VRECT lifted
-to 2.0 V, DONE came 4.44 to 4.74 us after reset release (`top`, 10 mA, four corners, extracted
+to 2.0 V, DONE came 4.44 to 4.73 us after reset release (`top`, 10 mA, four corners, extracted
 core).
 
 From the field's start with every rail at 0 V, 2.3 Vp held at the coil and 1 mA (`make field-on`,
@@ -178,8 +183,8 @@ schematic, recorded in `doc/runs/field_on.txt`):
 | VREG over the last 5 us | 1.7989 to 1.8032 V | 1.7920 to 1.7974 V |
 
 From the state after a field dip (VRECT 1.40 V, VREG 1.70 V, bias and LDO off, 1 mA), the
-`start_low` row reached DONE at 9.5 us (tt), 10.3 us (ss_cold and ss_hot) and 8.9 us (ff_hot)
-with VRECT between 1.98 and 2.12 V (extracted core).
+`start_low` row reached DONE at 9.5 us (tt), 10.6 us (ss_cold), 10.3 us (ss_hot) and 9.0 us
+(ff_hot) with VRECT between 1.97 and 2.12 V (extracted core).
 
 If RDY falls at any time, because the field was lost, every register of the logic is cleared at
 once, ACT and CAL drop, the enable latches are cleared and the LDO is disabled. The sequence

@@ -40,9 +40,19 @@ a continued `.dc` sweep instead of `op`.
 near -5 V, and the enable pull-up of 4 um took about 100 ns to lift it, while the pass device put
 5.4 nC into VREG (+24.5 mV). At no load only the 3 uA divider discharges 220 nF, so VREG sat at
 1.8219 to 1.8232 V through the window (tt, no load), and the drift check cannot see a held
-overshoot. The reference now has a soft start (300 kohm and 2 pF, about 0.6 us) and is held at
+overshoot. The reference now has a soft start (then 300 kohm and 2 pF, about 0.6 us) and is held at
 VSS while EN is low, and the enable pull-up is 24 um wide. The first 10 ns then put 1.38 nC into
 VREG, and VREG rises from below its set point (`top`, tt, no load).
+
+**VREG still moving in the window at ss_cold.** On the extracted core `top` refused every
+ss_cold point and the ss_hot point with no load, because VREG's cycle mean moved by 1.05 to
+2.36 mV across the window. Probing the soft-start node showed the cause: rhigh nearly doubles at
+ss_cold, so the 300 kohm and 2 pF of the soft start had a time constant of about 1 us, and 6.5 us
+after the enable the set point was still 1 mV under VREF. VREG followed it, 1.5 times larger.
+Before it caught up, the LDO stayed off, and at 10 mA VREG fell from its precharged 1.80 V to
+1.63 V in the 2.3 us until the set point passed it. The soft-start resistor is now 150 kohm
+(0.3 us at tt). The drift then was 0.06 to 0.48 mV at ss_cold and ss_hot, with and without load,
+and the VREG error at ss_cold with 10 mA went from 3.21 % to 2.96 % (`top`, extracted core).
 
 **Spikes on VREG at ss_hot, 2.3 Vp, 10 mA.** A bench that replays VRECT from a `top` window into
 the LDO and the bias alone (`ldo_edge`) gives the ripple of `top` (43.4 mV against 43.7 mV).
