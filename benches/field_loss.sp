@@ -16,15 +16,19 @@
 * no settling aid: the run is about the return of the field, not a steady point
 .param kip=0 kaid=0 gaid=0
 .param t_hold=1
-.param t_off=6u
+* the field goes 16 us in, once VREG has regulated for some microseconds: from a running state
+.param t_off=16u
 .param t_on=2
 .param t_back=3u
 .param t_rst=0.3u
 .param t_clk=20n
-* VRECT starts at 1.95 V because a start at exactly 2.0 V stopped ngspice at ss_cold in its first
-* step ("timestep too small", node s1), with either level control and with gear
-.param vrect0=1.95
-.param vreg0=1.8
+* VRECT and VREG lifted from 0 V to 2.0 V and 1.8 V in 0.2 us with the bias at zero, as in top.
+* A uic start with VRECT at 1.95 V and VREG at 1.8 V stopped ngspice at ss_cold in its first step
+* ("timestep too small", node vrect), because the on-chip capacitors at VREG start at 0 V behind
+* their series resistance.
+.param vrect0=0
+.param vreg0=0
+.param t_pre=0.2u v_pre=2.0 vreg_pre=1.8
 .param t_stop=100u
 
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(ampl) v(rst_n) v(done) v(vdd)
@@ -50,6 +54,8 @@ let t_done2 = -1
 let t_reg = -1
 let vrect_low_v = 9
 let vrect_at_fall_v = -1
+let vreg_loss_v = -1
+let vrect_loss_v = -1
 
 * first calibration, RDY lost after the field goes, then back with a second DONE
 * The logic outputs are timed at 70 % of VDD because the bridge drives an unknown state to
@@ -63,6 +69,14 @@ meas tran t_done2 when donen=0.7 rise=1 td=$&t_off
 meas tran vrect_low_v min v(vrect) from=$&t_off to=$&t_stop
 if t_done1 < 0 | t_done1 > $&t_off
   echo "Error: the first calibration did not finish before the field went"
+  set failed = 1
+end
+* the running state that the field leaves: VREG's mean over the last microsecond before the loss
+let t_pre_loss = $&t_off - 1u
+meas tran vreg_loss_v avg v(vreg) from=$&t_pre_loss to=$&t_off
+meas tran vrect_loss_v avg v(vrect) from=$&t_pre_loss to=$&t_off
+if vreg_loss_v < 1.746 | vreg_loss_v > 1.854
+  echo "Error: VREG was not regulating when the field went ($&vreg_loss_v V)"
   set failed = 1
 end
 * the field returns t_back after RDY fell
@@ -111,7 +125,7 @@ if t_reg < 0
   let t_reg_back_us = 1e9
 end
 let t_done1_us = t_done1 * 1e6
-print t_done1_us t_loss_us t_rdy_fall_us vrect_at_fall_v vrect_low_v t_done_back_us t_reg_back_us
+print vreg_loss_v vrect_loss_v t_done1_us t_loss_us t_rdy_fall_us vrect_at_fall_v vrect_low_v t_done_back_us t_reg_back_us
 print vrect_end_v vreg_end_v vin_pk_v
 wrdata field_loss_trace.txt v(vrect) v(vreg) v(pk) v(ampl) v(xdut.rdy) v(xdut.hi) v(xdut.act) v(xdut.cal) v(done)
 .endc

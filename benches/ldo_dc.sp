@@ -20,7 +20,9 @@ XCR rdy 0 cparasitic c=5f
 * regulator through an ammeter, Kelvin sense tied at VREG
 VAM vrect vrl 0
 XLDO vrl vreg vreg vref 0 ibl vrect ldo
-ILOAD vreg 0 {iload}
+* constant current above 1.7 V, resistive below, as in top: a constant 10 mA at a VREG pulled
+* under 1.7 V in dropout stopped the sweep at ss_cold
+BLOAD vreg 0 I={iload*min(max(v(vreg),0)/1.7,1)}
 
 .control
 set num_threads=1
@@ -28,8 +30,9 @@ let worst = 0
 foreach i 0 1e-3 1e-2
   alterparam iload=$i
   reset
-  * sweep from low to high VRECT so that each point starts from the last
-  dc VSUP 1.7 2.95 0.05
+  * sweep from high to low VRECT so that each point starts from the last; an operating point
+  * solved first at 1.7 V failed to converge at ss_cold (the bias also has a zero-current state)
+  dc VSUP 2.95 1.7 -0.05
   let err = 100 * (v(vreg) - 1.8) / 1.8
   meas dc e205 find err at=2.05
   meas dc e290 find err at=2.9

@@ -28,7 +28,8 @@ XLDO vrect vreg vsns vref 0 ibl vrect ldo
 COUT vreg cout1 220n
 ROUT cout1 cout2 10m
 LOUT cout2 0 1n
-ILOAD vreg 0 {iload}
+* constant above 1.7 V, resistive below, as in top, so that no operating point has VREG negative
+BLOAD vreg 0 I={iload*min(max(v(vreg),0)/1.7,1)}
 
 * loop break: DC closed through 1 GH, AC injected through 1 F
 LBRK vreg vsns 1G
@@ -36,7 +37,7 @@ CBRK vinj vsns 1
 VINJ vinj 0 dc 0 ac 1
 
 * start the operating point near regulation and with the bias running, away from its zero-current state
-.nodeset v(vreg)=1.8 v(vsns)=1.8 v(xbias.vn)=0.7 v(xbias.st)=0 v(xldo.vrs)=1.2 v(xldo.enb)=0
+.nodeset v(vreg)=1.8 v(vsns)=1.8 v(xbias.vn)=0.7 v(xbias.st)=0 v(xldo.vrs)=1.2 v(xldo.enb)=0 v(xldo.ds)=2 v(xldo.dy)=0
 
 .save v(vreg) v(vsns) v(vrect)
 

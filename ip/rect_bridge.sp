@@ -13,29 +13,29 @@ XMP2 AC2 AC1 SP SP sg13_hv_pmos w=9600u l=0.4u ng=480  $ as MP1
 * would otherwise turn into 0.2 V spikes on VRECT. Units of 5400 um2 stay under the 5625 um2 that
 * the kit allows one MIM, and 24 of them give 196 pF, twelve beside each leg.
 XCD1 SP VSS cap_cmim w=75u l=72u  $ 8.2 pF
-XCD2 SP VSS cap_cmim w=75u l=72u
-XCD3 SP VSS cap_cmim w=75u l=72u
-XCD4 SP VSS cap_cmim w=75u l=72u
-XCD5 SP VSS cap_cmim w=75u l=72u
-XCD6 SP VSS cap_cmim w=75u l=72u
-XCD7 SP VSS cap_cmim w=75u l=72u
-XCD8 SP VSS cap_cmim w=75u l=72u
-XCD9 SP VSS cap_cmim w=75u l=72u
-XCD10 SP VSS cap_cmim w=75u l=72u
-XCD11 SP VSS cap_cmim w=75u l=72u
-XCD12 SP VSS cap_cmim w=75u l=72u
-XCD13 SP VSS cap_cmim w=75u l=72u
-XCD14 SP VSS cap_cmim w=75u l=72u
-XCD15 SP VSS cap_cmim w=75u l=72u
-XCD16 SP VSS cap_cmim w=75u l=72u
-XCD17 SP VSS cap_cmim w=75u l=72u
-XCD18 SP VSS cap_cmim w=75u l=72u
-XCD19 SP VSS cap_cmim w=75u l=72u
-XCD20 SP VSS cap_cmim w=75u l=72u
-XCD21 SP VSS cap_cmim w=75u l=72u
-XCD22 SP VSS cap_cmim w=75u l=72u
-XCD23 SP VSS cap_cmim w=75u l=72u
-XCD24 SP VSS cap_cmim w=75u l=72u
+XCD2 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD3 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD4 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD5 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD6 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD7 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD8 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD9 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD10 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD11 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD12 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD13 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD14 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD15 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD16 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD17 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD18 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD19 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD20 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD21 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD22 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD23 SP VSS cap_cmim w=75u l=72u  $ as XCD1
+XCD24 SP VSS cap_cmim w=75u l=72u  $ as XCD1
 
 * nMOS switches
 XMN1 AC1 G1 S1 VSS sg13_hv_nmos w=1200u l=0.45u ng=120  $ 2.27 ohm at ss_hot, VGS 2.05 V; 2.2 pF of gate

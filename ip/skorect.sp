@@ -6,7 +6,7 @@
 * This copies the kit's Rparasitic (aluminium tempco, res_rpara corner factor). signoff does not
 * resolve Rparasitic in a schematic, so the straps carry their own; the element stays R1 for probes.
 .subckt wire_res 1 2 r=0
-R1 1 2 r={r*res_rpara} tc1=3.53e-3
+R1 1 2 r={r*res_rpara} tc1=3.53e-3  $ aluminium tempco, kit corner factor
 .ends wire_res
 
 .subckt skorect AC1 AC2 VRECT VREG VREF VDD VSS CLK RST_N DONE SAT
@@ -23,23 +23,23 @@ XRVSS1 S1 VSS wire_res r=0.0886  $ TopMetal1 314.5 um x 63.9 um in 3 stripes, 4.
 XRVSS2 S2 VSS wire_res r=0.0886  $ as XRVSS1
 
 * bias and regulator
-XBIAS VRECT VSS VDD VREF IB1 IB2 ID1 ID2 IBL RDYH RDY HI bias
-XLDO VRECT VREG VREG VREF VSS IBL RDYH ldo
+XBIAS VRECT VSS VDD VREF IB1 IB2 ID1 ID2 IBL RDYH RDY HI bias  $ beta multiplier, RDY and HI
+XLDO VRECT VREG VREG VREF VSS IBL RDYH ldo  $ 1.8 V, up to 10 mA
 
 * calibration logic at VDD
-XCTRL CLK RST_N RDY HI C1 C2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 DONE SAT VDD VSS skorect_ctrl
+XCTRL CLK RST_N RDY HI C1 C2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 DONE SAT VDD VSS skorect_ctrl  $ SAR state machine
 
 * shifters to VRECT
-XUCAL CAL CAL_H CAL_HB VDD VRECT VSS lvl_up
-XUACT ACT ACT_H ACT_HB VDD VRECT VSS lvl_up
-XUT10 T1_0 T1_0_H T1_0_HB VDD VRECT VSS lvl_up
-XUT11 T1_1 T1_1_H T1_1_HB VDD VRECT VSS lvl_up
-XUT12 T1_2 T1_2_H T1_2_HB VDD VRECT VSS lvl_up
-XUT13 T1_3 T1_3_H T1_3_HB VDD VRECT VSS lvl_up
-XUT14 T1_4 T1_4_H T1_4_HB VDD VRECT VSS lvl_up
-XUT20 T2_0 T2_0_H T2_0_HB VDD VRECT VSS lvl_up
-XUT21 T2_1 T2_1_H T2_1_HB VDD VRECT VSS lvl_up
-XUT22 T2_2 T2_2_H T2_2_HB VDD VRECT VSS lvl_up
-XUT23 T2_3 T2_3_H T2_3_HB VDD VRECT VSS lvl_up
-XUT24 T2_4 T2_4_H T2_4_HB VDD VRECT VSS lvl_up
+XUCAL CAL CAL_H CAL_HB VDD VRECT VSS lvl_up  $ CAL to VRECT
+XUACT ACT ACT_H ACT_HB VDD VRECT VSS lvl_up  $ ACT to VRECT
+XUT10 T1_0 T1_0_H T1_0_HB VDD VRECT VSS lvl_up  $ comparator 1, bit 0
+XUT11 T1_1 T1_1_H T1_1_HB VDD VRECT VSS lvl_up  $ comparator 1, bit 1
+XUT12 T1_2 T1_2_H T1_2_HB VDD VRECT VSS lvl_up  $ comparator 1, bit 2
+XUT13 T1_3 T1_3_H T1_3_HB VDD VRECT VSS lvl_up  $ comparator 1, bit 3
+XUT14 T1_4 T1_4_H T1_4_HB VDD VRECT VSS lvl_up  $ comparator 1, bit 4
+XUT20 T2_0 T2_0_H T2_0_HB VDD VRECT VSS lvl_up  $ comparator 2, bit 0
+XUT21 T2_1 T2_1_H T2_1_HB VDD VRECT VSS lvl_up  $ comparator 2, bit 1
+XUT22 T2_2 T2_2_H T2_2_HB VDD VRECT VSS lvl_up  $ comparator 2, bit 2
+XUT23 T2_3 T2_3_H T2_3_HB VDD VRECT VSS lvl_up  $ comparator 2, bit 3
+XUT24 T2_4 T2_4_H T2_4_HB VDD VRECT VSS lvl_up  $ comparator 2, bit 4
 .ends skorect

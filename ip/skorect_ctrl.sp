@@ -39,15 +39,15 @@ XBSAT SAT sat_a VDD VSS sg13g2_buf_1
 
 * wire loads to the level shifters
 XCCAL CAL VSS cparasitic c=10f  $ about 100 um of route to each shifter
-XCACT ACT VSS cparasitic c=10f
-XCT10 T1_0 VSS cparasitic c=10f
-XCT11 T1_1 VSS cparasitic c=10f
-XCT12 T1_2 VSS cparasitic c=10f
-XCT13 T1_3 VSS cparasitic c=10f
-XCT14 T1_4 VSS cparasitic c=10f
-XCT20 T2_0 VSS cparasitic c=10f
-XCT21 T2_1 VSS cparasitic c=10f
-XCT22 T2_2 VSS cparasitic c=10f
-XCT23 T2_3 VSS cparasitic c=10f
-XCT24 T2_4 VSS cparasitic c=10f
+XCACT ACT VSS cparasitic c=10f  $ as XCCAL
+XCT10 T1_0 VSS cparasitic c=10f  $ as XCCAL
+XCT11 T1_1 VSS cparasitic c=10f  $ as XCCAL
+XCT12 T1_2 VSS cparasitic c=10f  $ as XCCAL
+XCT13 T1_3 VSS cparasitic c=10f  $ as XCCAL
+XCT14 T1_4 VSS cparasitic c=10f  $ as XCCAL
+XCT20 T2_0 VSS cparasitic c=10f  $ as XCCAL
+XCT21 T2_1 VSS cparasitic c=10f  $ as XCCAL
+XCT22 T2_2 VSS cparasitic c=10f  $ as XCCAL
+XCT23 T2_3 VSS cparasitic c=10f  $ as XCCAL
+XCT24 T2_4 VSS cparasitic c=10f  $ as XCCAL
 .ends skorect_ctrl

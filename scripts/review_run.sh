@@ -39,7 +39,7 @@ status=$?
 # record every figure and error that each point printed
 record=doc/runs/$bench.txt
 {
-  echo "# $bench, schematic, made by: make $run"
+  echo "# $bench, on the extracted rect_core with the other blocks as schematics, made by: make $run"
   echo "# command: $command"
   echo "# signoff sim exit status: $status"
   for log in "$out"/spec/$bench/*/run.log; do
