@@ -7,8 +7,11 @@ review of the passive-bridge change added R3-1 to R3-5, a review of the settling
 ``top`` testbench added R4-1 to R4-7, and a review of the revised plan (start-up sequence, steady
 VREG, drawn core) added R5-1 to R5-10.
 Each row gives the failing case, its severity, the fix, the test or run that covers it,
-and its status in this release. Figures named here come from the runs listed in
-``doc/runs/`` and from the CI log, and are schematic figures.
+and its status in this release. Figures named here come from the runs recorded in
+``doc/runs/`` and from the CI run of this release (``.ci/run`` on a clean clone of commit
+9b02063, 2026-12-24, both configurations of ``make signoff``), and each says whether it comes
+from the schematic or from the extracted rectifier core; the bias, the LDO and the level
+shifters are schematics in every run.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +32,7 @@ and its status in this release. Figures named here come from the runs listed in
        ss_hot, VRECT budget of 2.05 V, loss split recomputed.
      - ``top`` prints ``vrect_v`` and ``body_share_pct`` at every corner (rows pce, function, vreg);
        ``cmp_delay`` prints the delays
-     - Open. The ``cmp_delay`` testbench gives 1.78 ns on and 1.92 ns off at tt, 2.22 ns and 2.26 ns at ss_hot, over the budget; a 3 uA turn-off lead is in. ``make signoff`` gives a body-diode share of 0.14 % (tt) to 0.30 % (ss_hot, ff_hot) of the switch charge at 10 mA, and up to 3.3 % at light load, where the charge a cycle is small; VRECT at 10 mA is 1.87 V at ss_hot, below the 2.05 V budget.
+     - Open (listed). The comparators are over their budget: ``core_delay`` on the extracted core gives 1.94 ns on and 2.40 ns off at tt, up to 2.41 and 2.78 ns at ss_hot (rect_core configuration, the CI run of this release), and ``make crossings`` on the schematic 1.62 to 1.78 ns on; a 3 uA turn-off lead is in. In the CI run of this release (``top``, extracted core) the body diodes carry 0.75 % (ss_hot) to 1.6 % (ss_cold) of the switch charge at 10 mA, and up to 11 % at no load, where the charge a cycle is small; VRECT at 10 mA is 1.83 V at ss_hot, below the 2.05 V budget, and VREG holds its band there (case R5-9).
    * - 2
      - ss_cold, 2.3 Vp, 1 mA, ACT low. Through the body diodes VRECT reaches only 1.52 V, below
        the 1.6 V reset release, so calibration never starts.
@@ -37,7 +40,7 @@ and its status in this release. Figures named here come from the runs listed in
      - With ACT low each nMOS gate is driven from the opposite coil terminal, so the passive
        bridge drops only I R.
      - field-on run from 0 V (``make field-on``)
-     - Open. The fix was reverted by S-1. The field-on run at tt, 2.3 Vp, 1 mA with a fixed drive reached VRECT of 1.41 V after 25 us, so reset was never released (``doc/runs/field_on.txt``).
+     - Fixed by the start-up sequence (case R5-1): RDY's thresholds lie below the passive floor and the bridge switches uncalibrated before calibration, so the 1.6 V release is gone. The field-on runs from 0 V (``make field-on``, extracted core, ``doc/runs/field_on.txt``) saw VRECT at 1.542 V (tt) and 1.538 V (ss_cold) 50 ns before RDY and DONE at 18.01 and 22.22 us. The margin of RDY's level under the passive floor at every corner is not simulated (listed).
    * - 3
      - Field-on. The logic decided the MSB before the bias had started, and a SAR never
        revisits a bit, so the residual offset could reach 32 mV.
@@ -45,7 +48,7 @@ and its status in this release. Figures named here come from the runs listed in
      - The bias gives RDY, and the logic waits for RDY and 8 clocks. Benches start the bias
        from zero current.
      - ``calib`` and ``top`` start with the bias at zero current (rows offset_residual, cal_time)
-     - Fixed. RDY rises 0.9 us after the start at tt, and calibration ends 50 clocks (3.69 us) after reset release.
+     - Fixed. In the CI run of this release ``bias_start`` (schematic) starts the bias from zero in 0.35 to 0.45 us over the corners, and ``top`` (extracted core, bias from zero) reaches DONE 4.44 to 4.81 us after reset release at every point (row cal_time).
    * - 4
      - End of calibration. CAL fell and ACT rose on one edge while a shorted comparator's
        output could be high, so MNx could close while ACx was near VRECT (0.8 A, an 80 mV dip).
@@ -53,7 +56,7 @@ and its status in this release. Figures named here come from the runs listed in
      - ACT follows the fall of CAL by 2 clocks, and an enable latch in the VRECT domain arms only
        after the comparator's output has been low with ACT high.
      - ACT-edge run that sweeps the clock phase against the field (``make act-edge``)
-     - Fixed. The ACT-edge run at tt, 10 mA, eight clock phases across the field cycle (``doc/runs/act_edge.txt``) found at most 0.20 mA through a switch while its terminal was above 0.5 V. VRECT at the pin fell by 66 to 72 mV within 300 ns of ACT at every phase alike, which includes the spikes of the 1 nH lead, so no phase shows a shoot-through.
+     - Fixed. The ACT-edge run of this release at ff_hot, eight clock phases across the field cycle, both hand-overs (``make act-edge``, extracted core, ``doc/runs/act_edge.txt``) found at most 1.06 mA through a switch while its terminal was high. VRECT dipped by 191 to 214 mV after the first, uncalibrated ACT (to 1.255 V at the lowest, from 1.46 to 1.52 V) and by 75 to 82 mV after the calibrated ACT, alike at every phase. The waveform behind the worst dip (66 ns phase, rerun with a trace) shows a ring of about 2 ns on the VRECT node when the first nMOS switch takes over from its body diode, the 1 nH lead of the VRECT capacitor against the core's decoupling, not a droop; VRECT is back within 20 mV 3 ns later, far faster than the RDY tap's filter (1 pF against about 1.3 Mohm).
    * - 5
      - tt, no load. An nMOS switch sized for 1 ohm at ss_hot has 4.3 to 6.1 pF of gate, and the
        gate drive alone takes 290 to 410 uA, so the quiescent current exceeds 500 uA.
@@ -67,7 +70,7 @@ and its status in this release. Figures named here come from the runs listed in
      - high
      - A source-follower buffer drives the pass gate. LDO budget of 70 uA, gm/I taken at 85 C.
      - row ldo_pm at 0.1 and 10 mA, -20 and 85 C; row iq
-     - Fixed. Row ldo_pm is met, 61.6 degrees at worst.
+     - Fixed. Row ldo_pm is met, 62.7 degrees at worst (ss_cold, 10 mA, -20 C; ``ldo_loop``, schematic, the CI run of this release).
    * - 7
      - A SAR that sees only the sign truncates, so the residual reaches a whole LSB. Comparator
        outputs near mid-rail pass unknowns into the logic, and a code of 0 or 31 ends silently.
@@ -75,7 +78,7 @@ and its status in this release. Figures named here come from the runs listed in
      - Half an LSB in the opposite branch during the search, two flip-flops on C1 and C2 with
        the decision taken on the last clock of each bit, SAT for a final code of 0 or 31.
      - row offset_residual (12 samples a corner); the logic's self-checking testbench
-     - Fixed. The logic testbench reports 0 failures, and the residual offset is 1.33 mV at worst over 12 samples at each corner (row offset_residual).
+     - Fixed. The logic testbench reports 0 failures, and the residual offset is 2.87 mV at worst (ss_hot) and 1.55 mV at tt over 12 samples at each corner (row offset_residual, ``calib`` on the extracted core, the CI run of this release).
    * - 8
      - CI. Searching the drive level with 3 to 4 runs a point takes 17 to 23 minutes for the
        ``top`` bench alone.
@@ -83,7 +86,7 @@ and its status in this release. Figures named here come from the runs listed in
      - A level control on the primary drive settles during calibration and is held before the
        window, so each point is one run, at most 5 minutes on one core.
      - the CI log prints its times; the README gives the time of one ``top`` point
-     - Fixed. With the settling aid (R2-4) a ``top`` point simulates 7.7 us and took 3.5 minutes of one core (``make sim``, tt, 10 mA); ``make signoff`` took 24 minutes on 8 cores.
+     - Partly fixed: each ``top`` point is one run. A ``top`` point at tt with 10 mA on the extracted core took 6 minutes 8 seconds of one core in the run that compared the merged and unmerged extracted netlists, and 11 minutes in the CI run of this release, which took 96 minutes on 8 cores with two field-loss runs sharing the machine, most of it in the 48 ``calib`` mismatch runs: over the 30 minutes that CI aims at (listed).
    * - R2-1
      - Capacitance-only extraction hides the strap and bus resistance in the coil legs, VRECT
        and VSS. One ohm a leg drops 0.11 V at the 55 mA peak and moves VRECT below 2.0 V,
@@ -93,7 +96,7 @@ and its status in this release. Figures named here come from the runs listed in
        and VSS, with a budget line. The drawn core must carry extracted or calculated
        resistance in the netlist that the rows simulate.
      - rows pce, function and vreg on the schematic with the drawn straps; ``make layout`` prints each strap
-     - Partly fixed. The straps leave the core for the top level, with the values of the drawn geometry (0.0622 ohm a coil leg, 0.0084 ohm VRECT, 0.0886 ohm a VSS strap). The rows still run on the schematic core (listed).
+     - Partly fixed. The straps leave the core for the top level, with the values of the drawn geometry (0.0622 ohm a coil leg, 0.0084 ohm VRECT, 0.0886 ohm a VSS strap), and the rows run on the extracted core with them. They are ``wire_res`` resistors with the kit's sheet resistance and temperature coefficient, because signoff does not take the kit's ``Rparasitic`` (listed, tool).
    * - R2-2
      - After a field loss with the host rail and RST_N still up, ACT stays high. On the field's
        return the enable latches and comparators start undefined and both switches can close,
@@ -103,7 +106,7 @@ and its status in this release. Figures named here come from the runs listed in
        The shifters are driven from the VDD side, so ACT_H comes up low with VRECT, and the
        enable latches are cleared while ACT_H is low.
      - field-loss run without a reset (``make field-loss``); the logic's testbench
-     - Open (listed). The logic drops CAL and ACT when RDY falls, and its testbench covers RDY loss and return. In the field-loss run at tt and 10 mA (``make field-loss``) VRECT fell only to 1.31 V in the 19 us without field, so RDY did not fall, and 20 us after the return VRECT was 1.41 V and VREG 0.97 V, with no recovery yet. That bench brought the field back too early for RDY to fall; it now waits for RDY, and RDYH now also disables the LDO, but the run was not repeated in this release (listed).
+     - Fixed. The logic drops CAL and ACT when RDY falls, and its testbench covers RDY loss and return in every state. In the field-loss runs at tt and ss_cold with 10 mA and no reset (``make field-loss``, extracted core, ``doc/runs/field_loss.txt``) RDY fell with the field gone, and after the field's return DONE rose again in 12.2 and 14.8 us and VREG was back within 3 % for good in 19.1 and 24.2 us (case R5-1).
    * - R2-3
      - The phase-margin bench breaks the loop at the OTA input, which removes the pole of the
        divider resistance with the OTA input capacitance (about 21 degrees at 10 mA).
@@ -121,7 +124,7 @@ and its status in this release. Figures named here come from the runs listed in
        The ``top`` testbench reports an error unless the peak is within 1 % of ``vin`` and VRECT
        moves by less than 20 mV (1 %) across the window.
      - rows vin_held and vrect_steady of the project's configuration
-     - Fixed in the testbench. Rows vin_held and vrect_steady judge every ``top`` point, and the testbench refuses a point that misses either. With the settling aid every point of ``make signoff`` met both: peak error 0.47 % at worst, drift 9.3 mV at worst.
+     - Fixed in the testbench. Rows vin_held and vrect_steady judge every ``top`` point, and the testbench refuses a point that misses either. Every point of the CI run of this release (``top``, extracted core) met both: peak error 0.20 % at worst, drift 1.08 mV at worst.
    * - S-1
      - Found in simulation at tt, 2.55 Vp, 10 mA with a fixed drive. The passive drive of case 2
        makes a fully cross-coupled bridge. While |AC1-AC2| is below VRECT, MP of one leg and MN
@@ -149,7 +152,7 @@ and its status in this release. Figures named here come from the runs listed in
      - Not fixed yet: a T-switch with its midpoint clamped to VSS, and a coil waveform on the
        sense inputs of ``calib`` during CAL.
      - row offset_residual (``calib`` with a coil during the uncalibrated phase and CAL)
-     - Fixed. The single switch turned on with the terminal at -0.68 V and trimmed comparator 2 to code 4 (residual -22.3 mV at tt); with the T-switch both trimmed to the same code and the residual at tt is -0.32 mV.
+     - Fixed. In the ``calib`` runs on the schematic core that found the case, the single switch turned on with the terminal at -0.68 V and trimmed comparator 2 to code 4 (residual -22.3 mV at tt); with the T-switch both trimmed to the same code and the residual at tt was -0.32 mV. In the CI run of this release (``calib`` with the coil waveform, extracted core) the residual is at most 2.87 mV over 48 samples.
    * - R3-3
      - Substrate injection of the body diodes (15 to 60 mA peaks) during the passive phase can
        shift comparator and DAC nodes and start latch-up between the bridge and the core.
@@ -180,7 +183,7 @@ and its status in this release. Figures named here come from the runs listed in
      - high
      - The ``top`` testbench refuses a point whose ACT comes later than 1.5 us before the hold.
      - every ``top`` point
-     - Fixed in the testbench. ACT came 3.63 us after reset release at every point.
+     - Fixed in the testbench. In the CI run of this release (``top``, extracted core) DONE came 4.44 to 4.81 us after reset release at every point, at least 2.5 us before the hold.
    * - R4-2
      - A drift of 20 mV over the window allows about 2 mA into or out of the 100 nF capacitor,
        21 % of a 10 mA load and twice a 1 mA load, so a light-load point can be far from the
@@ -191,8 +194,7 @@ and its status in this release. Figures named here come from the runs listed in
        measured drifts are given in the release notes, and the worst are at 1 mA, where VRECT
        only feeds the LDO and the rows at that load (vreg, cal_time) are insensitive to it.
      - row vrect_steady
-     - Open risk. ``make signoff`` measured 0.1 to 0.25 mV at no load and 10 mA and 0.7 to 9.3 mV at
-       1 mA.
+     - Open risk. The CI run of this release (``top``, extracted core) measured a VRECT drift of 0.017 to 1.08 mV across the window at every point.
    * - R4-3
      - PCE could be off by some 13 points if the output power left out the capacitor's share.
      - high
@@ -207,14 +209,13 @@ and its status in this release. Figures named here come from the runs listed in
      - The aid runs until 6.4 us, 2.5 us after DONE, and acts on VRECT filtered over 50 ns, so
        that letting go does not move the peak; the point's peak error is printed with it.
      - rows function and vreg at ss_hot, row vin_held
-     - Open risk: the peak is held to the 1 % row, not tighter. At ss_hot with 10 mA the peak was
-       0.47 % high and VREG 3.13 % low, so the row function is open.
+     - Open risk: the peak is held to the 1 % row, not tighter. At ss_hot with 10 mA in the CI run of this release (``top``, extracted core) the peak was 0.20 % high and VREG 2.76 % low, inside the 3 % of row function.
    * - R4-5
      - The testbench assumes body diodes in the passive bridge, against the plan's passive drive.
      - major
      - This is the design change S-1; the plan's passive drive ran the bridge backwards.
      - case S-1 and case 2
-     - Already handled (case 2 stays open).
+     - Already handled (case 2 is fixed by the start-up sequence).
    * - R4-6
      - The aid holds VRECT through 0.5 ohm while switching hands over, which would hide the dip
        at the ACT edge.
@@ -227,7 +228,7 @@ and its status in this release. Figures named here come from the runs listed in
    * - R4-7
      - cal_time is an event before the window and cannot be taken in it.
      - minor
-     - It is taken from reset release to ACT in the same run, before the aid starts.
+     - It is taken from reset release to DONE (calibrated ACT) in the same run, before the aid starts.
      - row cal_time
      - Already handled.
    * - R5-1
@@ -239,7 +240,7 @@ and its status in this release. Figures named here come from the runs listed in
        below the worst passive floor, the bridge switches uncalibrated before calibration, RDY
        low drops everything, and the blocks that act at start-up work from the off-threshold.
      - ``make field-on`` and ``make field-loss`` at tt and ss_cold; row ``start_low``
-     - Partly fixed. The sequence is built (bias flags RDY, RDYH and HI; the logic's uncalibrated phase; the LDO's enable). The field-on runs from 0 V reached VREG's band for good at 21.0 us (tt) and 28.9 us (ss_cold), schematic, and ``start_low`` reaches DONE at every corner on the extracted core. The field-loss run did not see RDY fall in 39 us without field (listed).
+     - Fixed. The sequence is built (bias flags RDY, RDYH and HI; the logic's uncalibrated phase; the LDO's enable and its dropout drive). The field-on runs from 0 V reached VREG's band for good at 14.9 us (tt) and 19.1 us (ss_cold), and ``start_low`` reaches DONE at every corner (extracted core). In the field-loss runs at tt and ss_cold with 10 mA the field went at 16 us with VREG regulating (1.789 and 1.766 V); RDY fell 26.9 and 26.5 us later, at VRECT 1.124 and 1.118 V, and after the field's return DONE rose again in 12.2 and 14.8 us and VREG was back within 3 % for good in 19.1 and 24.2 us (extracted core, ``make field-loss``, ``doc/runs/field_loss.txt``).
    * - R5-2
      - ``top`` at tt, no load. VREG overshoots to 1.8496 V within 0.5 us of the start and
        stays there, because only the 3 uA divider discharges 220 nF. At 1 mA it is still falling
@@ -257,7 +258,7 @@ and its status in this release. Figures named here come from the runs listed in
      - Cut the path from the leads to VREG at its cause, and bring VRECT at ss_hot towards its
        2.05 V budget.
      - rows function and vreg; stretch row ripple
-     - Partly fixed. The path is the pass device in triode following the VRECT pin edges. On the extracted core VRECT at ss_hot, 10 mA is 1.83 V and VREG misses its band (4.99 %), and the ripple keeps the stretch row open (listed).
+     - Fixed for the rows, open for the stretch row. The path is the pass device in triode following the edges of VRECT, at the pin and at the core node alike (feeding the LDO from the core node left 4.94 %). 1 nF of on-chip capacitance at VREG, against the lead of the off-chip capacitor, holds VREG at ss_hot, 10 mA within 1.7503 to 1.7783 V (2.76 %, ``top``, extracted core); the ripple, 6.1 mV at tt to 28 mV at ss_hot, keeps the stretch row open (listed). VRECT at ss_hot stays at 1.83 V, under the 2.05 V budget, because the extracted comparators are slower than theirs (listed).
    * - R5-4
      - ``calib`` with a comparator whose offset lies beyond the ramp's span. The trip happens
        on the edge or the hold before the slow ramp, and the measurement reported the span's end
@@ -285,7 +286,7 @@ and its status in this release. Figures named here come from the runs listed in
      - A flag HI from the bias (VRECT in the running range) that the logic waits for, for 8
        clocks, before CAL, with a time-out that starts CAL anyway.
      - ``make field-on`` at tt and ss_cold; row ``start_low``; the logic's testbench
-     - Fixed. CAL waits for 8 clocks of HI or a 512-clock time-out, and the logic's testbench covers HI, the time-out and RDY lost in every state. In the field-on runs HI started calibration with VRECT at 1.75 V (tt) and 1.82 V (ss_cold).
+     - Fixed. CAL waits for 8 clocks of HI or a 512-clock time-out, and the logic's testbench covers HI, the time-out and RDY lost in every state. In the field-on runs of this release HI started calibration with VRECT at 1.83 V (tt) and 1.86 V (ss_cold) (extracted core).
    * - R5-7
      - Field loss at 10 mA longer than about 25 us. RDY falls, but the LDO keeps its pass
        device on, so the passive bridge must lift VRECT past the on-threshold while feeding the
@@ -294,7 +295,7 @@ and its status in this release. Figures named here come from the runs listed in
      - RDYH, RDY in the VRECT domain, drives the LDO's enable, which ties the pass gate to
        VRECT.
      - ``make field-loss`` at tt and ss_cold
-     - Fixed in the circuit: RDYH ties the LDO's pass gate to VRECT. The field-loss run has not yet shown it, because RDY did not fall within 39 us without field (listed).
+     - Fixed. RDYH ties the LDO's pass gate to VRECT. The case as written did not arise: before RDY could fall the pass device turned off by itself, because its follower cannot take the gate under about 0.7 V, and VRECT stayed at 1.21 V (tt) and 1.41 V (ss_cold) on the quiescent current alone (``make field-loss`` on the schematic core, cut to 45 us). The LDO's dropout drive now pulls the pass gate to VSS when the OTA is driven hard, so the load takes VRECT under the off-threshold. The field-loss runs at tt and ss_cold with 10 mA then saw RDY fall and the receiver return to regulation (see R5-1).
    * - R5-8
      - ``top``: a level control that learns the drive while the passive bridge draws nothing
        holds a drive that cannot deliver the loaded point.
@@ -311,7 +312,7 @@ and its status in this release. Figures named here come from the runs listed in
        reach 2.05 V, the pass device is widened, with its buffer resized for the pole, so that
        VREG holds its band at the lowest VRECT.
      - rows function and vreg on the extracted core
-     - Open. The straps come from the drawn geometry (0.062 ohm a coil leg, 0.0084 ohm VRECT, 0.089 ohm a VSS strap) and the rows run on the extracted core, where VRECT at ss_hot, 10 mA is 1.83 V and function and vreg miss at ss_hot (4.96 %, listed) and hold at ss_cold (2.96 %). A pass device twice as wide was tried on the schematic and not kept (phase margin 40.6 degrees at ss_hot).
+     - Fixed for the rows. The straps come from the drawn geometry (0.062 ohm a coil leg, 0.0084 ohm VRECT, 0.089 ohm a VSS strap) and the rows run on the extracted core, where VRECT at ss_hot, 10 mA is 1.83 V. A pass device twice as wide was tried on the schematic and not kept (phase margin 40.6 degrees at ss_hot, spikes unchanged). With 1 nF on chip at VREG, function and vreg hold at every corner with 10 mA: 0.37 % (tt), 0.69 % (ff_hot), 1.62 % (ss_cold), 2.76 % (ss_hot) (``top``, extracted core). VRECT itself still misses its 2.05 V budget at ss_hot (comparator delays, listed).
    * - R5-10
      - RDY's off-threshold (about 1.2 V) lay under the bias's working floor (1.3 V), so during
        a slow field loss RDY stayed high on a bias outside its budget.
@@ -320,4 +321,4 @@ and its status in this release. Figures named here come from the runs listed in
        off-threshold less 50 mV, and ``bias_start`` shows the bias there.
      - row bias_startup; ``bias_start`` prints the thresholds and the current under the
        off-threshold; ``cmp_delay`` at low VRECT
-     - Fixed. ``bias_start`` at tt puts RDY on at 1.298 V, off at 1.132 V and HI at 1.746 V, and checks the currents under the off-threshold; the bias core holds its current down to 1.08 V.
+     - Fixed. ``bias_start`` (schematic, the CI run of this release) at tt puts RDY on at 1.298 V, off at 1.132 V and HI at 1.746 V, and checks the currents under the off-threshold; the bias core holds 89 to 93 % of its current at 1.08 V over the corners.

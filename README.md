@@ -32,25 +32,26 @@ listed, with their figures, in `signoff/pending`.
 
 | Quantity | Limit | Figure | Testbench and corner |
 |---|---|---|---|
-| VREG error at 10 mA, tt (function_tt) | 3 % | 0.98 % | `top`, tt, 10 mA |
-| VREG error at 10 mA, every corner (function) | 3 % | 0.98 % (tt), 1.11 % (ff_hot), 2.96 % (ss_cold), 4.96 % (ss_hot, not met) | `top`, four corners, 10 mA |
-| VREG error at no load and at 1 mA | 3 % | 0.24 % (ss_hot, 1 mA) to 1.29 % (ff_hot, no load) | `top`, four corners, 1 mA |
-| PCE at 10 mA | at least 70 % | 88.1 % (ss_hot) to 93.5 % (ff_hot) | `top`, four corners, 10 mA |
+| VREG error at 10 mA, tt (function_tt) | 3 % | 0.37 % | `top`, tt, 10 mA |
+| VREG error at 10 mA, every corner (function) | 3 % | 0.37 % (tt), 0.69 % (ff_hot), 1.62 % (ss_cold), 2.76 % (ss_hot) | `top`, four corners, 10 mA |
+| VREG error at no load and at 1 mA | 3 % | 0.12 % (ss_hot, 1 mA) to 1.19 % (ff_hot, no load) | `top`, four corners, 0 and 1 mA (CI run of 2026-12-24) |
+| PCE at 10 mA | at least 70 % | 88.2 % (ss_hot) to 93.5 % (ff_hot) | `top`, four corners, 10 mA |
 | VRECT at 10 mA | reported | 1.83 V (ss_hot) to 2.44 V (ff_hot) | `top`, four corners, 10 mA |
 | Quiescent current, no load, tt (iq) | 500 uA | 478 uA | `top`, tt, 0 mA |
-| Reset release to DONE, VRECT lifted to 2.0 V (cal_time) | 8 us | 4.44 to 4.81 us | `top`, four corners, 1 and 10 mA |
+| Reset release to DONE, VRECT lifted to 2.0 V (cal_time) | 8 us | 4.44 to 4.81 us | `top`, four corners, 0, 1 and 10 mA |
 | Residual offset, 12 mismatch samples, low and high running VRECT | 3 mV | 2.87 mV at worst (ss_hot), 1.55 mV at tt | `calib`, four corners |
 | Offset before trim | reported | -2.1 to 12.9 mV over the 48 samples | `calib`, four corners |
-| VREG ripple at 10 mA (stretch) | 1 mV | 24 mV (ff_hot) to 95 mV (ss_hot), not met | `top`, four corners |
+| VREG ripple at 10 mA (stretch) | 1 mV | 6.1 mV (tt) to 28 mV (ss_hot), not met | `top`, four corners |
 | Comparator delay on and off, extracted | 1.5 ns and 2 ns (budget) | 1.94 and 2.40 ns at tt, up to 2.41 and 2.78 ns at ss_hot (not met) | `core_delay`, four corners |
 | Calibration logic | 0 failures, 0 unknowns | 0 and 0 | `rtl` (Icarus) |
 
 On the core's schematic (the same benches with `--schematic`, started at 2.0 V under `uic`) the
-quiescent current at tt with no load was 452 uA, and VREG held its band at every corner with 10 mA (2.24 % at ss_hot, 1.97 % at
-ss_cold). The extracted comparators are 0.3 to 0.7 ns slower, which lowers VRECT at the slow
-corners until the LDO runs out of headroom. At ss_hot with 10 mA VREG's cycle mean is 1.766 V,
-and the spikes of the VRECT capacitor's lead, which the pass device passes near dropout, take it
-down to 1.711 V.
+quiescent current at tt with no load was 452 uA, and VREG held its band at every corner with
+10 mA. The extracted comparators are 0.3 to 0.7 ns slower, which lowers VRECT at the slow corners
+until the LDO runs near dropout: at ss_hot with 10 mA VRECT is 1.83 V and VREG's cycle mean
+1.766 V. There the pass device, in triode, passes the edges that the 1 nH lead of the VRECT
+capacitor puts on the rail; 1 nF of on-chip capacitance at VREG holds them to 16 mV under the
+mean (see the design notes).
 
 A `top` point lifts VRECT to 2.0 V and VREG to 1.8 V from 0 V in 0.2 us with the bias at zero,
 and a level control outside the IP holds the AC1-AC2 peak at the corner's amplitude. From DONE
@@ -61,9 +62,14 @@ whose VREG cycle mean moves by 1 mV or more across the window.
 
 The whole-circuit testbenches limit the time step to 0.25 ns. With the step limited only by the
 1 ns print step, ngspice stepped over comparator edges and stopped with "timestep too small"
-(see the design notes). One `top` point at tt with 10 mA on the extracted core takes about
-6 minutes of one core, a `calib` run about 8 minutes. A whole `make signoff` takes about
-75 minutes on 8 cores, most of it in the 48 mismatch runs of `calib`.
+(see the design notes). One `top` point at tt with 10 mA on the extracted core took 6 minutes
+8 seconds of one core when the merged netlist was compared with Magic's (see Drawn core). In the
+CI run of 2026-12-24 (`.ci/run` on a clean clone, ten runs on eight cores, with two field-loss
+runs sharing the machine) the same point took 11 minutes, a `calib` run 10 to 14 minutes, the
+whole-circuit configuration 95 minutes, and the whole CI run, both configurations and the tests,
+96 minutes. A later CI run of the same day with nothing else on the machine took 78 minutes (77
+of them in the whole-circuit configuration). Both are over the 30 minutes that CI aims at
+(listed), most of it in the 48 mismatch runs of `calib`.
 
 ## Getting started
 
@@ -160,7 +166,7 @@ With ACT low the bridge is passive. Each pMOS conducts to VRECT, and each nMOS g
 VSS until its enable latch arms, so the nMOS body diodes carry the return current. RDY's tap
 thresholds lie under the lowest passive VRECT of the plan (about 1.45 V at ss_cold, 2.3 Vp,
 1 mA). RDY also waits for the bias to be good, and in the field-on runs below that came later,
-at a VRECT of 1.48 V (tt) and 1.52 V (ss_cold), which the passive bridge reached there. The margin
+at a VRECT of 1.54 V (tt and ss_cold, extracted core), which the passive bridge reached there. The margin
 of that level against the passive floor at every corner is not simulated yet. The LDO's pass gate is tied to VRECT while RDYH is low, and its reference then rises
 through a soft start, so VREG does not overshoot.
 
@@ -169,18 +175,21 @@ comparators switch the bridge uncalibrated, which lifts VRECT into the running r
 been high for 8 consecutive clocks, or after a time-out of 512 clocks, the logic asserts CAL and
 searches both trim codes in parallel, MSB first, at 8 clocks a bit. CAL then falls, ACT returns 2
 clocks later with the calibrated codes, and DONE rises. With VRECT lifted
-to 2.0 V, DONE came 4.44 to 4.73 us after reset release (`top`, 10 mA, four corners, extracted
+to 2.0 V, DONE came 4.44 to 4.74 us after reset release (`top`, 10 mA, four corners, extracted
 core).
 
 From the field's start with every rail at 0 V, 2.3 Vp held at the coil and 1 mA (`make field-on`,
-schematic, recorded in `doc/runs/field_on.txt`):
+extracted core, recorded in `doc/runs/field_on.txt`):
 
 | | tt | ss_cold |
 |---|---|---|
-| VRECT 50 ns before RDY | 1.481 V | 1.523 V |
-| RDY, ACT, CAL, DONE | 4.49, 4.67, 14.84, 17.94 us | 6.24, 6.44, 9.46, 12.56 us |
-| VREG in its 3 % band for good | 21.0 us | 28.9 us |
-| VREG over the last 5 us | 1.7989 to 1.8032 V | 1.7920 to 1.7974 V |
+| VRECT 50 ns before RDY | 1.542 V | 1.538 V |
+| RDY, ACT, CAL, DONE | 3.90, 4.08, 14.92, 18.01 us | 5.05, 5.26, 19.12, 22.22 us |
+| VREG in its 3 % band for good | 14.9 us | 19.1 us |
+| VREG over the last 5 us | 1.7998 to 1.8006 V | 1.7931 to 1.7937 V |
+
+VREG reaches its band while the bridge still switches uncalibrated: in the 2 us before CAL the
+coil delivers 49 mW (tt), nearly all of it into the 220 nF at VREG and the 100 nF at VRECT.
 
 From the state after a field dip (VRECT 1.40 V, VREG 1.70 V, bias and LDO off, 1 mA), the
 `start_low` row reached DONE at 9.5 us (tt), 10.6 us (ss_cold), 10.3 us (ss_hot) and 9.0 us
@@ -188,7 +197,18 @@ From the state after a field dip (VRECT 1.40 V, VREG 1.70 V, bias and LDO off, 1
 
 If RDY falls at any time, because the field was lost, every register of the logic is cleared at
 once, ACT and CAL drop, the enable latches are cleared and the LDO is disabled. The sequence
-starts again when RDY returns.
+starts again when RDY returns. While the field is gone the LDO drops out with its pass device
+fully on, so the load discharges VRECT to RDY's off-threshold. With 10 mA and no reset, the field
+lost at 16 us, with VREG regulating at 1.789 V (tt) and 1.766 V (ss_cold) and VRECT at 1.92 V and
+1.87 V (`make field-loss`, extracted core, recorded in `doc/runs/field_loss.txt`):
+
+| | tt | ss_cold |
+|---|---|---|
+| RDY fell after the field went | 26.9 us, at VRECT 1.124 V | 26.5 us, at VRECT 1.118 V |
+| the field returned after | 29.9 us | 29.5 us |
+| DONE again after the field's return | 12.2 us | 14.8 us |
+| VREG within 3 % for good after the return | 19.1 us | 24.2 us |
+| VREG over the last 3 us of the run | 1.778 to 1.797 V | 1.770 to 1.786 V |
 
 ## Repository
 

@@ -60,12 +60,48 @@ Splitting the supplies found the path: with the pass device's source and body on
 the ripple falls to 0.15 mV, with everything else on a clean supply it stays at 41.8 mV. The
 1 nH lead of the VRECT capacitor puts edges of +117 and -65 mV in about 1 ns on the VRECT pin.
 Near dropout (VSD about 0.125 V) the pass device is in triode and its current follows them by
-about 7 mA, which rings VREG's 100 pF against its own lead. A pass device twice as wide with a
-60 uA follower raised VREG at a VRECT of 1.80 V from 1.7385 V to 1.7535 V, but moved the spike
-minimum only from 1.7613 to 1.7663 V and took the phase margin at ss_hot down to 40.6 degrees,
-so it was not kept. VREG holds its band without it (1.7613 V against 1.746 V, `top`, ss_hot,
-10 mA). Feeding the pass device from the decoupled core node behind the VRECT strap is the fix
-still to try.
+about 7 mA, which rings VREG's 100 pF against its own lead. On the extracted core VRECT at ss_hot
+is 1.83 V, VREG's cycle mean 1.766 V, and the spikes took VREG to 1.711 V (4.96 %, `top`). Three
+attempts:
+
+1. A pass device twice as wide with a 60 uA follower (schematic core) raised VREG at a VRECT of
+   1.80 V from 1.7385 V to 1.7535 V, but moved the spike minimum only from 1.7613 to 1.7663 V
+   and took the phase margin at ss_hot down to 40.6 degrees. Not kept.
+2. The LDO fed from the core's decoupled VRECT node (SP) behind the strap instead of the pin:
+   4.94 % and 94.9 mV of ripple against 4.96 % and 95 mV (`top`, ss_hot, 10 mA, extracted core).
+   The core node carries the same edges as the pin, since they come from the switches. Not kept.
+3. More on-chip capacitance at VREG, against the lead of the off-chip capacitor. `ldo_edge`
+   replaying VRECT of the extracted core's `top` at ss_hot (VREG error with the 100 pF: 4.79 %):
+   +300 pF 3.83 %, 3 ohm and 300 pF as a snubber 3.51 %, +600 pF 3.04 %, 1 ohm and 600 pF
+   2.89 %, 1 nF in all 2.60 %. Kept: 1 nF of MIM, about 0.68 mm2. `top` at ss_hot with 10 mA on
+   the extracted core then gives 2.76 % (VREG 1.7503 to 1.7783 V about a mean of 1.766 V) and
+   28 mV of ripple; at tt 0.37 % and 6.1 mV.
+
+The band is now held at ss_hot with 4 mV to spare, and the cycle mean stays 34 mV under 1.8 V
+because VRECT is 220 mV under the plan's 2.05 V: the extracted comparators are slower than their
+budget (see the rectifier core), and that is where the remaining margin has to come from.
+
+**After a field loss the pass device turned off and held VRECT up.** `make field-loss` at tt and
+ss_cold (schematic core, cut to 45 us) saw VRECT fall only to 1.21 V and 1.41 V in 39 us without field, above RDY's
+off-threshold (1.13 V at tt), while VREG fell to 0.71 V with DONE still high. Sweeping VRECT
+with the 10 mA load showed why: the source follower cannot take the pass gate under its own VSG,
+about 0.69 V at tt, so at a VRECT of 1.42 V the pass device gave 4.5 mA at a VREG of 0.76 V and at
+1.32 V 1.3 mA, and from there only the quiescent current drained the 100 nF. The LDO now has a
+dropout drive: when the OTA's feedback side carries under about an eighth of the tail, a 40 uA
+sink pulls the pass gate towards VSS, so in dropout VREG follows VRECT down and the load
+discharges VRECT until RDY falls. In the DC sweep with 10 mA it is off at a VRECT of 1.82 V at all
+four corners (ss_hot included) and comes on between 1.72 and 1.62 V, with VREG 7 to 11 % low; VREG is then 22 to
+46 mV under VRECT down to 1.12 V at tt. The sink is a current, about 1 V/us on the pass gate, so
+it lets go as soon as the OTA comes back.
+
+**Two LDO benches stopped at ss_cold.** `ldo_dc` started its sweep at a VRECT of 1.7 V, where the
+operating point with a constant 10 mA failed to converge at ss_cold and at ss_cold with bcs
+passives. `ldo_loop`, after the dropout drive, fell back to a transient operating point at ss,
+-20 C, 10 mA and failed, and with a node set on the pass gate converged to VREG at -8.8 V, a
+solution that a constant-current load allows. Both benches now use the load of `top` (constant
+above 1.7 V, resistive below), `ldo_dc` sweeps from high to low VRECT, and `ldo_loop` sets the
+dropout drive's nodes; `ldo_dc` then converges at all four crossing corners and `ldo_loop` gives
+all 16 points (62.7 degrees at worst).
 
 ## Rectifier core
 
@@ -291,16 +327,19 @@ and the field-on, field-loss and act-edge runs use ki 1.6e7 and kp 8: the peak s
 3e7 and 12 oscillated, and 8e6 and 5 overshot by 6.3 %. `top` and `start_low` keep the fixed
 gains.
 
-**The uncalibrated bridge draws about 70 mW.** In the field-on runs the coil delivered 73 mW
-at tt and 54 mW at ss_cold during the uncalibrated phase, against about 3 mW once calibrated,
-and holding 2.3 Vp took six times the running drive while VRECT sat near 1.72 V, just under HI.
-When CAL then turns the bridge passive, the energy stored in the link lifts the peak to 3.0 V.
-The `act_edge` run sees no current through a switch while its terminal is high at ff_hot, so
-the cause is not found. Open.
+**The uncalibrated bridge seemed to draw about 70 mW.** In the field-on runs the coil delivered
+73 mW at tt and 54 mW at ss_cold in the 2 us before CAL, against about 3 mW once calibrated
+(schematic core). The power goes into the two capacitors, not the bridge. In the field-on run of
+this release (extracted core, tt) the coil delivered 49.3 mW there, while VREG rose from 1.625 to
+1.787 V (17.8 mA into 220 nF), VRECT from 1.675 to 1.821 V (7.9 mA into 100 nF) and the load took
+1 mA: 26.7 mA at about 1.77 V, 47 mW. At ss_cold it was 40.6 mW with 12.1 and 7.8 mA. The
+uncalibrated bridge therefore loses a few milliwatts at most, and the drive that holds 2.3 Vp is
+high because the rails are still filling. Closed.
 
 **RDY rises above its tap's threshold.** In the field-on runs RDY rose at VRECT 1.49 V at tt and
-1.52 V at ss_cold, against the 1.30 V that `bias_start` gives for the tap, so bias good sets it.
-The margin under the ss_cold passive floor is thin. Open.
+1.52 V at ss_cold on the schematic core, and 1.54 V at both on the extracted core, against the
+1.30 V that `bias_start` gives for the tap, so bias good sets it. The margin of that level under
+the passive floor at every corner is not simulated. Open.
 
 **RDY still did not fall with the field off for 39 us.** Over 39 us without field VRECT fell only to 1.21 V
 (tt) and 1.41 V (ss_cold), above the off-threshold: below about 1.4 V the LDO stops drawing, and
