@@ -57,6 +57,7 @@ crossings: deps rtl layout
 blocks: deps rtl layout
 	signoff sim scripts/blocks.toml cmp_delay --corner $(CORNER) --samples 0 --schematic
 	signoff sim scripts/blocks.toml ldo_dc --corner $(CORNER) --samples 0 --schematic
+	signoff sim scripts/blocks.toml ldo_dropout --corner $(CORNER) --samples 0 --schematic
 
 clean:
 	rm -rf build

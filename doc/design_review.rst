@@ -9,7 +9,7 @@ VREG, drawn core) added R5-1 to R5-10.
 Each row gives the failing case, its severity, the fix, the test or run that covers it,
 and its status in this release. Figures named here come from the runs recorded in
 ``doc/runs/`` and from the CI run of this release (``.ci/run`` on a clean clone of commit
-9b02063, 2026-12-24, both configurations of ``make signoff``), and each says whether it comes
+1912652, started 2026-12-24, both configurations of ``make signoff``), and each says whether it comes
 from the schematic or from the extracted rectifier core; the bias, the LDO and the level
 shifters are schematics in every run.
 
@@ -86,7 +86,7 @@ shifters are schematics in every run.
      - A level control on the primary drive settles during calibration and is held before the
        window, so each point is one run, at most 5 minutes on one core.
      - the CI log prints its times; the README gives the time of one ``top`` point
-     - Partly fixed: each ``top`` point is one run. A ``top`` point at tt with 10 mA on the extracted core took 6 minutes 8 seconds of one core in the run that compared the merged and unmerged extracted netlists, and 11 minutes in the CI run of this release, which took 96 minutes on 8 cores with two field-loss runs sharing the machine, most of it in the 48 ``calib`` mismatch runs: over the 30 minutes that CI aims at (listed).
+     - Partly fixed: each ``top`` point is one run. A ``top`` point at tt with 10 mA on the extracted core took 6 minutes 8 seconds of one core in the run that compared the merged and unmerged extracted netlists, and 12 minutes in the CI run of this release, which took 118 minutes on 8 cores with nothing else running, most of it in the 48 ``calib`` mismatch runs: over the 30 minutes that CI aims at (listed).
    * - R2-1
      - Capacitance-only extraction hides the strap and bus resistance in the coil legs, VRECT
        and VSS. One ohm a leg drops 0.11 V at the 55 mA peak and moves VRECT below 2.0 V,

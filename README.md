@@ -64,11 +64,10 @@ The whole-circuit testbenches limit the time step to 0.25 ns. With the step limi
 1 ns print step, ngspice stepped over comparator edges and stopped with "timestep too small"
 (see the design notes). One `top` point at tt with 10 mA on the extracted core took 6 minutes
 8 seconds of one core when the merged netlist was compared with Magic's (see Drawn core). In the
-CI run of 2026-12-24 (`.ci/run` on a clean clone, ten runs on eight cores, with two field-loss
-runs sharing the machine) the same point took 11 minutes, a `calib` run 10 to 14 minutes, the
-whole-circuit configuration 95 minutes, and the whole CI run, both configurations and the tests,
-96 minutes. A later CI run of the same day with nothing else on the machine took 78 minutes (77
-of them in the whole-circuit configuration). Both are over the 30 minutes that CI aims at
+CI run of this release (`.ci/run` on a clean clone of commit 1912652, started 2026-12-24,
+nothing else on the eight cores) the same point took 12 minutes, a `calib` run 11 to 16 minutes,
+the whole-circuit configuration 117 minutes, and the whole CI run, both configurations and the
+tests, 118 minutes, over the 30 minutes that CI aims at
 (listed), most of it in the 48 mismatch runs of `calib`.
 
 ## Getting started
@@ -104,7 +103,7 @@ Other targets:
 | `make act-edge` | both hand-overs (first uncalibrated switching and calibrated ACT) swept across the field cycle at ff_hot, recorded in `doc/runs/` |
 | `make sweep` | `top` at tt with 10 mA over 2.3, 2.55 and 2.8 Vp and -20, 27 and 85 C, recorded in `doc/runs/` |
 | `make crossings` | each block's shortest testbench at the crossing corners, recorded in `doc/runs/` |
-| `make blocks` | the block testbenches `cmp_delay` and `ldo_dc` at `CORNER` (default tt), on the schematic |
+| `make blocks` | the block testbenches `cmp_delay`, `ldo_dc` and `ldo_dropout` at `CORNER` (default tt), on the schematic |
 
 ## Drawn core
 

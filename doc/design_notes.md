@@ -89,10 +89,12 @@ about 0.69 V at tt, so at a VRECT of 1.42 V the pass device gave 4.5 mA at a VRE
 1.32 V 1.3 mA, and from there only the quiescent current drained the 100 nF. The LDO now has a
 dropout drive: when the OTA's feedback side carries under about an eighth of the tail, a 40 uA
 sink pulls the pass gate towards VSS, so in dropout VREG follows VRECT down and the load
-discharges VRECT until RDY falls. In the DC sweep with 10 mA it is off at a VRECT of 1.82 V at all
-four corners (ss_hot included) and comes on between 1.72 and 1.62 V, with VREG 7 to 11 % low; VREG is then 22 to
-46 mV under VRECT down to 1.12 V at tt. The sink is a current, about 1 V/us on the pass gate, so
-it lets go as soon as the OTA comes back.
+discharges VRECT until RDY falls. `ldo_dropout` (the LDO and the bias alone, VRECT swept down
+from 2.95 V with 10 mA, schematic, `signoff sim scripts/blocks.toml ldo_dropout` at the four
+corners, 2026-12-25) finds it off at a VRECT of 1.82 V at all four corners; it comes on at
+1.64 V (ff_hot) to 1.77 V (ss_cold), with VREG 7.1 to 10.6 % low, and VREG is then 24 to 34 mV
+under VRECT at 1.4 V and 39 to 205 mV at 1.12 V (ss_hot widest). The sink is a current, about
+1 V/us on the pass gate, so it lets go as soon as the OTA comes back.
 
 **Two LDO benches stopped at ss_cold.** `ldo_dc` started its sweep at a VRECT of 1.7 V, where the
 operating point with a constant 10 mA failed to converge at ss_cold and at ss_cold with bcs
@@ -344,7 +346,9 @@ the passive floor at every corner is not simulated. Open.
 **RDY still did not fall with the field off for 39 us.** Over 39 us without field VRECT fell only to 1.21 V
 (tt) and 1.41 V (ss_cold), above the off-threshold: below about 1.4 V the LDO stops drawing, and
 only the quiescent current drains 100 nF, at 2 to 3 mV/us. VREG meanwhile collapsed to 0.71 V
-with DONE still high. Open.
+with DONE still high. Fixed by the LDO's dropout drive (see the LDO): in the field-loss runs
+with 10 mA (`make field-loss`, extracted core, `doc/runs/field_loss.txt`) RDY fell 26.9 us (tt)
+and 26.5 us (ss_cold) after the field went, at VRECT 1.124 and 1.118 V.
 
 **Whole-circuit runs stopped with "timestep too small".** After the pulsed gate driver was
 adopted, runs stopped at the first active turn-on (`calib`), at the first calibrated turn-on
