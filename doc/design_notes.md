@@ -397,6 +397,14 @@ time-out would start it at about 40 us. That is the product's start from zero, w
 field-on run covers. The row now starts from the state after a field dip, VREG held at 1.70 V
 by its capacitor with VRECT at 1.40 V, and judges DONE within 15.5 us.
 
+**core_delay timed out in CI.** In the CI run of commit 6426d23 the tt and ss_cold runs of
+`core_delay` had not finished after their 10 minutes, while the rectifier core's configuration
+shared the eight cores with the eight runs of the whole-circuit configuration, so rows cmp_on and
+cmp_off gave no value there. Alone they take 3 to 5 minutes, and the ff_hot and ss_hot runs of
+that CI run 7 to 9. The bench now has 30 minutes; `signoff run signoff/rect_core.toml` on a clean
+clone of the change, alone on the machine, measured all four corners again (1.93 to 2.41 ns on,
+2.40 to 2.78 ns off, extracted core).
+
 ## Whole circuit
 
 **VREG misses its band at ss_hot with 10 mA.** With the window now on a settled rail, the
