@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/skorect.toml
 CORNER ?= tt
 
-.PHONY: all deps rtl rtl-bench sim test signoff pending field-on act-edge field-loss sweep crossings blocks clean
+.PHONY: all deps rtl rtl-bench sim test signoff pending field-on act-edge field-loss field-dip sweep crossings blocks clean
 
 all: test
 
@@ -42,7 +42,7 @@ pending:
 	@cat signoff/pending
 
 # Runs for the design review, recorded in doc/runs
-field-on act-edge field-loss: deps rtl layout
+field-on act-edge field-loss field-dip: deps rtl layout
 	bash scripts/review_run.sh $@
 
 # The whole circuit at tt, 10 mA, over 2.3 to 2.8 Vp and -20 to 85 C, recorded in doc/runs

@@ -47,6 +47,8 @@ XDUT AC1 AC2 VRECT 0 VDD IB1 IB2 ID1 ID2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4
 
 .save v(AC1) v(xdut.g1) v(C1) v(VDD)
 
+.option klu
+
 .control
 set num_threads=1
 

@@ -43,8 +43,20 @@ RLEAK t2 0 10meg
 * PK1 follows the peak of |AC1-AC2| through each field cycle and is cleared to the present value
 * at the end of the cycle, just after PK has taken it. Both run from pulse sources, so the
 * simulator places a time point on every edge and no cycle is missed.
-VSMP smp 0 PULSE(0 1 {period-4n} 0.2n 0.2n 2n {period})
-VCLR clr 0 PULSE(0 1 {period-1.5n} 0.2n 0.2n 1n {period})
+* With soft_edges = 1 the sampling pulses keep their shapes but are computed from the time by
+* B-sources, and the pulse sources start after the run. A pulse source ends the step at each of
+* its corners and cuts the next one to a tenth. The maximum step (0.25 ns) still puts about eight
+* time points in each sampling pulse. The clock keeps its pulse source: computed from the time,
+* it let a step that the simulator then rejected reach the logic, and the Icarus shim reported
+* the time going back (in one of twenty top runs).
+.param soft_edges=0
+.param t_late={soft_edges ? 1 : 0}
+.func cycle_time(x) {x - period*floor(x/period)}
+.func trapezoid(x, rise, high) {min(max(min(x/rise, (2*rise+high-x)/rise), 0), 1)}
+VSMPP smpp 0 PULSE(0 1 {t_late+period-4n} 0.2n 0.2n 2n {period})
+VCLRP clrp 0 PULSE(0 1 {t_late+period-1.5n} 0.2n 0.2n 1n {period})
+BSMP smp 0 V={soft_edges*trapezoid(cycle_time(time)-(period-4n), 0.2n, 2n) + (1-soft_edges)*v(smpp)}
+BCLR clr 0 V={soft_edges*trapezoid(cycle_time(time)-(period-1.5n), 0.2n, 1n) + (1-soft_edges)*v(clrp)}
 BPK1 0 pk1 I={10*max(abs(v(ac1)-v(ac2))-v(pk1),0) - 10*v(clr)*(v(pk1)-abs(v(ac1)-v(ac2)))}
 CPK1 pk1 0 1n
 BPK 0 pk I={10*v(smp)*(v(pk1)-v(pk))}
@@ -67,7 +79,14 @@ VHOLD run 0 PWL(0 1 {t_hold} 1 {t_hold+20n} 0)
 BAID aid 0 V={v(run)*(time > 1u)*(v(done) > 0.5*vdd)}
 RVF vrect vf 50
 CVF vf 0 1n IC={vrect0}
-BVT 0 vt I={1n*(v(aid)*kip*(vset-v(pk)) + (v(done) < 0.5*vdd)*1e8*(v(vf)-v(vt)))}
+* In the last t_last before t_hold vt integrates with kip_last. At ss_hot the LDO is in dropout and
+* VREG settles over microseconds, and vt then lagged its moving target by 0.2 % of the peak at the
+* hold. A faster vt from DONE on took away the overshoot of VRECT that charges VREG, and VREG
+* was then still moving in the window.
+.param t_last=0
+.param kip_last={kip}
+BVT 0 vt I={1n*(v(aid)*(kip + (kip_last-kip)*(time > t_hold-t_last))*(vset-v(pk))
++ + (v(done) < 0.5*vdd)*1e8*(v(vf)-v(vt)))}
 CVT vt 0 1n IC={vrect0}
 BAIDI 0 vrect I={gaid*v(aid)*(v(vt)-v(vf))}
 BERR e0 0 V={gaid*v(aid)*(v(vt)-v(vf)) - 1e3*(v(n2i)-v(n2j)) - 1e3*(v(n4i)-v(n4j))}

@@ -6,12 +6,16 @@
 .param iload=0.01
 .param vin=2.55
 
-* schedule: reset release, uncalibrated switching until HI, calibration (DONE near 5 us),
-* settling aid until t_hold, then a measurement window of 14 whole cycles on the link alone
+* schedule: reset release, uncalibrated switching until HI, calibration (DONE 4.4 to 4.8 us after
+* reset release), settling aid until t_hold, then a measurement window of n_win whole cycles on
+* the link alone. The hold stays at 7.4 us: at ss_hot with 10 mA the LDO is in dropout after DONE
+* and VREG settles with a time constant of about 1 us.
 .param t_rst=0.3u
+.param t_settle=1.5u
 .param t_hold=7.4u
-.param t_meas=7.7u
-.param t_stop={t_meas+14*period}
+.param t_meas={t_hold+0.1u}
+.param n_win=8
+.param t_stop={t_meas+n_win*period}
 
 * VRECT and VREG lifted from 0 V to 2.0 V and 1.8 V in 0.2 us with the bias at zero. A uic
 * start at 2.0 V stopped the extracted core at its first step at ff_hot.
@@ -20,28 +24,39 @@
 .param t_pre=0.2u v_pre=2.0 vreg_pre=1.8
 .param t_clk=20n
 * level control: PI on the peak until DONE (ki in 1/s, kp), then the settling aid (kip in 1/s,
-* kaid in V/(A s), gaid in S)
+* kip_last over the last t_last, kaid in V/(A s), gaid in S)
 .param ki=5e6
 .param kp=1
 .param kip=2e6
+.param kip_last=4e6
+.param t_last=0.8u
 .param kaid=8e8
 .param gaid=1
 .param t_off=1
 .param t_on=2
 .param a0={vin*(0.6+0.42*sqrt(iload*1e3))}
 
-
 .save v(ac1) v(ac2) v(vrect) v(vreg) v(pk) v(ampl) v(vt) v(aid) v(done) v(rst_n) v(xdut.act_h) i(viac) i(lrect) i(lreg)
 + v(xdut.xcore.g1) v(xdut.xcore.g2) @r.xdut.xrvrect.r1[i]
 + @r.xdut.xrvss1.r1[i] @r.xdut.xrvss2.r1[i]
 + @n.xdut.xcore.xcmp1.xmpf.nsg13_hv_pmos[ids] @n.xdut.xcore.xcmp2.xmpf.nsg13_hv_pmos[ids]
-* Gear at a relative tolerance of 3e-4, with the default trtol kept for the XSPICE bridges
-* (ngspice drops it to 1 for them). With the pulsed gate driver both gear and the trapezoidal
-* method at 1e-3 stopped with "timestep too small" at the first calibrated turn-on of some points
-* (tt with no load at 4.30 us, ss_cold at 10 mA), at the same instant whatever gmin, maxord or
-* the bridges' trtol. At tt and 10 mA, 3e-4 gave the figures of 1e-3 within 0.07 points of PCE and 0.001 % of
-* VREG error. The block testbenches keep the tighter setting of the configuration.
-.option reltol=1e-3 xtrtol=7 method=trap
+
+* simulator
+* The trapezoidal rule at a relative tolerance of rtol, with the default trtol kept for the XSPICE
+* bridges (ngspice drops it to 1 for them), and KLU, which took 10 % less time than Sparse 1.3.
+* These replace the configuration's gear at 1e-4, which the block testbenches keep. The peak
+* sampler runs without breakpoints (soft_edges). Keep the maximum step at 0.25 ns: at 0.5 ns
+* VRECT moved by 34 mV and PCE by 0.6 points. A 0.5 ns step before DONE alone saved 16 % of the
+* time points but no time, since each took more Newton iterations and three times as many steps
+* were rejected.
+* The body-diode share is not converged at 1e-3 and reads high. At tt and 10 mA Sparse and KLU
+* gave 1.70 and 1.75 % at 1e-3, 1.21 and 1.22 % at 5e-4 and 0.56 and 0.52 % at 3e-4, while PCE
+* moved by 0.02 points and the ripple by 0.05 mV. 5e-4 costs 20 % more time and 3e-4 40 %, so the
+* deck keeps 1e-3, where the share reads high.
+.param rtol=1e-3
+.param klu=1
+.param soft_edges=1
+.option xtrtol=7 method=trap
 .tran 1n {t_stop} 0 0.25n uic
 
 .csparam vin={vin}
@@ -51,8 +66,16 @@
 .csparam t_stop={t_stop}
 .csparam t_c1={t_meas+period}
 .csparam t_c2={t_stop-period}
+.csparam t_settle={t_settle}
+.csparam klu={klu}
+.csparam rtol={rtol}
 
 .control
+* set the tolerance here: with {rtol} in the .option line ngspice refused the option
+option reltol=$&rtol
+if $&klu
+  option klu
+end
 run
 
 * reset release to calibrated switching (DONE)
@@ -123,13 +146,13 @@ wrdata top_trace.txt v(vrect) v(vreg) v(pk) v(ampl) v(vt) v(aid)
 print t_active_us pce_pct vreg_err_pct ripple_mv iq_ua gate_drive_ua gate_share_pct vin_pk_v vin_max_v vrect_v body_share_pct vin_err_pct vrect_drift_mv vreg_drift_mv drive_v
 
 * refuse a point off its amplitude, with VRECT or VREG still moving, or whose calibration ended
-* too late for the settling aid to run its 1.5 us before the hold
-let t_done_max = $&t_hold - 1.5e-6
+* too late for the settling aid to run for t_settle before the hold
+let t_done_max = $&t_hold - $&t_settle
 if t_done_s > t_done_max
   echo "Error: DONE came at $&t_done_s s, later than the schedule allows ($&t_done_max s)"
 end
-if vin_err_pct > 1
-  echo "Error: AC1-AC2 peak $&vin_pk_v V is more than 1 % from its corner value $&vin V"
+if vin_err_pct > 0.1
+  echo "Error: AC1-AC2 peak $&vin_pk_v V is more than 0.1 % from its corner value $&vin V"
 end
 if vrect_drift_mv > 20
   echo "Error: VRECT moved by $&vrect_drift_mv mV across the measurement window"

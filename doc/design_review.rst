@@ -4,12 +4,15 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 specification and the plan. A second review of the same plan added cases R2-1 to R2-4, a
 review of the passive-bridge change added R3-1 to R3-5, a review of the settling aid of the
-``top`` testbench added R4-1 to R4-7, and a review of the revised plan (start-up sequence, steady
-VREG, drawn core) added R5-1 to R5-10.
+``top`` testbench added R4-1 to R4-7, a review of the revised plan (start-up sequence, steady
+VREG, drawn core) added R5-1 to R5-10, and a review of the drawn core and of the testbenches
+that judge it added R6-1 to R6-9.
 Each row gives the failing case, its severity, the fix, the test or run that covers it,
 and its status in this release. Figures named here come from the runs recorded in
-``doc/runs/`` and from the CI run of this release (``.ci/run`` on a clean clone of commit
-1912652, started 2026-12-24, both configurations of ``make signoff``), and each says whether it comes
+``doc/runs/`` and from CI runs (``.ci/run`` on a clean clone, both configurations of ``make
+signoff``): rows 1 to R5-10 cite the run of commit 1912652 (2026-12-24) as "the CI run of this
+release", and rows R6-1 to R6-9 the runs of commits 821aac4 and a250e61 (2026-12-25), in
+which the circuits are those of 1912652 and only the testbenches changed. Each figure says whether it comes
 from the schematic or from the extracted rectifier core; the bias, the LDO and the level
 shifters are schematics in every run.
 
@@ -96,7 +99,7 @@ shifters are schematics in every run.
        and VSS, with a budget line. The drawn core must carry extracted or calculated
        resistance in the netlist that the rows simulate.
      - rows pce, function and vreg on the schematic with the drawn straps; ``make layout`` prints each strap
-     - Partly fixed. The straps leave the core for the top level, with the values of the drawn geometry (0.0622 ohm a coil leg, 0.0084 ohm VRECT, 0.0886 ohm a VSS strap), and the rows run on the extracted core with them. They are ``wire_res`` resistors with the kit's sheet resistance and temperature coefficient, because signoff does not take the kit's ``Rparasitic`` (listed, tool).
+     - Partly fixed. The straps leave the core for the top level, with the values of the drawn geometry (0.0622 ohm a coil leg, 0.0084 ohm VRECT, 0.0886 ohm a VSS strap), and the rows run on the extracted core with them. They are the kit's ``Rparasitic`` metal resistors at the top level, which the configuration does not list as a cell.
    * - R2-2
      - After a field loss with the host rail and RST_N still up, ACT stays high. On the field's
        return the enable latches and comparators start undefined and both switches can close,
@@ -322,3 +325,85 @@ shifters are schematics in every run.
      - row bias_startup; ``bias_start`` prints the thresholds and the current under the
        off-threshold; ``cmp_delay`` at low VRECT
      - Fixed. ``bias_start`` (schematic, the CI run of this release) at tt puts RDY on at 1.298 V, off at 1.132 V and HI at 1.746 V, and checks the currents under the off-threshold; the bias core holds 89 to 93 % of its current at 1.08 V over the corners.
+   * - R6-1
+     - ss_hot, 2.3 Vp, 10 mA, extracted core. The window's AC1-AC2 peak was 2.3046 V (0.2 %
+       high, inside the 1 % of vin_held) and VREG's minimum 1.7503 V (2.76 %); with the peak at
+       2.2996 V the minimum was 1.7473 V (2.93 %). The LDO runs in triode there, because its
+       source follower stops the pass gate about 0.7 V above VSS.
+     - high
+     - The level control holds the window's peak within 0.1 % of the corner's amplitude (row
+       vin_held at 0.1 %). The pass gate is to reach within 0.2 V of VSS in regulation.
+     - rows vin_held, function and vreg at ss_hot
+     - Partly fixed. The level control holds the window's peak within 0.1 % at every point: 0.014 to 0.086 % over the 12 ``top`` points (extracted core, the run recorded in ``doc/runs/speed.txt``), and the testbench refuses a point more than 0.1 % off. With the peak at 2.3009 V VREG's error at ss_hot with 10 mA is 2.89 %, inside the 3 % limit and outside the plan's 1 %. The LDO's reach to within 0.2 V of VSS is not built yet (listed).
+   * - R6-2
+     - Power wiring inside the drawn core. Comparator and DAC supplies reach their spines through
+       single via posts, and the 196 pF of decoupling reaches VSS through a long bar and one via
+       stack. A capacitance-only extraction shows none of it.
+     - high
+     - Via arrays and wide buses on every supply and ground path, each path's resistance printed
+       by ``make layout`` against its budget.
+     - ``make layout``; ``core_delay`` and ``top`` after the change
+     - Open (listed). The layout is unchanged in this release.
+   * - R6-3
+     - ``calib`` trimmed with VRECT held by a stiff source at the schematic's running values
+       (1.92 V at ss_hot, where the extracted core runs at 1.83 V), and ss_hot started its
+       capacitor from the ss_cold value. In the product CAL runs on the passive bridge with the
+       LDO loaded, so VRECT sags during the 2.95 us search.
+     - high
+     - During CAL ``calib``'s VRECT follows the trajectory that ``top`` gives there at 10 mA on
+       the extracted core, and the residual is measured at the extracted core's lowest and
+       highest running VRECT of each corner.
+     - row offset_residual; ``doc/runs/cal_trajectory.txt``
+     - Fixed in the testbench. VRECT follows each corner's trajectory from ``top`` at 10 mA during CAL (2.095 to 1.791 V at tt, 2.038 to 1.732 V at ss_hot, ``doc/runs/cal_trajectory.txt``), each corner starts from its own values, and the residual is measured at the extracted core's running VRECT (at ss_hot 1.832 V at 10 mA and 2.128 V at no load). Trimmed on that rail the residual is no longer met: 4 of 48 samples exceed 3 mV, 4.00 mV at worst (ss_hot sample 8, comparator 2 at the no-load VRECT, where the residual grows by about 1.1 mV over the 0.3 V between the two running values), then 3.28 (ss_hot 9), 3.15 (ff_hot 9) and 3.01 mV (ss_hot 7); at tt 2.45 mV and at ss_cold 2.40 mV at worst (``calib``, extracted core, the 48-sample run of the closing commit). Listed; the comparator's dependence on VRECT is for the comparator repair.
+   * - R6-4
+     - A field dip that ends above RDY's off-threshold keeps ACT high while the comparators run
+       on a bias that is 29 to 59 % of nominal at 1.08 V, so a late turn-off on the field's return
+       could let a leg's pMOS and nMOS conduct together.
+     - high
+     - The comparators keep at least 70 % of their bias down to the off-threshold less 50 mV, or
+       the switches are held off below the running range; a brown-out run shows it.
+     - ``make field-dip`` at ss_cold and tt, 10 mA, recorded in ``doc/runs/field_dip.txt``
+     - Measured, not repaired. ``make field-dip`` (extracted core, ``doc/runs/field_dip.txt``) took VRECT, through a 50 ns filter, down to 1.217 V at ss_cold and tt with RDY and ACT high; no nMOS switch conducted while the pMOS of its leg did, and VREG was back within 3 % for good 11.8 us (ss_cold) and 8.8 us (tt) after the field's return. The turn-off lagged the zero crossing by 5.1 to 7.3 ns in the first microsecond after the return at ss_cold, and the comparators' bias at the off-threshold less 50 mV is unchanged (listed for the comparator repair).
+   * - R6-5
+     - The n-well guard ring around each nMOS switch is tied to no net, and the p+ ring reaches
+       VSS only through the decoupling's ground route, while the switch drains go a diode drop
+       below VSS with 15 to 60 mA peaks in every passive phase, calibration included.
+     - high
+     - Both rings tied to their rails with wide metal and shown as nets in the extracted
+       netlist; a ``calib`` run with a few uA injected into the first stage.
+     - LVS and the extracted netlist; ``calib`` with injection, recorded
+     - Open (listed). The layout is unchanged in this release.
+   * - R6-6
+     - Offset measurement. After calibration the slow ramp runs only to -3 mV, and a comparator
+       whose residual lies beyond it tripped on the fast edge that follows, which was read as
+       -3.3 to -3.7 mV instead of being refused. ``calib`` did not print SAT.
+     - medium
+     - A trip on the fast edge after a slow ramp is refused, with a test; ``calib`` prints SAT.
+     - tests of the offset measurement (``make test``); ``calib`` prints ``sat``
+     - Fixed. A trip at or after the point where the sense terminal leaves the slow ramp by 1 mV for 5 ns is refused; three tests (residuals of -3.5, -3.4 and -4.5 mV, which the earlier measurement read as -2.98, -3.04 and -3.84 mV) cover it. ``calib`` prints ``sat``.
+   * - R6-7
+     - CI. ``.ci/run`` took 118 minutes on a clean clone against a hard limit of 120, with the
+       model and the flow still to come.
+     - high
+     - The whole of ``.ci/run`` within 45 minutes on 8 cores and 240 core-minutes, by lighter
+       testbenches as well as simulator settings, with every figure unchanged within its noise.
+     - ``.ci/run`` prints its wall and CPU time; ``doc/runs/speed.txt``
+     - Not met (listed). Lighter testbenches brought one ``top`` point from 6.6 to 4.7 minutes of one core, a ``start_low`` run from 11.6 to 6, and a ``calib`` run from 8.2 to about 3 at the trapezoidal rule's 0.5 ns step, with the figures compared in ``doc/runs/speed.txt``. But at that step a few ``calib`` samples stopped on 'timestep too small' at a comparator trip, so both clean-clone CI runs of this release were red: 41.3 min and 252 core-minutes (commit 821aac4), then 45.4 min and 329 core-minutes with a 0.4 ns step (commit a250e61), against 45 minutes and 240 core-minutes. ``calib`` now runs gear at 2e-3.
+   * - R6-8
+     - ``calib`` timed RDY on the glitch of the ``uic`` start; ``top``'s option comment named gear
+       at 3e-4 above a trapezoidal 1e-3 line; ``top``'s body-diode share and ripple moved with the
+       matrix solver alone at 1e-3.
+     - low
+     - RDY timed at 70 % of VDD after a delay; the comment corrected; the tolerance at which those
+       figures settle stated.
+     - ``calib``, ``top``; ``doc/runs/top_solver.txt``
+     - Fixed. ``calib`` times RDY at 70 % of VDD after 50 ns. ``top``'s option comment names the trapezoidal rule at 1e-3 with KLU that it runs. The ripple settles within 0.05 mV at 1e-3; the body-diode share agrees between the two solvers from 5e-4 down but still falls as the tolerance tightens (1.75, 1.22, 0.52 % at 1e-3, 5e-4, 3e-4, tt, 10 mA, ``doc/runs/top_solver.txt``), so ``top``'s share at 1e-3 is an upper estimate; no row reads it.
+   * - R6-9
+     - At tt on the schematic both comparators sit at +6.1 mV at the reset code and trim to code
+       12, so 4 of the 16 codes on one side go to a designed offset and the range left for
+       mismatch is about +19 and -31 mV.
+     - medium
+     - Centre the designed threshold in CAL, or state the range left for mismatch and show the
+       yield on the model.
+     - the model's yield record
+     - Open (listed). The model is not built yet.

@@ -1,6 +1,6 @@
 * Rectifier bridge
 
-* The coil, VRECT and VSS straps are wire_res elements at the top level (ip/skorect.sp), between
+* The coil, VRECT and VSS straps are the kit's Rparasitic resistors at the top level (ip/skorect.sp), between
 * the pads and the core; the ports here are their inner ends.
 .subckt rect_bridge AC1 AC2 SP S1 S2 VSS G1 G2
 

@@ -2,25 +2,19 @@
 
 .include skorect_ctrl.sp
 
-* metal wire resistance
-* This copies the kit's Rparasitic (aluminium tempco, res_rpara corner factor). signoff does not
-* resolve Rparasitic in a schematic, so the straps carry their own; the element stays R1 for probes.
-.subckt wire_res 1 2 r=0
-R1 1 2 r={r*res_rpara} tc1=3.53e-3  $ aluminium tempco, kit corner factor
-.ends wire_res
-
 .subckt skorect AC1 AC2 VRECT VREG VREF VDD VSS CLK RST_N DONE SAT
 
 * rectifier, comparators, trim DACs
 XCORE ACD1 ACD2 VRECT VSS VDD IB1 IB2 ID1 ID2 CAL_H ACT_H
 + T1_0_H T1_1_H T1_2_H T1_3_H T1_4_H T2_0_H T2_1_H T2_2_H T2_3_H T2_4_H C1 C2 SP S1 S2 rect_core
 
-* straps between the pads and the core, as drawn in layout/rect_core.tcl (TopVia arrays not counted)
-XRAC1 AC1 ACD1 wire_res r=0.0622  $ TopMetal2 316.7 um x 56 um in 2 stripes, 5.66 sq x 11 mohm
-XRAC2 AC2 ACD2 wire_res r=0.0622  $ as XRAC1
-XRVRECT SP VRECT wire_res r=0.0084  $ TopMetal2 21.4 um x 28 um, 0.76 sq x 11 mohm
-XRVSS1 S1 VSS wire_res r=0.0886  $ TopMetal1 314.5 um x 63.9 um in 3 stripes, 4.92 sq x 18 mohm
-XRVSS2 S2 VSS wire_res r=0.0886  $ as XRVSS1
+* straps between the pads and the core, as drawn in layout/rect_core.tcl (TopVia arrays not counted),
+* as the kit's metal resistor
+XRAC1 AC1 ACD1 Rparasitic r=0.0622  $ TopMetal2 316.7 um x 56 um in 2 stripes, 5.66 sq x 11 mohm
+XRAC2 AC2 ACD2 Rparasitic r=0.0622  $ as XRAC1
+XRVRECT SP VRECT Rparasitic r=0.0084  $ TopMetal2 21.4 um x 28 um, 0.76 sq x 11 mohm
+XRVSS1 S1 VSS Rparasitic r=0.0886  $ TopMetal1 314.5 um x 63.9 um in 3 stripes, 4.92 sq x 18 mohm
+XRVSS2 S2 VSS Rparasitic r=0.0886  $ as XRVSS1
 
 * bias and regulator
 XBIAS VRECT VSS VDD VREF IB1 IB2 ID1 ID2 IBL RDYH RDY HI bias  $ beta multiplier, RDY and HI

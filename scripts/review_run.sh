@@ -2,7 +2,7 @@
 # Design-review runs, recorded in doc/runs
 set -uo pipefail
 cd "$(dirname "$0")/.."
-run=${1:?which run: field-on, field-loss, act-edge or start-low}
+run=${1:?which run: field-on, field-loss, field-dip, act-edge or start-low}
 mkdir -p doc/runs
 config=scripts/review.toml
 
@@ -12,6 +12,8 @@ case "$run" in
     bench=field_on; corners=tt,ss_cold; at="" ;;
   field-loss)
     bench=field_loss; corners=tt,ss_cold; at="" ;;
+  field-dip)
+    bench=field_dip; corners=ss_cold,tt; at="" ;;
   act-edge)
     # eight clock delays across one 73.7 ns field cycle
     bench=act_edge; corners=ff_hot; at="t_clk=$(seq -s, 20 9.2 85 | sed 's/\([0-9.]*\)/\1n/g')" ;;

@@ -23,6 +23,11 @@ SLOW_SLOPE_MAX_V_S = 1e6
 KICK_FRACTION = 0.05
 FIT_TIME_S = 100e-9
 
+# The slow ramp has ended where the sense leaves its line by this much and stays off it for this
+# long; a comparator's kick comes back within about a nanosecond
+KNEE_DROP_V = 1e-3
+KNEE_TIME_S = 5e-9
+
 REQUIRED_COLUMNS = ("time", "ac1", "ac2", "c1", "c2", "vdd")
 
 # One ramp a terminal before calibration, then one at the lowest and one at the highest VRECT
@@ -136,16 +141,31 @@ def slow_ramp(time, sense, start, stop):
     raise WaveformError(f"no slow ramp of at least {MIN_RAMP_TIME_S:.3g} s from {time[start]:.4g} s")
 
 
+def ramp_end(time, sense, ramp_start, ramp_stop, stop):
+    """First index at which the sense falls off the slow ramp's line for good, or None."""
+    slope, intercept = np.polyfit(time[ramp_start:ramp_stop] - time[ramp_start],
+                                  sense[ramp_start:ramp_stop], 1)
+    line = intercept + slope * (time[ramp_start:stop] - time[ramp_start])
+    below = sense[ramp_start:stop] < line - KNEE_DROP_V
+    edges = np.diff(np.concatenate(([0], below.astype(int), [0])))
+    for first, last in zip(np.flatnonzero(edges == 1), np.flatnonzero(edges == -1)):
+        lasting = time[ramp_start + last - 1] - time[ramp_start + first] >= KNEE_TIME_S
+        if lasting or ramp_start + last == stop:
+            return ramp_start + first
+    return None
+
+
 def trip_voltage(time, sense, output, threshold, start, stop):
     """Sense voltage where the output first turns on along a falling ramp.
 
     A comparator that is on before the slow ramp begins, on the edge into the window or on the
     hold before the ramp, has its offset beyond the ramp's span, and the sense voltage at that
-    moment says nothing of it, so such a ramp is refused.
+    moment says nothing of it, so such a ramp is refused. So is one that stays off until the
+    slow ramp has ended and turns on during the fast edge that follows it.
     """
     if ramp_swing(sense[start:stop]) > 0:
         raise WaveformError(f"the ramp at {time[start]:.4g} s rises; the bench ramps down through zero")
-    ramp_start, _ = slow_ramp(time, sense, start, stop)
+    ramp_start, ramp_stop = slow_ramp(time, sense, start, stop)
     on = output[start:stop] > threshold[start:stop]
     first_on = np.flatnonzero(on)
     if first_on.size == 0:
@@ -159,6 +179,13 @@ def trip_voltage(time, sense, output, threshold, start, stop):
         raise WaveformError(
             f"comparator on at {time[early]:.4g} s, on {where} before the slow ramp from "
             f"{1e3 * sense[ramp_start]:+.1f} mV began: its offset lies beyond the ramp's span")
+
+    # Refuse a turn-on after the slow ramp ended
+    knee = ramp_end(time, sense, ramp_start, ramp_stop, stop)
+    if knee is not None and knee <= early:
+        raise WaveformError(
+            f"comparator on at {time[early]:.4g} s, on the fast edge after the slow ramp ended at "
+            f"{1e3 * sense[knee - 1]:+.1f} mV: its offset lies beyond the ramp's span")
 
     # Interpolate the output crossing
     index = early - 1

@@ -21,17 +21,25 @@ EDGE_TIME = 20e-9
 TOLERANCE_MV = 0.05
 
 
-def ramp(time, start, level, direction=-1):
-    """A slow ramp through zero from start, with fast steps into and out of it."""
+def ramp(time, start, level, direction=-1, knee=None):
+    """A slow ramp through zero from start, with fast steps into and out of it.
+
+    With a knee the ramp runs slowly only down to -knee, then falls on a fast edge to its end, as
+    the bench's ramps after calibration do.
+    """
     begin = direction * -RAMP_START_V
     end = -begin
     points = [
         (start - EDGE_TIME, level),
         (start, begin),
         (start + 200e-9, begin),
-        (start + 200e-9 + RAMP_TIME, end),
-        (start + 200e-9 + RAMP_TIME + EDGE_TIME, level),
     ]
+    if knee is None:
+        points.append((start + 200e-9 + RAMP_TIME, end))
+    else:
+        knee_time = start + 200e-9 + RAMP_TIME * (begin + knee) / (begin - end)
+        points += [(knee_time, -knee), (knee_time + EDGE_TIME, end), (start + 200e-9 + RAMP_TIME, end)]
+    points.append((start + 200e-9 + RAMP_TIME + EDGE_TIME, level))
     times, values = zip(*points)
     inside = (time >= times[0]) & (time <= times[-1])
     return np.where(inside, np.interp(time, times, values), level)
@@ -44,7 +52,7 @@ def comparator(sense, trip_mv, edge_v=1e-3):
 
 
 def write_case(name, pre, res, directions=(-1, -1), codes=None, extra=None, delay=0.0,
-               res_high=None):
+               res_high=None, knee=None):
     """Write a wrdata file with ramps before calibration and at the low and the high VRECT after it."""
     starts = {"pre1": 0.5e-6, "pre2": 2.6e-6, "res1": 8.0e-6, "res2": 10.1e-6,
               "high1": 12.2e-6, "high2": 14.3e-6}
@@ -65,7 +73,7 @@ def write_case(name, pre, res, directions=(-1, -1), codes=None, extra=None, dela
             direction = directions[comparator_index]
             start = starts[f"{phase}{comparator_index + 1}"]
             window = (time >= start - EDGE_TIME) & (time <= start + 2e-6)
-            shaped = ramp(time, start, VRECT, direction)
+            shaped = ramp(time, start, VRECT, direction, None if phase == "pre" else knee)
             sense[window] = shaped[window]
             # Delay the output against the sense, as a real comparator does
             delayed = np.interp(time[window] - delay, time, sense)
@@ -353,3 +361,24 @@ def test_kick_on_sense_at_trip():
     print(f"  measured before {measured.pre_mv}, after {measured.res_mv}")
     assert measured.pre_mv == pytest.approx((6.0, -4.0), abs=TOLERANCE_MV)
     assert measured.res_mv == pytest.approx((1.1, -2.4), abs=TOLERANCE_MV)
+
+
+def test_knee_inside_span():
+    # Residuals above the knee are read on the slow ramp as before
+    print("\ncase ramps after calibration with a knee at -3 mV, residuals -2.6 and 1.8 mV")
+    path = write_case("knee_inside", (7.0, -5.0), (-2.6, 1.8), res_high=(1.2, -2.4), knee=3e-3,
+                      delay=1e-9)
+    measured = offset.measure(path)
+    print(f"  measured before {measured.pre_mv}, after {measured.res_ramps_mv}")
+    assert measured.res_ramps_mv[0] == pytest.approx((-2.6, 1.2), abs=0.1)
+    assert measured.res_ramps_mv[1] == pytest.approx((1.8, -2.4), abs=0.1)
+
+
+@pytest.mark.parametrize("res, delay", [((-3.5, 1.0), 2e-9), ((1.0, -3.4), 5e-9), ((-4.5, 1.0), 1e-9)])
+def test_trip_after_knee_refused(res, delay):
+    # The slow ramp ends at -3 mV: a comparator beyond it stays off to the knee and turns on during
+    # the fast edge that follows, where the sense voltage is no offset
+    print(f"\ncase residuals {res} mV beyond the knee, comparator on during the edge after it, "
+          f"{1e9 * delay:.0f} ns late")
+    path = write_case(f"trip_after_knee_{res[0]}_{res[1]}", (5.0, -5.0), res, knee=3e-3, delay=delay)
+    assert_fails(path, says="on the fast edge after the slow ramp")

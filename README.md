@@ -25,50 +25,72 @@ of the kit, and the calibration logic runs on the host's 1.2 V rail.
 
 The whole-circuit figures below simulate the drawn and extracted rectifier core (`rect_core`,
 capacitance-only extraction, parallel fingers merged) with the bias, the LDO and the level
-shifters as schematics. Each comes from `signoff sim signoff/skorect.toml BENCH --corner C
---samples 0|12` at the four corners of the configuration, run on 2026-12-24 while this release
-was built; `make signoff` runs the same benches and judges every row. Rows that are not met are
-listed, with their figures, in `signoff/pending`.
+shifters as schematics. They come from the clean-clone CI runs of this release (see CI time
+below), which run every bench at the four corners of the configuration; `make signoff` runs the
+same benches and judges every row. Rows that are not met are listed, with their figures, in
+`signoff/pending`.
 
 | Quantity | Limit | Figure | Testbench and corner |
 |---|---|---|---|
 | VREG error at 10 mA, tt (function_tt) | 3 % | 0.37 % | `top`, tt, 10 mA |
-| VREG error at 10 mA, every corner (function) | 3 % | 0.37 % (tt), 0.69 % (ff_hot), 1.62 % (ss_cold), 2.76 % (ss_hot) | `top`, four corners, 10 mA |
-| VREG error at no load and at 1 mA | 3 % | 0.12 % (ss_hot, 1 mA) to 1.19 % (ff_hot, no load) | `top`, four corners, 0 and 1 mA (CI run of 2026-12-24) |
+| VREG error at 10 mA, every corner (function) | 3 % | 0.37 % (tt), 0.69 % (ff_hot), 1.73 % (ss_cold), 2.89 % (ss_hot) | `top`, four corners, 10 mA |
+| VREG error at no load and at 1 mA | 3 % | 0.12 % (ss_hot, 1 mA) to 1.17 % (ff_hot, no load) | `top`, four corners, 0 and 1 mA |
 | PCE at 10 mA | at least 70 % | 88.2 % (ss_hot) to 93.5 % (ff_hot) | `top`, four corners, 10 mA |
 | VRECT at 10 mA | reported | 1.83 V (ss_hot) to 2.44 V (ff_hot) | `top`, four corners, 10 mA |
-| Quiescent current, no load, tt (iq) | 500 uA | 478 uA | `top`, tt, 0 mA |
+| Quiescent current, no load, tt (iq) | 500 uA | 479 uA | `top`, tt, 0 mA |
 | Reset release to DONE, VRECT lifted to 2.0 V (cal_time) | 8 us | 4.44 to 4.81 us | `top`, four corners, 0, 1 and 10 mA |
-| Residual offset, 12 mismatch samples, low and high running VRECT | 3 mV | 2.87 mV at worst (ss_hot), 1.55 mV at tt | `calib`, four corners |
-| Offset before trim | reported | -2.1 to 12.9 mV over the 48 samples | `calib`, four corners |
-| VREG ripple at 10 mA (stretch) | 1 mV | 6.1 mV (tt) to 28 mV (ss_hot), not met | `top`, four corners |
-| Comparator delay on and off, extracted | 1.5 ns and 2 ns (budget) | 1.94 and 2.40 ns at tt, up to 2.41 and 2.78 ns at ss_hot (not met) | `core_delay`, four corners |
+| AC1-AC2 peak in the window, off the corner's amplitude (vin_held) | 0.1 % | 0.014 to 0.086 % | `top`, 12 points |
+| Residual offset, 12 mismatch samples, trimmed on the 10 mA trajectory, low and high running VRECT | 3 mV | not met: 4 of 48 samples over 3 mV, 4.00 mV at worst (ss_hot sample 8, comparator 2 at the no-load VRECT); at worst 2.45 mV at tt, 2.40 mV at ss_cold, 3.15 mV at ff_hot (the 48-sample calib run of the closing commit) | `calib`, four corners |
+| Offset before trim | reported | -2.3 to 12.1 mV over the 48 samples | `calib`, four corners |
+| VREG ripple at 10 mA (stretch) | 1 mV | 6.1 mV (tt) to 28.6 mV (ss_hot), not met | `top`, four corners |
+| Start from VRECT 1.40 V, 1 mA (start_low) | DONE within 15.5 us | 9.02 (ff_hot) to 10.64 us (ss_cold) | `start_low`, four corners |
+| Comparator delay on and off, extracted | 1.5 ns and 2 ns (budget) | 1.93 and 2.40 ns at tt, up to 2.41 and 2.78 ns at ss_hot (not met) | `core_delay`, four corners |
 | Calibration logic | 0 failures, 0 unknowns | 0 and 0 | `rtl` (Icarus) |
 
 On the core's schematic (the same benches with `--schematic`, started at 2.0 V under `uic`) the
 quiescent current at tt with no load was 452 uA, and VREG held its band at every corner with
 10 mA. The extracted comparators are 0.3 to 0.7 ns slower, which lowers VRECT at the slow corners
-until the LDO runs near dropout: at ss_hot with 10 mA VRECT is 1.83 V and VREG's cycle mean
-1.766 V. There the pass device, in triode, passes the edges that the 1 nH lead of the VRECT
-capacitor puts on the rail; 1 nF of on-chip capacitance at VREG holds them to 16 mV under the
-mean (see the design notes).
+until the LDO runs near dropout: at ss_hot with 10 mA VRECT is 1.83 V, and VREG follows it nearly
+1:1. There the pass device, in triode, passes the edges that the 1 nH lead of the VRECT
+capacitor puts on the rail; 1 nF of on-chip capacitance at VREG holds them to about 16 mV under
+the mean (see the design notes).
 
 A `top` point lifts VRECT to 2.0 V and VREG to 1.8 V from 0 V in 0.2 us with the bias at zero,
 and a level control outside the IP holds the AC1-AC2 peak at the corner's amplitude. From DONE
 until the hold at 7.4 us a settling aid on the board node VRECT brings the rail to its steady
-value, and the drive is then held for a window of 14 field cycles on the link alone. The
-testbench refuses a point whose peak is more than 1 % off, whose VRECT moves by 20 mV or more, or
-whose VREG cycle mean moves by 1 mV or more across the window.
+value, and the drive is then held for a window of 8 field cycles on the link alone. The
+testbench refuses a point whose mean peak is more than 0.1 % off, whose VRECT moves by 20 mV or
+more, or whose VREG cycle mean moves by 1 mV or more across the window. The body-diode share
+that `top` prints is an upper estimate, because it still falls as the tolerance is tightened
+below the testbench's 1e-3 (`doc/runs/top_solver.txt`).
 
-The whole-circuit testbenches limit the time step to 0.25 ns. With the step limited only by the
-1 ns print step, ngspice stepped over comparator edges and stopped with "timestep too small"
-(see the design notes). One `top` point at tt with 10 mA on the extracted core took 6 minutes
-8 seconds of one core when the merged netlist was compared with Magic's (see Drawn core). In the
-CI run of this release (`.ci/run` on a clean clone of commit 1912652, started 2026-12-24,
-nothing else on the eight cores) the same point took 12 minutes, a `calib` run 11 to 16 minutes,
-the whole-circuit configuration 117 minutes, and the whole CI run, both configurations and the
-tests, 118 minutes, over the 30 minutes that CI aims at
-(listed), most of it in the 48 mismatch runs of `calib`.
+`calib` runs the core, the bias, the shifters and the logic without the LDO, since none of its
+figures reads VREG. During CAL its VRECT follows the trajectory that `top` gives there at 10 mA
+on the extracted core (`doc/runs/cal_trajectory.txt`), and the residual offset is then measured
+at the extracted core's VRECT with 10 mA and with no load.
+
+The whole-circuit testbenches limit the time step to 0.25 ns (`calib` 0.5 ns, with gear). With the step
+limited only by the 1 ns print step, ngspice stepped over comparator edges and stopped with
+"timestep too small" (see the design notes). One `top` point at tt with 10 mA on the extracted
+core takes about 4.7 minutes of one core (281 s of CPU, `doc/runs/top_solver.txt`), a `calib`
+run about 5 minutes and a `start_low` run about 6 (`doc/runs/speed.txt`).
+
+## CI time
+
+`.ci/run` prints its wall time and the CPU time of itself and every process that it waited for.
+CI must finish within 45 minutes on 8 cores and 240 core-minutes of CPU.
+
+| Run | Commit | Cores | Drawn core | Whole circuit | Wall time | CPU | Result |
+|---|---|---|---|---|---|---|---|
+| 2026-12-24, nothing else running | 1912652 | 8 | 9 min | 117 min | 118 min | not printed | green |
+| 2026-12-25 09:03, beside 8 other runs | 821aac4 | 8 | 7.7 min | 40.7 min | 41.3 min | 252 core-minutes | red: 3 of 48 `calib` runs stopped on "timestep too small" (0.5 ns step) |
+| 2026-12-25 09:59, beside 3 runs at the lowest priority | a250e61 | 8 | 5.5 min | 44.6 min | 45.4 min | 329 core-minutes | red: 1 of 48 `calib` runs stopped on "timestep too small" (0.4 ns step) |
+
+Neither run of this release met 240 core-minutes, and the last one took 45.4 minutes, so the
+target stays open (`ci_time` in `signoff/pending`). The 48 `calib` runs take most of the time. At
+a 0.5 ns step with the trapezoidal rule a run takes about 3 minutes of one core, but a few
+samples stop at a comparator trip after calibration; at 0.4 ns about 4.5 minutes, and one sample
+still stopped. `calib` now runs gear at 2e-3 with a 0.5 ns step; on the closing commit its 48 runs went through with none stopped and took 14506 s of CPU, 302 s a run (8 runs at once), so a whole CI run is expected near 55 to 60 minutes and about 360 core-minutes, under CI's 120-minute limit and over its target. The whole of `.ci/run` was not run again on the closing commit.
 
 ## Getting started
 
@@ -100,6 +122,7 @@ Other targets:
 | `make layout-png` | the picture of the drawn core, `doc/rect_core.png` |
 | `make field-on` | field-on run from VRECT at 0 V through reset release to regulation at tt and ss_cold, recorded in `doc/runs/` |
 | `make field-loss` | field loss and return with reset held high at tt and ss_cold, recorded in `doc/runs/` |
+| `make field-dip` | brown-out at ss_cold and tt with 10 mA: the field returns once VRECT is near 1.2 V, above RDY's off-threshold, recorded in `doc/runs/` |
 | `make act-edge` | both hand-overs (first uncalibrated switching and calibrated ACT) swept across the field cycle at ff_hot, recorded in `doc/runs/` |
 | `make sweep` | `top` at tt with 10 mA over 2.3, 2.55 and 2.8 Vp and -20, 27 and 85 C, recorded in `doc/runs/` |
 | `make crossings` | each block's shortest testbench at the crossing corners, recorded in `doc/runs/` |
@@ -116,7 +139,7 @@ rings, and the decoupling capacitors sit at the pMOS sources inside the core.
 
 ![rect_core](doc/rect_core.png)
 
-The straps between the pads and the core are resistors of the top level, `ip/skorect.sp`, with
+The straps between the pads and the core are the kit's `Rparasitic` metal resistors at the top level, `ip/skorect.sp`, with
 the values that `make layout` prints from the drawn geometry:
 
 | Strap | Layer | Length x width | Resistance |
@@ -192,7 +215,14 @@ coil delivers 49 mW (tt), nearly all of it into the 220 nF at VREG and the 100 n
 
 From the state after a field dip (VRECT 1.40 V, VREG 1.70 V, bias and LDO off, 1 mA), the
 `start_low` row reached DONE at 9.5 us (tt), 10.6 us (ss_cold), 10.3 us (ss_hot) and 9.0 us
-(ff_hot) with VRECT between 1.97 and 2.12 V (extracted core).
+(ff_hot), and VRECT then held the running range with HI high, at a mean of 1.79 to 1.85 V over
+the first 0.5 us after DONE (extracted core, the CI runs of this release).
+
+A brown-out that ends above RDY's off-threshold leaves ACT high and the trimmed codes in use. In
+`make field-dip` with 10 mA the field stayed off until VRECT, through a 50 ns filter, fell to
+1.22 V. RDY and ACT stayed high at ss_cold and tt, no nMOS switch conducted while the pMOS of its
+leg did, and VREG was back within 3 % for good 11.8 us (ss_cold) and 8.8 us (tt) after the field
+returned (extracted core, `doc/runs/field_dip.txt`).
 
 If RDY falls at any time, because the field was lost, every register of the logic is cleared at
 once, ACT and CAL drop, the enable latches are cleared and the LDO is disabled. The sequence

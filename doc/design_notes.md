@@ -109,9 +109,11 @@ all 16 points (62.7 degrees at worst).
 
 **The kit's wire resistance model could not be used in a schematic.** The sign-off command
 stops with "has no .subckt Rparasitic" because it does not count the kit's `Rparasitic` as a
-device. The bridge therefore defines `wire_res`, with the same aluminium temperature
+device. The bridge therefore defined `wire_res`, with the same aluminium temperature
 coefficient and the kit's `res_rpara` corner factor, for the strap estimates in the coil legs,
-VRECT and VSS.
+VRECT and VSS. The straps have since moved to the top level, which no configuration lists as a
+cell, and there the kit's `Rparasitic` runs through `signoff sim` and `signoff run`, so the top
+level now uses it (the CI runs of commits 821aac4 and a250e61).
 
 **Turn-on took 2.5 ns.** The sense branch output (TRB) idled at VRECT and had to slew 1.8 V on
 10 uA. TRB is now clamped on both sides, and the second stage is push-pull.
@@ -155,8 +157,8 @@ trip point by about 0.4 mV at ss_hot, always negative. The ramps after calibrati
 **The turn-off lead oscillates on a slow ramp.** Once the switch closes the threshold drops by
 about 10 mV, so on a ramp of a few mV/us the comparator and switch cycle every 15 ns until the
 terminal is well below the trip point. Such a run was stopped by the 10-minute limit. After
-calibration the slow ramp now stops at -3 mV and steps to -30 mV. A trip below -3 mV is taken on
-the step and reads more negative, so the check can only become stricter.
+calibration the slow ramp now stops at -3 mV and steps to -30 mV. A trip below -3 mV then
+falls on the step, and is refused (see the entry on trips after the knee).
 
 **calib took 17 to 19 minutes a run.** With a coil on the terminals during the uncalibrated
 phase and CAL, the header's gear method at a relative tolerance of 1e-4 spent about 10 minutes
@@ -396,6 +398,91 @@ ff_hot, and at ss_hot there was no CAL by 26 us (VREG 1.63 V, VRECT 1.73 V), whe
 time-out would start it at about 40 us. That is the product's start from zero, which the
 field-on run covers. The row now starts from the state after a field dip, VREG held at 1.70 V
 by its capacitor with VRECT at 1.40 V, and judges DONE within 15.5 us.
+
+**A trip after the slow ramp's knee passed as a small offset.** A comparator whose residual lay
+beyond -3 mV tripped on the fast edge that follows the knee, and the line fitted through the
+stretch before the trip then reached back onto the ramp: test residuals of -3.5, -3.4 and
+-4.5 mV read -2.98, -3.04 and -3.84 mV, and the first of them would have passed the 3 mV limit.
+The measurement now finds where the sense terminal leaves the slow ramp's line by 1 mV for 5 ns
+or longer, and refuses a trip at or after that point. The comparator's own kick lasts about one
+1 ns sample, so it does not trigger the refusal.
+
+**calib trimmed on a rail that the product does not have.** VRECT was held by a stiff source at
+the schematic's running values (1.92 V at ss_hot, where the extracted core runs at 1.83 V), and
+ss_hot started its capacitor from the ss_cold value. In the product CAL runs on the passive
+bridge under the LDO's load, and VRECT falls by 0.09 to 0.31 V over the 40 clocks of the search
+(`doc/runs/cal_trajectory.txt`, `top` at 10 mA on the extracted core). VRECT now follows that
+trajectory during CAL, and the residual is measured at the extracted core's running VRECT of
+each corner at 10 mA and at no load. Over the 48 samples the codes moved by at most one, and 4 residuals now exceed 3 mV (4.00 mV at
+worst, ss_hot sample 8, comparator 2 at the no-load VRECT), since a comparator trimmed on the
+sagging rail is read 0.3 V higher, where its threshold has moved by about 1.1 mV. Row
+offset_residual is listed.
+
+**calib took 7 to 9 minutes a run, and 48 of them made most of CI.** No figure of the bench
+reads VREG, so its deck carries its own top level without the LDO and the 220 nF capacitor,
+with the bias's IBL output loaded by the LDO's input mirror. The deck first ran the trapezoidal
+rule at 2e-3 with KLU. A 0.5 ns maximum step gave the same codes and residuals within 0.04 mV at tt,
+ss_cold and ss_hot (two samples each), but in the first clean-clone CI run 3 of the 48 runs
+(tt sample 1, ff_hot samples 3 and 7) stopped on 'timestep too small' at a comparator trip after
+calibration, and 0.75 and 1 ns steps stopped more often. A 0.4 ns step ran tt sample 1 and
+ff_hot sample 3 through, with residuals within 0.001 mV of gear at 2e-3 and of the trapezoidal
+rule at 1e-3 on the same samples, but in the next CI run ff_hot sample 10 stopped the same way
+at 0.4 ns, and the smaller step cost about 1.5 minutes a run. The deck therefore runs gear at
+2e-3 with a 0.5 ns step, since gear does not ring on the switching edges as the trapezoidal rule
+can. The first ramp waits 1.5 us for RDY instead of 2.2 us, the gaps are 50 ns, and the
+coil is taken off once CAL has fallen. The ramps before calibration keep 40 mV/us: at 80 mV/us
+every pre-trim offset read 0.55 to 0.75 mV lower. With gear a run takes about 5 minutes of one core (302 s on
+average over the 48 samples, `doc/runs/speed.txt`).
+
+**The window's peak was 0.2 % off its corner, which is worth millivolts at VREG.** At ss_hot with
+10 mA the LDO is in triode and VREG follows VRECT nearly 1:1, so a peak of 2.3046 V instead of
+2.30 V lifted VREG's minimum by about 3 mV. The settling aid's set-point now integrates with a
+higher gain (4e6 per second) over the last 0.8 us before the hold, and `top` refuses a window
+whose mean peak is more than 0.1 % off. Over the 12 points the peak was then 0.014 to 0.086 %
+off, and VREG's error at ss_hot with 10 mA rose from 2.76 % to 2.89 % (`top`, extracted core).
+The per-cycle peaks scatter by about 0.1 %, mostly from the ESL spikes that the peak follower
+catches, so the margin of this check is thin.
+
+**A top point took 6.6 minutes of one core.** About 60 % of a point is the product's own
+sequence from reset release to DONE. The window is now 8 field cycles after a 0.1 us gap
+instead of 14 after 0.3 us, the peak sampler's pulses come from the time through B-sources, so
+they no longer place breakpoints (11 %), and the deck runs KLU (11 %). The hold stays at
+7.4 us, because at ss_hot with 10 mA VREG settles with a time constant of about 1 us, and
+faster settling gains then left VREG moving by 1.006 mV across the window. A 0.5 ns step before
+DONE gave 16 % fewer time points but no saving, three times as many rejected steps, and a time
+reversal in the logic's cosimulation. A point now takes about 4.7 minutes.
+
+**top's body-diode share moved with the matrix solver.** At a relative tolerance of 1e-3 the
+share at tt with 10 mA read 1.70 % with Sparse and 1.75 % with KLU, and earlier decks differing
+only in their time grid read 1.30 to 2.77 %. The two solvers agree from 5e-4 down, but the share
+still falls as the tolerance tightens (1.21 % at 5e-4, 0.52 % at 3e-4), while the ripple settles
+near 6.13 mV within 0.05 mV at every tolerance (`doc/runs/top_solver.txt`). No row reads the
+body-diode share, so `top` keeps 1e-3, and its share is an upper estimate. A trustworthy share
+needs 3e-4 or tighter, at about 40 % more time.
+
+**start_low ran 5 to 6 us past its verdict.** The row is decided once DONE is high and VRECT has
+stayed in the running range with HI high, so the run now stops after 0.5 us of that, read
+through a 50 ns filter (unfiltered, VRECT left the range for nanoseconds at ss_cold while its
+mean stayed above 1.75 V, and each dip restarted the window). A start that never gets there
+still runs to 16 us and is judged as before. With KLU the run takes about half the time, with
+DONE, RDY and CAL unchanged.
+
+**A brown-out keeps ACT high on a low rail.** In `make field-dip` at ss_cold and tt with 10 mA
+the field stays off until VRECT, through a 50 ns filter, reaches 1.22 V, above RDY's
+off-threshold, and then returns. RDY and ACT stayed high, and no nMOS switch conducted while
+the pMOS of its leg did. The turn-off lagged the terminal's zero crossing by 3.5 to 3.8 ns in
+the running state at ss_cold and by 5.1 to 7.3 ns in the first microsecond after the return
+(read from the traces), but the pMOS of the same leg conducts only once the terminal is above
+VRECT, so the margin lies in the terminal's slope, not in the comparator. VREG was back within
+3 % for good 11.8 us (ss_cold) and 8.8 us (tt) after the return (`doc/runs/field_dip.txt`,
+extracted core). The unfiltered VRECT rang down to 1.07 V for about 2 ns at the first charging
+pulse after the return, which RDY did not follow.
+
+**A sign-off of the project group alone ran the whole specification again.** `signoff run
+--only project` has no results of the spec check to compare the planted faults against, so it
+ran every row in a copy of the project, on all eight cores. In a whole run the fault check
+reuses the spec check's results, as long as the project and its build stay under the 3 GB that
+signoff copies whole.
 
 **core_delay timed out in CI.** In the CI run of commit 6426d23 the tt and ss_cold runs of
 `core_delay` had not finished after their 10 minutes, while the rectifier core's configuration
