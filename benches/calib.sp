@@ -26,8 +26,11 @@ XLB1 VRECT IBL VRECT VRECT sg13_hv_pmos w=1u l=2u ng=1  $ the LDO's XMB1, gate l
 XLB3 VRECT IBL VRECT VRECT sg13_hv_pmos w=24u l=2u ng=6  $ the LDO's XMB3, gate load only
 
 * logic and shifters
-XCTRL CLK RST_N RDY HI C1 C2 CAL ACT T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 DONE SAT VDD VSS skorect_ctrl
+XCTRL CLK RST_N RDY HI C1 C2 CAL ACTL T1_0 T1_1 T1_2 T1_3 T1_4 T2_0 T2_1 T2_2 T2_3 T2_4 DONE SAT VDD VSS skorect_ctrl
 XUCAL CAL CAL_H CAL_HB VDD VRECT VSS lvl_up
+* ACT reaches its shifter until CAL falls and is held low from then on, for the ramps after
+* calibration (see the sense ramps below)
+BSACT ACT 0 V = time < t_cal_off ? v(ACTL) : 0
 XUACT ACT ACT_H ACT_HB VDD VRECT VSS lvl_up
 XUT10 T1_0 T1_0_H T1_0_HB VDD VRECT VSS lvl_up
 XUT11 T1_1 T1_1_H T1_1_HB VDD VRECT VSS lvl_up
@@ -41,11 +44,14 @@ XUT23 T2_3 T2_3_H T2_3_HB VDD VRECT VSS lvl_up
 XUT24 T2_4 T2_4_H T2_4_HB VDD VRECT VSS lvl_up
 .ends skorect_cal
 
-* Gear at 2e-3 with KLU and a 0.5 ns maximum step. The trapezoidal rule at 2e-3 gave the codes
-* and, within 0.04 mV, the residuals of 1e-3 and 0.25 ns at tt and ss_hot, but stopped on
-* 'timestep too small' at a comparator trip after calibration in 3 of 48 runs at 0.5 ns and in 1
-* of 48 at 0.4 ns. Gear ran two of those samples through with residuals within 0.001 mV of the
-* trapezoidal rule at 0.4 ns.
+* Gear at 2e-3 with KLU, a 2 ns maximum step (t_max) and about 0.42 ns in the coil phase (see
+* the step limiter below). At 5 ns the residuals of tt samples 1 and 2 read 0.03 to 0.04 mV and
+* the offsets before trim up to 0.13 mV above those at 2 ns, in about the same time. The deck
+* before ran the whole of it at 0.5 ns, which took about 15 minutes of one core a run here,
+* against about 5 now (286 s on average with eight runs at once). The trapezoidal rule at 2e-3
+* gave the codes and, within 0.04 mV, the residuals of 1e-3 and 0.25 ns at tt and ss_hot, but
+* stopped on 'timestep too small' at a comparator trip after calibration in 3 of 48 runs at
+* 0.5 ns and in 1 of 48 at 0.4 ns.
 .option method=gear reltol=2e-3 klu
 
 .param freq=13.56e6
@@ -62,6 +68,7 @@ XUT24 T2_4 T2_4_H T2_4_HB VDD VRECT VSS lvl_up
 .param v_knee=3m
 .param v_idle=0.15
 .param vin=2.55
+.param t_max=2n
 
 * lowest and highest running VRECT of each corner, from top at 10 mA and at no load (extracted core)
 * The corner is told apart by its amplitude and, between the two slow ones, by the temperature.
@@ -149,9 +156,13 @@ LRECT n2 vrects 1n
 * while the other one sits high. After the coil phase AC1 sits at VRECT and AC2 at v_idle, as
 * at the start. Both terminals low would short VRECT through the cross-coupled
 * pMOS, and both high closes both nMOS switches through the passive drive. AC2 waits at v_idle,
-* outside the window. Once ACT is high, a closed switch lowers its threshold by the turn-off
-* lead, and on a slow ramp the loop oscillates until the terminal is 10 mV further down, which
-* costs minutes of simulation. The ramps after calibration therefore run slowly only to -v_knee.
+* outside the window. The ramps after calibration run slowly only to -v_knee.
+* ACT reaches the comparators only until CAL falls: with ACT high each trip closes the switch,
+* whose turn-off lead lowers the threshold, and on a slow ramp that loop oscillates; at tt
+* samples 1 and 2 it stopped the run on 'timestep too small' at a trip after calibration at a
+* 5 ns and a 2 ns step in both samples and at 1 ns in one (trial decks, ramps run on their own). The
+* trip point of Cx comes before the gate moves, and with ACT low every residual of tt samples 1
+* and 2 read 0.007 to 0.013 mV above the deck before, which ran ACT high at 0.5 ns.
 VM1 m1 0 PWL(0 1 {t_pre1} 1 {t_pre1+t_edge} 0 {t_rst+20n} 0 {t_rst+40n} 1
 + {t_res1} 1 {t_res1+t_edge} 0 {t_hi2} 0 {t_hi2+t_edge} 1 {t_hi1} 1 {t_hi1+t_edge} 0)
 VR1 r1 0 PWL(0 {v_pre} {t_pre1+t_hold} {v_pre} {t_pre1+t_hold+t_ramp} {-v_pre}
@@ -203,6 +214,17 @@ VRST rsts 0 PWL(0 0 {t_rst} 0 {t_rst+200p} {vdd})
 RRST rsts rst_n 200
 CRST rst_n 0 1p
 
+* step limiter
+* ngspice keeps one maximum step for a whole run. The coil phase needs about 0.5 ns: at 2 and
+* 5 ns, and at about 1 ns under a 125 MHz limiter, it stopped on 'timestep too small' within its
+* first four cycles (tt samples 1 and 2). The ramps and the bias's start run at up to t_max. A
+* 300 MHz sine on a capacitor that nothing else touches holds the truncation-error control at
+* about 0.42 ns a step while it runs (4811 steps in 2 us on its own, gear at 2e-3); it runs from
+* 30 ns before the coil is switched in to 80 ns after it is switched out.
+BLIM lim 0 V = min(max((time - t_coil_on + 30n)/20n, 0), 1)*min(max((t_coil_off + 80n - time)/20n, 0), 1)
++ * sin(2*3.14159265*300e6*time)
+CLIM lim 0 1p
+
 XDUT ac1 ac2 vrect vref vdd 0 clk rst_n done sat skorect_cal
 
 .save v(ac1) v(ac2) v(vdd) v(vrect) v(vrects) v(rst_n) v(done) v(sat)
@@ -223,6 +245,7 @@ XDUT ac1 ac2 vrect vref vdd 0 clk rst_n done sat skorect_cal
 .csparam t_stop={t_stop}
 .csparam t_vhi={t_vhi}
 .csparam vin_used={vin}
+.csparam t_max={t_max}
 
 .control
 set num_threads=1
@@ -230,7 +253,7 @@ set num_threads=1
 * keep the default trtol for the XSPICE bridges too; with trtol at 1 the run stopped on
 * 'timestep too small' during calibration
 option xtrtol=7
-tran 1n $&t_stop 0 0.5n uic
+tran 1n $&t_stop 0 $&t_max uic
 
 * sequence timing, with sentinels for a measure that fails
 * RDY is timed at 70 % of VDD after 50 ns, past the glitch of the uic start.

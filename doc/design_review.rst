@@ -354,7 +354,7 @@ shifters are schematics in every run.
        the extracted core, and the residual is measured at the extracted core's lowest and
        highest running VRECT of each corner.
      - row offset_residual; ``doc/runs/cal_trajectory.txt``
-     - Fixed in the testbench. VRECT follows each corner's trajectory from ``top`` at 10 mA during CAL (2.095 to 1.791 V at tt, 2.038 to 1.732 V at ss_hot, ``doc/runs/cal_trajectory.txt``), each corner starts from its own values, and the residual is measured at the extracted core's running VRECT (at ss_hot 1.832 V at 10 mA and 2.128 V at no load). Trimmed on that rail the residual is no longer met: 4 of 48 samples exceed 3 mV, 4.00 mV at worst (ss_hot sample 8, comparator 2 at the no-load VRECT, where the residual grows by about 1.1 mV over the 0.3 V between the two running values), then 3.28 (ss_hot 9), 3.15 (ff_hot 9) and 3.01 mV (ss_hot 7); at tt 2.45 mV and at ss_cold 2.40 mV at worst (``calib``, extracted core, the 48-sample run of the closing commit). Listed; the comparator's dependence on VRECT is for the comparator repair.
+     - Fixed in the testbench. VRECT follows each corner's trajectory from ``top`` at 10 mA during CAL (2.095 to 1.791 V at tt, 2.038 to 1.732 V at ss_hot, ``doc/runs/cal_trajectory.txt``), each corner starts from its own values, and the residual is measured at the extracted core's running VRECT (at ss_hot 1.832 V at 10 mA and 2.128 V at no load). Trimmed on that rail the residual is no longer met: 4 of 48 samples exceed 3 mV, 3.995 mV at worst (ss_hot sample 8, comparator 2 at the no-load VRECT, where the residual grows by about 1.1 mV over the 0.3 V between the two running values), then 3.289 (ss_hot 9), 3.163 (ff_hot 9) and 3.005 mV (ss_hot 7); at tt 2.455 mV and at ss_cold 2.407 mV at worst (``calib``, extracted core, the 48-sample run of the closing commit). Since that run the bench holds ACT low from CAL's fall, so the ramps after calibration trip with the switches off; the codes stayed and every offset moved by at most 0.033 mV (``doc/runs/speed.txt``, table C). Listed; the comparator's dependence on VRECT is for the comparator repair.
    * - R6-4
      - A field dip that ends above RDY's off-threshold keeps ACT high while the comparators run
        on a bias that is 29 to 59 % of nominal at 1.08 V, so a late turn-off on the field's return

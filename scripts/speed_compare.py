@@ -34,6 +34,31 @@ def points(out, bench):
     return {path.name: figures(path) for path in sorted(base.iterdir()) if path.is_dir()}
 
 
+def recorded(spec, bench):
+    """The 'after' column of a table recorded earlier, given as FILE#HEADING.
+
+    The table is the one under the first line that starts with HEADING, as this script printed
+    it; its values carry four significant digits.
+    """
+    path, _, heading = spec.partition("#")
+    lines = Path(path).read_text().splitlines()
+    starts = [i for i, line in enumerate(lines) if line.startswith(heading)]
+    if not heading or not starts:
+        sys.exit(f"speed_compare: no table under '{heading}' in {path}")
+    table = {}
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("largest change") or line.startswith("#"):
+            break
+        words = line.split()
+        if len(words) != 5 or words[0] == "point":
+            continue
+        if words[3] != "-":
+            table.setdefault(words[0], {})[words[1]] = float(words[3])
+    if not table:
+        sys.exit(f"speed_compare: the table under '{heading}' in {path} holds no figure")
+    return table
+
+
 def number(value):
     return "-" if value is None else f"{value:.4g}"
 
@@ -41,13 +66,14 @@ def number(value):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench")
-    parser.add_argument("before", help="signoff sim --out folder of the unchanged testbench")
+    parser.add_argument("before", help="signoff sim --out folder of the unchanged testbench, or "
+                        "FILE#HEADING for the 'after' column of a table recorded in FILE")
     parser.add_argument("after", help="signoff sim --out folder of the changed testbench")
     parser.add_argument("names", nargs="+", help="figures to compare")
     args = parser.parse_args()
 
     # pair the points by folder name
-    before = points(args.before, args.bench)
+    before = recorded(args.before, args.bench) if "#" in args.before else points(args.before, args.bench)
     after = points(args.after, args.bench)
     shared = [name for name in before if name in after]
     if not shared:

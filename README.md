@@ -40,8 +40,8 @@ same benches and judges every row. Rows that are not met are listed, with their 
 | Quiescent current, no load, tt (iq) | 500 uA | 479 uA | `top`, tt, 0 mA |
 | Reset release to DONE, VRECT lifted to 2.0 V (cal_time) | 8 us | 4.44 to 4.81 us | `top`, four corners, 0, 1 and 10 mA |
 | AC1-AC2 peak in the window, off the corner's amplitude (vin_held) | 0.1 % | 0.014 to 0.086 % | `top`, 12 points |
-| Residual offset, 12 mismatch samples, trimmed on the 10 mA trajectory, low and high running VRECT | 3 mV | not met: 4 of 48 samples over 3 mV, 4.00 mV at worst (ss_hot sample 8, comparator 2 at the no-load VRECT); at worst 2.45 mV at tt, 2.40 mV at ss_cold, 3.15 mV at ff_hot (the 48-sample calib run of the closing commit) | `calib`, four corners |
-| Offset before trim | reported | -2.3 to 12.1 mV over the 48 samples | `calib`, four corners |
+| Residual offset, 12 mismatch samples, trimmed on the 10 mA trajectory, low and high running VRECT | 3 mV | not met: 4 of 48 samples over 3 mV, 3.995 mV at worst (ss_hot sample 8, comparator 2 at the no-load VRECT); at worst 2.455 mV at tt, 2.407 mV at ss_cold, 3.163 mV at ff_hot (the 48-sample calib run of the closing commit, `doc/runs/speed.txt`) | `calib`, four corners |
+| Offset before trim | reported | -2.24 to 12.10 mV over the 48 samples | `calib`, four corners |
 | VREG ripple at 10 mA (stretch) | 1 mV | 6.1 mV (tt) to 28.6 mV (ss_hot), not met | `top`, four corners |
 | Start from VRECT 1.40 V, 1 mA (start_low) | DONE within 15.5 us | 9.02 (ff_hot) to 10.64 us (ss_cold) | `start_low`, four corners |
 | Comparator delay on and off, extracted | 1.5 ns and 2 ns (budget) | 1.93 and 2.40 ns at tt, up to 2.41 and 2.78 ns at ss_hot (not met) | `core_delay`, four corners |
@@ -67,13 +67,19 @@ below the testbench's 1e-3 (`doc/runs/top_solver.txt`).
 `calib` runs the core, the bias, the shifters and the logic without the LDO, since none of its
 figures reads VREG. During CAL its VRECT follows the trajectory that `top` gives there at 10 mA
 on the extracted core (`doc/runs/cal_trajectory.txt`), and the residual offset is then measured
-at the extracted core's VRECT with 10 mA and with no load.
+at the extracted core's VRECT with 10 mA and with no load. From the fall of CAL on, the bench
+holds the comparators' ACT low, so the ramps after calibration read each comparator's trip
+before its switch moves; with ACT high the simulator stopped at those trips at any step above
+0.5 ns (see the design notes).
 
-The whole-circuit testbenches limit the time step to 0.25 ns (`calib` 0.5 ns, with gear). With the step
-limited only by the 1 ns print step, ngspice stepped over comparator edges and stopped with
-"timestep too small" (see the design notes). One `top` point at tt with 10 mA on the extracted
-core takes about 4.7 minutes of one core (281 s of CPU, `doc/runs/top_solver.txt`), a `calib`
-run about 5 minutes and a `start_low` run about 6 (`doc/runs/speed.txt`).
+The whole-circuit testbenches limit the time step to 0.25 ns. `calib` runs at up to 5 ns and at
+about 0.42 ns while the coil drives the terminals, through a step limiter that nothing in the
+circuit sees. With the step limited only by the 1 ns print step, ngspice stepped over comparator
+edges and stopped with "timestep too small" (see the design notes). One `top` point at tt with
+10 mA on the extracted core takes about 16 minutes of one core on the machine of the afternoon
+of 2026-12-25 (972 s of CPU, `signoff sim signoff/skorect.toml top --corner tt --at
+iload=0.01`), against 4.7 minutes (281 s, `doc/runs/top_solver.txt`) on the morning's; a `calib`
+run takes about 5 minutes there (286 s with eight runs at once, `doc/runs/speed.txt`).
 
 ## CI time
 

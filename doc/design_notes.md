@@ -478,6 +478,25 @@ VRECT, so the margin lies in the terminal's slope, not in the comparator. VREG w
 extracted core). The unfiltered VRECT rang down to 1.07 V for about 2 ns at the first charging
 pulse after the return, which RDY did not follow.
 
+**calib at 0.5 ns took 15 minutes a run on this machine.** On the machine of the afternoon of
+2026-12-25 the gear deck above took 918 s of one core a run (tt samples 1 and 2), `top` 972 s a
+point and `core_delay` 356 s, against 302, 281 and 216 s in this note's earlier records, so a CI
+run would have passed the 120-minute limit. Almost every step of that run was the 0.5 ns maximum
+(37536 accepted and 6416 rejected steps in 13.7 us, 79 % of the time in the device models). The
+step is needed only while the coil drives the terminals, and at the trips after calibration: at
+2 and 5 ns the coil phase stopped on 'timestep too small' within four cycles, and with ACT high
+a trip after calibration stopped at a 1, 2 or 5 ns step (5 of 6 trial runs, a deck that ran the
+ramps in a second transient with the codes set by the bench; the logic's cosimulation cannot
+run twice in one ngspice session, so that deck was dropped). The deck now runs at up to 2 ns,
+and a 300 MHz sine on a capacitor that nothing else touches holds the step near 0.42 ns from just
+before the coil phase to just after it. From CAL's fall on the bench holds the comparators' ACT
+low: the logic still sets the codes, and the ramps read each trip before the gate moves. On tt
+samples 1 and 2 the codes stayed, the residuals read 0.007 to 0.013 mV and the offsets before
+trim about 0.02 mV above the deck before, and a run took about 200 s of one core. Over the 48
+samples every code stayed and every offset moved by at most 0.033 mV, at 286 s of one core a run
+with eight runs at once (`doc/runs/speed.txt`, table C). At a 5 ns maximum the residuals read 0.03 to 0.04 mV and the offsets
+before trim up to 0.13 mV above, in about the same time.
+
 **A sign-off of the project group alone ran the whole specification again.** `signoff run
 --only project` has no results of the spec check to compare the planted faults against, so it
 ran every row in a copy of the project, on all eight cores. In a whole run the fault check
