@@ -91,12 +91,19 @@ CI must finish within 45 minutes on 8 cores and 240 core-minutes of CPU.
 | 2026-12-24, nothing else running | 1912652 | 8 | 9 min | 117 min | 118 min | not printed | green |
 | 2026-12-25 09:03, beside 8 other runs | 821aac4 | 8 | 7.7 min | 40.7 min | 41.3 min | 252 core-minutes | red: 3 of 48 `calib` runs stopped on "timestep too small" (0.5 ns step) |
 | 2026-12-25 09:59, beside 3 runs at the lowest priority | a250e61 | 8 | 5.5 min | 44.6 min | 45.4 min | 329 core-minutes | red: 1 of 48 `calib` runs stopped on "timestep too small" (0.4 ns step) |
+| 2026-12-25 13:05 (clean clone, nothing else running), stopped at 53 min | be0fb26 | 8 | 14.6 min, SIGNOFF OPEN | not finished: 43 of 48 `calib` runs (none stopped, 418 s of wall time a run on shared cores) and the four 10 mA `top` points (1122 to 1167 s each) done | stopped at 53 min | not printed | stopped, to leave the session's time to the hand-in CI run |
 
-Neither run of this release met 240 core-minutes, and the last one took 45.4 minutes, so the
-target stays open (`ci_time` in `signoff/pending`). The 48 `calib` runs take most of the time. At
-a 0.5 ns step with the trapezoidal rule a run takes about 3 minutes of one core, but a few
-samples stop at a comparator trip after calibration; at 0.4 ns about 4.5 minutes, and one sample
-still stopped. `calib` now runs gear at 2e-3 with a 0.5 ns step; on the closing commit its 48 runs went through with none stopped and took 14506 s of CPU, 302 s a run (8 runs at once), so a whole CI run is expected near 55 to 60 minutes and about 360 core-minutes, under CI's 120-minute limit and over its target. The whole of `.ci/run` was not run again on the closing commit.
+No run of this release met 45 minutes and 240 core-minutes, so the target stays open (`ci_time`
+in `signoff/pending`). On the machine of the afternoon of 2026-12-25 the same decks took three
+to four times the CPU of the morning's records (a `top` point 972 s against 281 s, a gear
+`calib` run at 0.5 ns 918 s against 302 s, `core_delay` 356 s against 216 s), so the calib
+change of step C (`doc/runs/speed.txt`) brought its 48 runs from about 12 to 3.8 core-hours
+(286 s a run with eight at once), and the twelve `top` points, at 1122 to
+1167 s each while CI shares the cores, about 3.8 core-hours, are now the largest part. The clean-clone run of be0fb26
+was stopped after 53 minutes, when the rectifier core's configuration had finished (14.6 minutes,
+SIGNOFF OPEN) and the whole circuit's had run 43 of its 48 `calib` runs and 4 of its 12 `top`
+points; from its pace a whole run would take about 95 minutes and about 600 core-minutes, under
+CI's 120-minute limit and far over the target.
 
 ## Getting started
 
