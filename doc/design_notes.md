@@ -491,7 +491,7 @@ run twice in one ngspice session, so that deck was dropped). The deck now runs a
 and a 300 MHz sine on a capacitor that nothing else touches holds the step near 0.42 ns from just
 before the coil phase to just after it. From CAL's fall on the bench holds the comparators' ACT
 low: the logic still sets the codes, and the ramps read each trip before the gate moves. On tt
-samples 1 and 2 the codes stayed, the residuals read 0.007 to 0.013 mV and the offsets before
+samples 1 and 2 (`signoff sim signoff/skorect.toml calib --corner tt --samples 2`, extracted core) the codes stayed, the residuals read 0.007 to 0.013 mV and the offsets before
 trim about 0.02 mV above the deck before, and a run took about 200 s of one core. Over the 48
 samples every code stayed and every offset moved by at most 0.033 mV, at 286 s of one core a run
 with eight runs at once (`doc/runs/speed.txt`, table C). At a 5 ns maximum the residuals read 0.03 to 0.04 mV and the offsets
