@@ -44,11 +44,11 @@ XUT23 T2_3 T2_3_H T2_3_HB VDD VRECT VSS lvl_up
 XUT24 T2_4 T2_4_H T2_4_HB VDD VRECT VSS lvl_up
 .ends skorect_cal
 
-* Gear at 2e-3 with KLU, a 2 ns maximum step (t_max) and about 0.42 ns in the coil phase (see
-* the step limiter below). At 5 ns the residuals of tt samples 1 and 2 read 0.03 to 0.04 mV and
+* Gear at 2e-3 with KLU, a 2 ns maximum step (t_max) and about 0.42 ns in the uncalibrated
+* phase (see the step limiter below). At 5 ns the residuals of tt samples 1 and 2 read 0.03 to 0.04 mV and
 * the offsets before trim up to 0.13 mV above those at 2 ns, in about the same time. The deck
 * before ran the whole of it at 0.5 ns, which took about 15 minutes of one core a run here,
-* against about 5 now (286 s on average with eight runs at once). The trapezoidal rule at 2e-3
+* against about 3 now (172 s with four runs at once, 204 s beside other runs). The trapezoidal rule at 2e-3
 * gave the codes and, within 0.04 mV, the residuals of 1e-3 and 0.25 ns at tt and ss_hot, but
 * stopped on 'timestep too small' at a comparator trip after calibration in 3 of 48 runs at
 * 0.5 ns and in 1 of 48 at 0.4 ns.
@@ -94,6 +94,7 @@ XUT24 T2_4 T2_4_H T2_4_HB VDD VRECT VSS lvl_up
 * It is taken off once CAL has fallen, since the logic reads the comparators no more.
 .param t_coil_on={ceil((t_rst+0.1u)*2*freq)/(2*freq)}
 .param t_coil_off={ceil((t_cal_off+20n)*2*freq)/(2*freq)}
+.param t_lim_sw={t_cal_on+2*period}
 .param t_res2={t_done+0.25u}
 .param t_res1={t_res2+t_hold+t_ramp_res+50n}
 .param t_step={t_res1+t_hold+t_ramp_res+50n}
@@ -215,13 +216,19 @@ RRST rsts rst_n 200
 CRST rst_n 0 1p
 
 * step limiter
-* ngspice keeps one maximum step for a whole run. The coil phase needs about 0.5 ns: at 2 and
-* 5 ns, and at about 1 ns under a 125 MHz limiter, it stopped on 'timestep too small' within its
-* first four cycles (tt samples 1 and 2). The ramps and the bias's start run at up to t_max. A
-* 300 MHz sine on a capacitor that nothing else touches holds the truncation-error control at
-* about 0.42 ns a step while it runs (4811 steps in 2 us on its own, gear at 2e-3); it runs from
-* 30 ns before the coil is switched in to 80 ns after it is switched out.
-BLIM lim 0 V = min(max((time - t_coil_on + 30n)/20n, 0), 1)*min(max((t_coil_off + 80n - time)/20n, 0), 1)
+* ngspice keeps one maximum step for a whole run. The uncalibrated phase, with the bridge
+* switching actively on the coil, needs about 0.5 ns: at 2 and 5 ns, and at about 1 ns under a
+* 125 MHz limiter, it stopped on 'timestep too small' within its first four cycles (tt samples 1
+* and 2), and under a 200 MHz limiter over the whole coil phase in 1 of 4 runs (tt sample 2). The
+* passive bridge during the search, the ramps and the bias's start run at up to t_max. A 300 MHz
+* sine on a capacitor that nothing else touches holds the truncation-error control at about
+* 0.42 ns a step while it runs (4811 steps in 2 us on its own, gear at 2e-3); it runs from 30 ns
+* before the coil is switched in to two clock periods after CAL rises (t_lim_sw), when ACT has
+* fallen and the switches have made their last active edges. Against the deck before, whose
+* limiter ran to the end of the coil phase, the codes and offsets stayed within 0.005 mV at tt and
+* ss_hot samples 1 and 2, and a run took 172 s of one core against 219 s (tt samples 1 and 2, both
+* decks side by side); over the 48 samples see doc/runs/speed.txt, step D.
+BLIM lim 0 V = min(max((time - t_coil_on + 30n)/20n, 0), 1)*min(max((t_lim_sw - time)/20n, 0), 1)
 + * sin(2*3.14159265*300e6*time)
 CLIM lim 0 1p
 

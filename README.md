@@ -72,14 +72,15 @@ holds the comparators' ACT low, so the ramps after calibration read each compara
 before its switch moves; with ACT high the simulator stopped at those trips at any step above
 0.5 ns (see the design notes).
 
-The whole-circuit testbenches limit the time step to 0.25 ns. `calib` runs at up to 5 ns and at
-about 0.42 ns while the coil drives the terminals, through a step limiter that nothing in the
-circuit sees. With the step limited only by the 1 ns print step, ngspice stepped over comparator
-edges and stopped with "timestep too small" (see the design notes). One `top` point at tt with
-10 mA on the extracted core takes about 16 minutes of one core on the machine of the afternoon
-of 2026-12-25 (972 s of CPU, `signoff sim signoff/skorect.toml top --corner tt --at
-iload=0.01`), against 4.7 minutes (281 s, `doc/runs/top_solver.txt`) on the morning's; a `calib`
-run takes about 5 minutes there (286 s with eight runs at once, `doc/runs/speed.txt`).
+The whole-circuit testbenches limit the time step to 0.25 ns. `calib` runs at up to 2 ns and at
+about 0.42 ns from just before the coil drives the terminals until two clock periods after CAL
+rises, through a step limiter that nothing in the circuit sees. With the step limited only by the
+1 ns print step, ngspice stepped over comparator edges and stopped with "timestep too small" (see
+the design notes). One `top` point at tt with 10 mA on the extracted core takes 556 s of one core
+with four runs on the 8 cores of the machine of the afternoon of 2026-12-25, and 972 s beside more
+runs (`signoff sim signoff/skorect.toml top --corner tt --at iload=0.01`), against 281 s
+(`doc/runs/top_solver.txt`) on the morning's; a `calib` run takes 172 s there with four runs at
+once, 204 s beside other runs (`doc/runs/speed.txt`, step D).
 
 ## CI time
 
@@ -92,18 +93,18 @@ CI must finish within 45 minutes on 8 cores and 240 core-minutes of CPU.
 | 2026-12-25 09:03, beside 8 other runs | 821aac4 | 8 | 7.7 min | 40.7 min | 41.3 min | 252 core-minutes | red: 3 of 48 `calib` runs stopped on "timestep too small" (0.5 ns step) |
 | 2026-12-25 09:59, beside 3 runs at the lowest priority | a250e61 | 8 | 5.5 min | 44.6 min | 45.4 min | 329 core-minutes | red: 1 of 48 `calib` runs stopped on "timestep too small" (0.4 ns step) |
 | 2026-12-25 13:05 (clean clone, nothing else running), stopped at 53 min | be0fb26 | 8 | 14.6 min, SIGNOFF OPEN | not finished: 43 of 48 `calib` runs (none stopped, 418 s of wall time a run on shared cores) and the four 10 mA `top` points (1122 to 1167 s each) done | stopped at 53 min | not printed | stopped, to leave the session's time to the hand-in CI run |
+| 2026-12-25, the hand-in CI run of the landing | a982a1f | 8 | not on record | not on record | 89 min (5328 s) | not on record | green |
 
 No run of this release met 45 minutes and 240 core-minutes, so the target stays open (`ci_time`
-in `signoff/pending`). On the machine of the afternoon of 2026-12-25 the same decks took three
-to four times the CPU of the morning's records (a `top` point 972 s against 281 s, a gear
-`calib` run at 0.5 ns 918 s against 302 s, `core_delay` 356 s against 216 s), so the calib
-change of step C (`doc/runs/speed.txt`) brought its 48 runs from about 12 to 3.8 core-hours
-(286 s a run with eight at once), and the twelve `top` points, at 1122 to
-1167 s each while CI shares the cores, about 3.8 core-hours, are now the largest part. The clean-clone run of be0fb26
-was stopped after 53 minutes, when the rectifier core's configuration had finished (14.6 minutes,
-SIGNOFF OPEN) and the whole circuit's had run 43 of its 48 `calib` runs and 4 of its 12 `top`
-points; from its pace a whole run would take about 95 minutes and about 600 core-minutes, under
-CI's 120-minute limit and far over the target.
+in `signoff/pending`). The hand-in run of a982a1f passed in 89 minutes. Since then the `calib`
+limiter ends two clock periods after CAL rises, which took a run from 219 to 172 s of one core
+(`doc/runs/speed.txt`, step D); the same limiter in `top` and a longer step in `start_low` saved
+no time and were not kept (table E there). On this machine the twelve `top` points (556 s of one
+core each at light load, reset release to DONE and the window with the bridge switching actively)
+and the 48 `calib` runs (172 s each) come to about 250 core-minutes at light load before
+`start_low`, the drawn core's configuration and the set-up, and a core's time grows with the
+load, so with the locked rows and this release's circuits the target is out of reach here (see the design
+notes).
 
 ## Getting started
 

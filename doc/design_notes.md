@@ -497,6 +497,23 @@ samples every code stayed and every offset moved by at most 0.033 mV, at 286 s o
 with eight runs at once (`doc/runs/speed.txt`, table C). At a 5 ns maximum the residuals read 0.03 to 0.04 mV and the offsets
 before trim up to 0.13 mV above, in about the same time.
 
+**CI stayed near 90 minutes after the calib step.** The hand-in CI run of a982a1f passed in
+89 minutes, against 45. The step limiter of `calib` also held 0.42 ns through the search, where
+ACT is low and the bridge passive; it now ends two clock periods after CAL rises, and a run takes
+172 s of one core against 219 s (tt samples 1 and 2, both decks side by side), with 47 of 48
+samples unchanged within 0.005 mV and one last-bit decision that lay close to its threshold gone
+the other way (`doc/runs/speed.txt`, step D). A 200 MHz limiter over the whole coil phase stopped
+on 'timestep too small' in the uncalibrated phase (tt sample 2). The same limiter in `top`, free
+to 2 ns during CAL, cut the time points at tt and 10 mA by 22 % and kept every row figure, but
+took as long (561 s against 556 s at 10 mA, 601 s against 560 s at no load), since each step of
+the passive phase took more Newton iterations; in `start_low` a 1 ns step stopped at tt and the
+limiter made the run slower, so both keep 0.25 ns. What remains is the product's own sequence:
+every `top` point runs reset release to DONE (4.4 to 4.8 us) and the settling and window after
+it with the bridge switching actively at about 0.23 ns a step, about 9 minutes of one core, and
+twelve of them with 48 `calib` runs come to about 250 core-minutes at those light-load times, before
+`start_low`, the drawn core's configuration and the set-up. A core's time also grows with the
+load: 556 s for the `top` point above with four runs on the 8 cores, 972 s beside more runs.
+
 **A sign-off of the project group alone ran the whole specification again.** `signoff run
 --only project` has no results of the spec check to compare the planted faults against, so it
 ran every row in a copy of the project, on all eight cores. In a whole run the fault check
