@@ -94,9 +94,11 @@ CI must finish within 45 minutes on 8 cores and 240 core-minutes of CPU.
 | 2026-12-25 09:59, beside 3 runs at the lowest priority | a250e61 | 8 | 5.5 min | 44.6 min | 45.4 min | 329 core-minutes | red: 1 of 48 `calib` runs stopped on "timestep too small" (0.4 ns step) |
 | 2026-12-25 13:05 (clean clone, nothing else running), stopped at 53 min | be0fb26 | 8 | 14.6 min, SIGNOFF OPEN | not finished: 43 of 48 `calib` runs (none stopped, 418 s of wall time a run on shared cores) and the four 10 mA `top` points (1122 to 1167 s each) done | stopped at 53 min | not printed | stopped, to leave the session's time to the hand-in CI run |
 | 2026-12-25, the hand-in CI run of the landing | a982a1f | 8 | not on record | not on record | 89 min (5328 s) | not on record | green |
+| 2026-12-25 18:31 (clean clone, nothing else running) | f1d2fee | 8 | 8.3 min (497 s), SIGNOFF OPEN | 50.7 min (3040 s), SIGNOFF OPEN | 51.6 min (3097 s) | 349 core-minutes (20970 s) | green |
 
 No run of this release met 45 minutes and 240 core-minutes, so the target stays open (`ci_time`
-in `signoff/pending`). The hand-in run of a982a1f passed in 89 minutes. Since then the `calib`
+in `signoff/pending`). The hand-in run of a982a1f passed in 89 minutes, and the clean-clone run of
+f1d2fee in 51.6 minutes and 349 core-minutes, the best so far. In f1d2fee the `calib`
 limiter ends two clock periods after CAL rises, which took a run from 219 to 172 s of one core
 (`doc/runs/speed.txt`, step D); the same limiter in `top` and a longer step in `start_low` saved
 no time and were not kept (table E there). On this machine the twelve `top` points (556 s of one

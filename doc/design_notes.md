@@ -497,8 +497,9 @@ samples every code stayed and every offset moved by at most 0.033 mV, at 286 s o
 with eight runs at once (`doc/runs/speed.txt`, table C). At a 5 ns maximum the residuals read 0.03 to 0.04 mV and the offsets
 before trim up to 0.13 mV above, in about the same time.
 
-**CI stayed near 90 minutes after the calib step.** The hand-in CI run of a982a1f passed in
-89 minutes, against 45. The step limiter of `calib` also held 0.42 ns through the search, where
+**CI missed 45 minutes and 240 core-minutes.** The hand-in CI run of a982a1f passed in
+89 minutes, against 45, and the clean-clone run of f1d2fee, with the change below, in 51.6
+minutes and 349 core-minutes. The step limiter of `calib` also held 0.42 ns through the search, where
 ACT is low and the bridge passive; it now ends two clock periods after CAL rises, and a run takes
 172 s of one core against 219 s (tt samples 1 and 2, both decks side by side), with 47 of 48
 samples unchanged within 0.005 mV and one last-bit decision that lay close to its threshold gone
