@@ -98,7 +98,8 @@ CI must finish within 45 minutes on 8 cores and 240 core-minutes of CPU.
 
 No run of this release met 45 minutes and 240 core-minutes, so the target stays open (`ci_time`
 in `signoff/pending`). The hand-in run of a982a1f passed in 89 minutes, and the clean-clone run of
-f1d2fee in 51.6 minutes and 349 core-minutes, the best so far. In f1d2fee the `calib`
+f1d2fee in 51.6 minutes and 349 core-minutes, the best so far; the commits after f1d2fee change
+only the documents and the wording of the `ci_time` row, not a deck, a configuration or a key. In f1d2fee the `calib`
 limiter ends two clock periods after CAL rises, which took a run from 219 to 172 s of one core
 (`doc/runs/speed.txt`, step D); the same limiter in `top` and a longer step in `start_low` saved
 no time and were not kept (table E there). On this machine the twelve `top` points (556 s of one

@@ -503,9 +503,10 @@ minutes and 349 core-minutes. The step limiter of `calib` also held 0.42 ns thro
 ACT is low and the bridge passive; it now ends two clock periods after CAL rises, and a run takes
 172 s of one core against 219 s (tt samples 1 and 2, both decks side by side), with 47 of 48
 samples unchanged within 0.005 mV and one last-bit decision that lay close to its threshold gone
-the other way (`doc/runs/speed.txt`, step D). A 200 MHz limiter over the whole coil phase stopped
+the other way (48-sample `calib` run, extracted core, `doc/runs/speed.txt`, step D). A 200 MHz limiter over the whole coil phase stopped
 on 'timestep too small' in the uncalibrated phase (tt sample 2). The same limiter in `top`, free
-to 2 ns during CAL, cut the time points at tt and 10 mA by 22 % and kept every row figure, but
+to 2 ns during CAL, cut the time points at tt and 10 mA by 22 % and kept every row figure
+(12 `top` points, extracted core, table E), but
 took as long (561 s against 556 s at 10 mA, 601 s against 560 s at no load), since each step of
 the passive phase took more Newton iterations; in `start_low` a 1 ns step stopped at tt and the
 limiter made the run slower, so both keep 0.25 ns. What remains is the product's own sequence:
