@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/skorect.toml
 CORNER ?= tt
 
-.PHONY: all deps rtl rtl-bench sim test signoff pending field-on act-edge field-loss field-dip sweep crossings blocks clean
+.PHONY: all deps rtl rtl-bench sim test signoff pending field-on act-edge field-loss field-dip sweep crossings blocks records datasheet clean
 
 all: test
 
@@ -52,6 +52,16 @@ sweep: deps rtl layout
 # Each block's shortest testbench at the crossing corners, recorded in doc/runs
 crossings: deps rtl layout
 	bash scripts/crossings.sh
+
+# Long records on the model (yield, PCE against coupling and amplitude, start-up against load),
+# and its start-up against the field-on runs, recorded in doc/runs
+records: deps rtl layout
+	$(PYTHON) scripts/model_records.py
+
+# Datasheet plots from the records in doc/runs
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r scripts/plot_requirements.txt
+	$(PYTHON) scripts/datasheet.py plots
 
 # Block testbenches at one corner
 blocks: deps rtl layout

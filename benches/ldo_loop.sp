@@ -63,6 +63,10 @@ let ugf_mhz = fu / 1e6
 let vreg_v = $vreg_op
 let vrect_v = $vrect_op
 print pm_deg ugf_mhz dc_gain_db hf_peak_db vreg_v vrect_v
+
+* loop gain and phase for the datasheet
+let gain_db = vdb(t)
+wrdata ldo_loop_gain.txt gain_db ph
 .endc
 
 .end

@@ -177,8 +177,8 @@ shifters are schematics in every run.
        the model, so the model can pass where the transistors fail.
      - minor
      - Extract the diode I-V at each corner temperature into the model.
-     - row model_startup (model not built yet)
-     - open (listed)
+     - row model_startup; ``benches/model/bridge_dc.sp`` in ``model_start`` and ``model_pce``
+     - Fixed. Every model bench fits the body diode's I-V from 1 to 100 mA at its corner on the extracted core (Is, n and Rs; at ss_cold the fit is within 17 mV, at tt within 21 mV, because the return path is the channel as well as the junction).
    * - R4-1
      - The settling aid and the window run on a fixed schedule. A calibration that ends late (the
        plan allows ACT up to 5.7 us after reset release) leaves the aid no time, and the window
@@ -405,5 +405,55 @@ shifters are schematics in every run.
      - medium
      - Centre the designed threshold in CAL, or state the range left for mismatch and show the
        yield on the model.
-     - the model's yield record
-     - Open (listed). The model is not built yet.
+     - the model's yield record (``make records``, ``doc/runs/model_yield.txt``)
+     - YIELD_STATUS
+   * - M-1
+     - The plan's count from reset release to ACT ("the bias start plus 50 clocks, 3.7 us") is
+       short of its own steps: 2 clocks to ACT, 8 of HI, 40 of search and 2 of handover make 52,
+       and DONE comes on the 53rd clock edge after RDY, 3.9 us.
+     - low
+     - None needed. The logic's testbench checks the 52-clock timeline, and the row cal_time
+       judges the sequence from reset release.
+     - ``rtl`` (logic_bench), ``top`` (cal_time)
+     - Closed. DONE came 4.44 to 4.81 us after reset release at every ``top`` point (extracted core), within the 8 us limit.
+   * - M-2
+     - The start-up on the model with its parameters as measured: at ss_cold the LDO, enabled at
+       RDY with a pass current of up to 234 mA, pulls VRECT from its passive level of about
+       1.35 V to near RDY's off-threshold, and the bias's half-current level (1.333 V on a slow
+       ramp) lies above RDY's on-threshold (1.300 V). A model that drops the bias under that
+       level stops the sequence again and again and finds VREG in its band only after 33 us.
+     - medium (model)
+     - The model keeps the bias running, once started, down to RDY's off-threshold, the lowest
+       rail that the blocks acting at start-up are designed for. A rail at or above the held
+       peak takes no charge, and just under the peak, where no one-cycle solution exists, the
+       model takes the passive bridge.
+     - ``model_start`` at every corner; the comparison with the field-on runs
+       (``doc/runs/model_start_compare.txt``)
+     - MODEL_START_STATUS
+   * - M-3
+     - The model takes the quiescent draw from a simulation of every block at no load, and adds the
+       LDO's own draw again, so the LDO's 70 uA at tt were counted twice.
+     - low
+     - The characterisation takes the LDO's own draw, from its own simulation at the corner, out
+       of the total.
+     - ``model_start``, ``model_pce``
+     - Fixed.
+   * - M-4
+     - PCE against coupling at the primary drive of the nominal point: the IP has no clamp at
+       VRECT, so a stronger coupling (or a transmitter that does not regulate the field) takes
+       VRECT past the 2.9 V that the hv devices are run to.
+     - risk
+     - None in this release. The datasheet gives the AC1-AC2 amplitude of 2.3 to 2.8 Vp as an
+       operating condition that the transmitter must hold.
+     - ``make records`` (``doc/runs/model_coupling.txt``)
+     - COUPLING_STATUS
+   * - M-5
+     - The dropout resistance of the LDO that the characterisation measures depends on the state
+       from which the sweep starts (0.51 ohm at tt in one version of the deck, 5.5 ohm in
+       another), and at ss_hot with 10 mA the whole circuit shows about 6.4 ohm (VRECT 1.828 V,
+       VREG 1.764 V). The LDO's own draw also reads 14.6 uA at ss_cold against 70.5 uA at tt.
+     - low (model)
+     - None yet. Neither figure enters the rows on the model (model_pce at tt with the LDO in
+       regulation, model_startup at 1 mA).
+     - ``benches/model/ldo.sp``
+     - Open (listed as ``model_ldo``).

@@ -4,7 +4,7 @@ RTL_SRC := rtl/skorect_ctrl.sv
 RTL_BUILD := build/rtl
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: rtl rtl-test
+.PHONY: rtl rtl-test flow
 
 rtl: $(RTL_BUILD)/skorect_ctrl.vvp
 
@@ -27,3 +27,7 @@ rtl-test: $(RTL_BUILD)/skorect_ctrl_tb.vvp $(RTL_BUILD)/skorect_ctrl_reset_tb.vv
 	vvp -n $(RTL_BUILD)/skorect_ctrl_reset_tb.vvp | tee $(RTL_BUILD)/skorect_ctrl_reset_tb.log
 	@grep -qx 'failures = 0' $(RTL_BUILD)/skorect_ctrl_tb.log
 	@grep -qx 'reset_unknowns = 0' $(RTL_BUILD)/skorect_ctrl_reset_tb.log
+
+# Logic through Yosys and the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run.sh

@@ -46,6 +46,12 @@ same benches and judges every row. Rows that are not met are listed, with their 
 | Start from VRECT 1.40 V, 1 mA (start_low) | DONE within 15.5 us | 9.02 (ff_hot) to 10.64 us (ss_cold) | `start_low`, four corners |
 | Comparator delay on and off, extracted | 1.5 ns and 2 ns (budget) | 1.93 and 2.40 ns at tt, up to 2.41 and 2.78 ns at ss_hot (not met) | `core_delay`, four corners |
 | Calibration logic | 0 failures, 0 unknowns | 0 and 0 | `rtl` (Icarus) |
+| Model PCE against the transistors at tt, 10 mA (model_pce) | 3 points | 0.91 points (model 93.57 %, transistors 92.66 %, VRECT 2.167 V against 2.175 V) | `model_pce`, tt, model and extracted core |
+| Field-on to VREG within 3 % at 1 mA on the model (model_startup) | 150 us | 3.98 us (ff_hot) to 18.7 us (ss_cold); 6.83 us at tt | `model_start`, four corners, model |
+| Logic through the stock OpenROAD flow (flow_violations, flow_slack) | 0 violations, slack at least 0 | 0 violations; worst slack 0.115 ns (hold, fast corner), setup 58.0 ns (slow) | `flow` |
+
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the corners with
+the plots of the main curves.
 
 On the core's schematic (the same benches with `--schematic`, started at 2.0 V under `uic`) the
 quiescent current at tt with no load was 452 uA, and VREG held its band at every corner with
@@ -125,7 +131,9 @@ with status 1 while any of them is missed there (in this release the stretch row
 iq, whose own point is the one with no load). The project
 needs these tools on the machine: ngspice 45 with XSPICE and d_cosim, Icarus Verilog (`iverilog`
 and `vvp`), GNU make, Python 3 with pip, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the
-sign-off command of this workplace. `signoff run signoff/skorect.toml` (`make signoff`) runs every
+sign-off command of this workplace, and for `make flow` and the `flow` testbench Yosys and
+OpenROAD-flow-scripts with the kit's platform (`FLOW_HOME`, default `/opt/orfs/flow`). `make
+datasheet` installs matplotlib from `scripts/plot_requirements.txt`. `signoff run signoff/skorect.toml` (`make signoff`) runs every
 check of the project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
 `signoff/pending`, which CI prints.
@@ -143,6 +151,9 @@ Other targets:
 | `make act-edge` | both hand-overs (first uncalibrated switching and calibrated ACT) swept across the field cycle at ff_hot, recorded in `doc/runs/` |
 | `make sweep` | `top` at tt with 10 mA over 2.3, 2.55 and 2.8 Vp and -20, 27 and 85 C, recorded in `doc/runs/` |
 | `make crossings` | each block's shortest testbench at the crossing corners, recorded in `doc/runs/` |
+| `make records` | the long records on the model at tt (calibration yield over 1,000 mismatch draws, PCE against coupling and amplitude, start-up time against load) and its start-up against the field-on runs at tt and ss_cold, recorded in `doc/runs/` |
+| `make datasheet` | the datasheet's plots in `doc/datasheet/`, from the records in `doc/runs/` |
+| `make flow` | the calibration logic through Yosys and the stock OpenROAD flow, into `build/flow/` |
 | `make blocks` | the block testbenches `cmp_delay`, `ldo_dc` and `ldo_dropout` at `CORNER` (default tt), on the schematic |
 
 ## Drawn core
@@ -241,8 +252,8 @@ A brown-out that ends above RDY's off-threshold leaves ACT high and the trimmed 
 leg did, and VREG was back within 3 % for good 11.8 us (ss_cold) and 8.8 us (tt) after the field
 returned (extracted core, `doc/runs/field_dip.txt`).
 
-If RDY falls at any time, because the field was lost, every register of the logic is cleared at
-once, ACT and CAL drop, the enable latches are cleared and the LDO is disabled. The sequence
+If RDY falls at any time, because the field was lost, the sequencer and both codes are cleared at
+once (the HI, C1 and C2 synchronisers are cleared by RST_N alone), ACT and CAL drop, the enable latches are cleared and the LDO is disabled. The sequence
 starts again when RDY returns. While the field is gone the LDO drops out with its pass device
 fully on, so the load discharges VRECT to RDY's off-threshold. With 10 mA and no reset, the field
 lost at 16 us, with VREG regulating at 1.789 V (tt) and 1.766 V (ss_cold) and VRECT at 1.92 V and
@@ -256,15 +267,39 @@ lost at 16 us, with VREG regulating at 1.789 V (tt) and 1.766 V (ss_cold) and VR
 | VREG within 3 % for good after the return | 19.1 us | 24.2 us |
 | VREG over the last 3 us of the run | 1.778 to 1.797 V | 1.770 to 1.786 V |
 
+## Model
+
+The Python model in `skorect/model/` describes the link, the bridge, the quiescent draw, the LDO
+and the start-up sequence by their equations. For a steady state it solves one field period of
+the link and the bridge by Newton shooting, with the peak of AC1-AC2 held at the corner's
+amplitude as the testbenches hold it, and finds the VRECT at which the bridge's mean current
+meets the draw. For the start-up it integrates the cycle-averaged rails, with the bridge current
+tabulated against VRECT for the passive bridge, the reset code and the trimmed code, and runs the
+sequencer clock by clock as the logic does.
+
+Its parameters come from block simulations that the same bench runs at its corner on the
+extracted core and the schematic bias, LDO and shifters (`python3 -m skorect.characterise`,
+decks in `benches/model/`): the switch resistances, the body diode's I-V fitted from 1 to
+100 mA, the gate charge, the comparator delays and thresholds at several codes, the quiescent
+draw, the LDO's regulation, dropout and current limit, and the bias and detector thresholds. The
+link, the straps and the logic's clock counts are read from `benches/link.inc`, `ip/skorect.sp`
+and `rtl/skorect_ctrl.sv`. Nothing is typed in.
+
+`model_pce` runs one whole-circuit `top` point at tt with 10 mA beside the block simulations and
+prints both PCE figures and their difference. `model_start` prints the time from field-on to VREG
+within 3 % at 1 mA on the model, at every corner. When VREG is still outside its band at the end
+of the 1 ms run, the bench prints the run's length as the figure, a lower bound, and says so.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block; `skorect.sp` is the top level |
 | `rtl/` | the calibration logic, its cosimulation wrapper and its testbenches |
-| `benches/` | the ngspice testbenches |
+| `benches/` | the ngspice testbenches; `benches/model/` holds the block simulations that give the model its parameters |
 | `layout/` | the Magic script that draws `rect_core`, and its make rules |
-| `skorect/` | the offset measurement that the `calib` testbench runs |
+| `skorect/` | the offset measurement that the `calib` testbench runs, the Python model (`skorect/model/`), its characterisation from block simulations and its benches |
+| `flow/` | the flow script, its configuration and constraints for the calibration logic |
 | `signoff/` | the configuration, the locked limits and corners, and the open items |
 | `scripts/` | configurations and scripts of the review runs and block testbenches |
 | `doc/` | design review, design notes, datasheet and recorded runs |

@@ -547,3 +547,30 @@ gate drivers' output pMOS, which is more than the 143 uA that charging two 2.2 p
 driver now fires each output device for a pulse that ends once the gate has reached its rail,
 with a keeper driven one stage earlier, so the output pair never conducts at once. The
 quiescent current at tt with no load fell to 453 uA (`top`, schematic).
+
+## Model
+
+**The model counted the LDO's own draw twice.** The characterisation measured the quiescent draw
+of every block together, the LDO at no load included, and the model adds the LDO's draw by
+itself. The characterisation now takes the LDO's draw, from its own simulation at the corner,
+out of the total (70.5 uA at tt).
+
+**No periodic solution just under the held peak.** At ss_cold the start-up's table of the
+bridge switching with the reset code stopped at VRECT 2.278 V (2.3 Vp held): the terminal
+reached the comparator's threshold on some cycles and not on others, so no one-cycle solution
+existed. A rail at or above the held peak now takes no charge without a solve, and within
+0.3 V under it a point that has no active solution takes the passive bridge, whose current
+bounds the active one from below.
+
+**The model's start-up stalled at ss_cold.** The bias's half-current level on a slow ramp
+(1.333 V) lies above RDY's on-threshold (1.300 V), and the LDO, enabled at RDY with a pass
+current of up to 234 mA, pulls VRECT from its passive level of about 1.35 V under that level.
+The model then stopped the bias and cleared the sequence at every dip, and VREG reached its
+band only after 33 us. Once started, the bias now keeps running down to RDY's off-threshold,
+the lowest rail that the blocks acting at start-up are designed for, and VREG reaches its band
+after 18.7 us, against 19.1 us in the transistor field-on run (`doc/runs/model_start_compare.txt`).
+
+**The whole circuit in model_pce stopped on an unknown subcircuit.** A command bench's cell
+netlist holds only the listed blocks, not the kit's `sg13g2_buf_1` that drives the logic's
+outputs, so the composed `top` deck stopped at its first line. The bench now includes the kit's
+standard-cell netlist.

@@ -1,0 +1,128 @@
+# Skorect datasheet
+
+Skorect is the power front end of a 13.56 MHz inductive power receiver in IHP SG13G2. It takes
+the voltage of a parallel-tuned receiving coil at its two terminals AC1 and AC2, rectifies it
+onto the rail VRECT with a gate cross-coupled active bridge, and regulates VRECT to 1.8 V at
+VREG for a load of up to 10 mA. The two nMOS switches of the bridge are driven by common-gate
+comparators whose offsets are trimmed at start-up by a successive-approximation search, so that
+each switch closes and opens at the zero crossing of its terminal's current. The IP starts by
+itself from field-on and recovers from a field loss without a reset from the host.
+
+```
+ coil (Ls 476 nH, Q 60, || Ct)                            host: VREF, VDD (1.2 V), CLK, RST_N
+            AC1  AC2                                             |
+ +------------ rect_core (drawn) -------------+    +------------------+
+ | MP1/MP2 cross-coupled pMOS to VRECT        |    | skorect_ctrl     |
+ | MN1/MN2 switches to VSS                    |<---| T1, T2 (5 bits)  |<-- 12 level shifters
+ | two common-gate comparators, trim DACs     |<---| CAL, ACT         |    (VDD to VRECT)
+ |                                            |--->| C1, C2           |
+ +-------------------+------------------------+    +------------------+
+   VRECT -- 100 nF   | bias currents             ^ RDY, HI
+ bias (beta multiplier, RDY, HI) -----> LDO (OTA, buffer, pMOS pass) --> VREG -- 220 nF -- load
+```
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| AC1, AC2 | analog | coil | receiving coil terminals |
+| VRECT | output | VRECT | rectified rail, 100 nF off chip |
+| VREG | output | VRECT | regulated 1.8 V, 220 nF off chip, load up to 10 mA |
+| VREF | input | analog | 1.2 V reference from the host |
+| VDD | supply | 1.2 V | logic rail of the calibration logic |
+| VSS | ground | | common ground |
+| CLK | input | VDD | 13.56 MHz clock |
+| RST_N | input | VDD | active-low reset of the logic, released once VDD is up |
+| DONE | output | VDD | calibration done, calibrated switching enabled |
+| SAT | output | VDD | a trim code ended at 0 or 31 |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| AC1-AC2 peak amplitude | 2.3 | 2.55 | 2.8 | V |
+| Temperature | -20 | 27 | 85 | C |
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| VREF | | 1.2 | | V |
+| CLK | | 13.56 | | MHz |
+| Load current at VREG | 0 | | 10 | mA |
+| Off-chip capacitor at VRECT (10 mohm ESR, 1 nH ESL) | | 100 | | nF |
+| Off-chip capacitor at VREG (10 mohm ESR, 1 nH ESL) | | 220 | | nF |
+
+The corners are tt (2.55 Vp, 1.2 V, 27 C), ss_cold (2.3 Vp, 1.08 V, -20 C), ss_hot (2.3 Vp,
+1.08 V, 85 C) and ff_hot (2.8 Vp, 1.32 V, 85 C), with the kit's worst-case and best-case
+passives at the slow and fast corners.
+
+## Operation
+
+At field-on the bridge rectifies passively: the pMOS pair conducts to VRECT and the return
+current flows through the nMOS body diodes. The bias starts below the passive floor and asserts
+RDY once it is up and VRECT is above its on-threshold. Two clocks later the comparators switch the
+bridge with the reset code 16 and the LDO is enabled, so VRECT and VREG rise together. Once HI
+(VRECT in the running range) has been high for 8 clocks, or 512 clocks after the first ACT, the
+logic drops ACT, asserts CAL and searches both trim codes in parallel, 8 clocks a bit, MSB first,
+with the bridge passive. ACT with the trimmed codes follows 2 clocks after CAL falls, with DONE. A
+field loss that takes VRECT below RDY's off-threshold drops ACT and CAL at once and switches the
+LDO off, and the field's return repeats the sequence.
+
+## Electrical characteristics
+
+Minimum, typical (tt) and maximum over the four corners. The whole-circuit figures simulate the
+drawn and extracted rectifier core with the bias, the LDO and the level shifters as schematics
+(the signoff run of the clean-clone CI run of commit f1d2fee, recorded in
+`doc/runs/signoff_points.txt`). Model figures come from the Python model with its parameters
+from block simulations at the corner: `signoff sim signoff/skorect.toml model_pce --corner tt` and
+`model_start` at ss_hot and ff_hot, and the model on the parameter files that those benches wrote
+at tt and ss_cold, all on the extracted core.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run and source |
+|---|---|---|---|---|---|---|
+| PCE | 10 mA | 88.2 | 92.7 | 93.5 | % | `top`, extracted core |
+| PCE | 1 mA | 90.3 | 93.9 | 94.8 | % | `top`, extracted core |
+| VRECT | 10 mA | 1.83 | 2.17 | 2.44 | V | `top`, extracted core |
+| VRECT | no load | 2.13 | 2.41 | 2.66 | V | `top`, extracted core |
+| VREG, window mean | 0 to 10 mA | 1.764 | 1.796 to 1.809 | 1.821 | V | `top`, extracted core |
+| VREG error from 1.8 V, worst of the window | 10 mA | 0.37 | 0.37 | 2.89 | % | `top`, extracted core |
+| VREG ripple, peak to peak | 10 mA | 6.1 | 6.1 | 28.6 | mV | `top`, extracted core |
+| Quiescent current from VRECT | no load | 386 | 479 | 600 | uA | `top`, extracted core |
+| Reset release to DONE | VRECT lifted to 2.0 V | 4.44 | 4.59 | 4.81 | us | `top`, extracted core |
+| Start from VRECT 1.40 V to DONE | 1 mA, 2.3 Vp | 9.02 | 9.53 | 10.64 | us | `start_low`, extracted core |
+| Field-on to VREG within 3 % | 1 mA, 2.3 Vp | | 14.9 | 19.1 | us | `make field-on`, tt and ss_cold, extracted core |
+| Field-on to VREG within 3 % | 1 mA | 3.98 | 6.83 | 18.7 | us | `model_start`, model |
+| Comparator offset before trim | 12 mismatch samples, both comparators | -2.24 | | 12.10 | mV | `calib`, extracted core |
+| Comparator offset after trim | 12 mismatch samples, both comparators | -2.59 | | 4.00 | mV | `calib`, extracted core |
+| Comparator delay, turn-on | 0.196 V/ns at the terminal | 1.93 | 1.94 | 2.41 | ns | `core_delay`, extracted core |
+| Comparator delay, turn-off | 0.196 V/ns at the terminal | 2.40 | 2.40 | 2.78 | ns | `core_delay`, extracted core |
+| LDO phase margin | 0.1 and 10 mA, -20 and 85 C | 62.7 | 62.8 | 89.8 | deg | `ldo_loop`, schematic |
+| LDO unity-gain frequency | 10 mA | 1.77 | 1.93 to 2.18 | 2.33 | MHz | `ldo_loop`, schematic |
+| Bias start-up | 1 us and 100 us ramps | 0.35 | 0.38 | 0.45 | us | `bias_start`, schematic |
+| Model PCE against the transistors | tt, 10 mA | | 0.91 | | points | `model_pce`, model and extracted core |
+
+The residual offset misses its 3 mV limit on 4 of the 48 samples (3.995 mV at worst, ss_hot),
+the comparator delays miss their budgets of 1.5 ns and 2 ns, and the ripple misses its 1 mV
+stretch target. These rows are listed in `signoff/pending` with their causes.
+
+## Curves
+
+Every plot is drawn by `python3 scripts/datasheet.py plots` from the records in `doc/runs/`
+(`make datasheet`). Each caption names its source.
+
+![PCE and VRECT against load](datasheet/pce_vrect_load.png)
+
+![VREG against load](datasheet/vreg_load.png)
+
+![Field-on on the model](datasheet/field_on.png)
+
+![Offsets before and after calibration](datasheet/offsets.png)
+
+![LDO loop gain and phase](datasheet/ldo_loop.png)
+
+![PCE against coupling](datasheet/pce_coupling.png)
+
+## Layout
+
+The rectifier core (bridge, comparators and trim DACs) is drawn in Magic from the kit's device
+generators, passes DRC in KLayout and LVS in netgen, and is simulated from its capacitance-only
+extraction. The bias, the LDO and the level shifters are schematics in this release.
+
+![Rectifier core layout](rect_core.png)
