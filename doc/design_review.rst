@@ -406,7 +406,7 @@ shifters are schematics in every run.
      - Centre the designed threshold in CAL, or state the range left for mismatch and show the
        yield on the model.
      - the model's yield record (``make records``, ``doc/runs/model_yield.txt``)
-     - YIELD_STATUS
+     - Closed with the range stated. At tt the characterised comparator sits at +6.71 mV at the reset code, and once that is taken out the DAC leaves -36.8 to +21.6 mV for mismatch, 6.5 sigma of the pre-trim spread of the recorded calib samples (3.35 mV) on the narrow side. Over 1,000 fixed-seed draws on the model (LSB 1.83 mV, DNL at the MSB step -0.02 LSB, comparator noise 0.10 mV estimated from ``.noise``) every draw trimmed within 3 mV, 1.12 mV at worst, and none saturated (``make records``, ``doc/runs/model_yield.txt``, parameters from the extracted core). The transistor residual is larger (3.995 mV at worst, row offset_residual, listed), because it is measured across the running VRECT, which the model's yield does not vary.
    * - M-1
      - The plan's count from reset release to ACT ("the bias start plus 50 clocks, 3.7 us") is
        short of its own steps: 2 clocks to ACT, 8 of HI, 40 of search and 2 of handover make 52,
@@ -429,7 +429,7 @@ shifters are schematics in every run.
        model takes the passive bridge.
      - ``model_start`` at every corner; the comparison with the field-on runs
        (``doc/runs/model_start_compare.txt``)
-     - MODEL_START_STATUS
+     - Fixed in the model. From field-on at 1 mA and 2.3 Vp the model finds VREG in its band after 12.2 us at tt and 18.7 us at ss_cold, against 14.9 and 19.1 us in the transistor runs, and DONE at 15.9 and 22.3 us against 18.0 and 22.2 us (``doc/runs/model_start_compare.txt``). RDY comes 2.4 to 2.6 us earlier on the model and ACT 4.6 to 8.9 us later, because in the model the LDO's inrush takes VRECT back under RDY's off-threshold several times before VREG is charged, which the transistor runs did not show; the row's figure is 4.0 (ff_hot) to 18.7 us (ss_cold) against 150 us.
    * - M-3
      - The model takes the quiescent draw from a simulation of every block at no load, and adds the
        LDO's own draw again, so the LDO's 70 uA at tt were counted twice.
@@ -446,7 +446,7 @@ shifters are schematics in every run.
      - None in this release. The datasheet gives the AC1-AC2 amplitude of 2.3 to 2.8 Vp as an
        operating condition that the transmitter must hold.
      - ``make records`` (``doc/runs/model_coupling.txt``)
-     - COUPLING_STATUS
+     - Open risk, stated in the datasheet. With the drive of k = 0.25 held, the model gives VRECT 3.47 V at k = 0.30 and 4.51 V at k = 0.40, and at k = 0.20 the link no longer carries 10 mA (VRECT 0.45 V); below 0.20 no steady state carries the load (``doc/runs/model_coupling.txt``).
    * - M-5
      - The dropout resistance of the LDO that the characterisation measures depends on the state
        from which the sweep starts (0.51 ohm at tt in one version of the deck, 5.5 ohm in

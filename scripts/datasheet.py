@@ -206,27 +206,40 @@ def plots():
     # field-on on the model, with the transistor runs' times
     if (RUNS / "model_field_on_tt.txt").exists():
         figure, axis = plt.subplots(**style)
-        for rows in [read_columns(RUNS / f"model_field_on_{corner}.txt") for corner in ("tt", "ss_cold")
-                     if (RUNS / f"model_field_on_{corner}.txt").exists()]:
-            time_us = [float(row[0]) * 1e6 for row in rows]
-            axis.plot(time_us, [float(row[1]) for row in rows], lw=1)
-            axis.plot(time_us, [float(row[2]) for row in rows], lw=1)
         transistors = read_sections(RUNS / "field_on.txt")
-        for corner, values in transistors.items():
-            if "t_reg_us" in values:
-                axis.axvline(values["t_reg_us"], color="0.5", lw=0.8, ls=":")
-        axis.set(xlabel="time from field-on (us)", ylabel="VRECT, VREG (V)")
-        save(figure, "field_on.png", "Made by scripts/datasheet.py: the model's start-up at 1 mA "
-             "(doc/runs/model_field_on_*.txt); dotted, VREG in band in the transistor runs (doc/runs/field_on.txt)")
+        for index, corner in enumerate(("tt", "ss_cold")):
+            path = RUNS / f"model_field_on_{corner}.txt"
+            if not path.exists():
+                continue
+            rows = [row for row in read_columns(path) if float(row[0]) <= 40e-6]
+            time_us = [float(row[0]) * 1e6 for row in rows]
+            axis.plot(time_us, [float(row[1]) for row in rows], lw=1, color=f"C{index}",
+                      label=f"VRECT, {corner}")
+            axis.plot(time_us, [float(row[2]) for row in rows], lw=1, ls="--", color=f"C{index}",
+                      label=f"VREG, {corner}")
+            t_reg = transistors.get(corner, {}).get("t_reg_us")
+            if t_reg is not None:
+                axis.axvline(t_reg, color=f"C{index}", lw=0.8, ls=":")
+        axis.set(xlabel="time from field-on (us)", ylabel="voltage (V)", xlim=(0, 40))
+        axis.legend(fontsize=7, loc="lower right")
+        save(figure, "field_on.png", "Made by scripts/datasheet.py: the model at 1 mA and 2.3 Vp "
+             "(doc/runs/model_field_on_*.txt); dotted: VREG in band, transistor runs (doc/runs/field_on.txt)")
 
     # PCE against coupling, on the model
     coupling = RUNS / "model_coupling.txt"
     if coupling.exists():
         rows = [row for row in read_columns(coupling) if row[5] != "none"]
         figure, axis = plt.subplots(**style)
-        axis.plot([float(row[0]) for row in rows], [float(row[5]) for row in rows], "o-")
+        axis.plot([float(row[0]) for row in rows], [float(row[5]) for row in rows], "o-", label="PCE")
         axis.set(xlabel="coupling k", ylabel="PCE at 10 mA (%)")
-        save(figure, "pce_coupling.png", "Made by scripts/datasheet.py from the model (doc/runs/model_coupling.txt)")
+        rail = axis.twinx()
+        rail.plot([float(row[0]) for row in rows], [float(row[3]) for row in rows], "s--", color="C1",
+                  label="VRECT")
+        rail.set(ylabel="VRECT (V)")
+        axis.legend(fontsize=7, loc="lower left")
+        rail.legend(fontsize=7, loc="lower right")
+        save(figure, "pce_coupling.png", "Made by scripts/datasheet.py from the model at tt with the primary drive "
+             "of k = 0.25 held (doc/runs/model_coupling.txt)")
 
 
 def main(argv=None):

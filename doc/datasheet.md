@@ -91,12 +91,18 @@ at tt and ss_cold, all on the extracted core.
 | Field-on to VREG within 3 % | 1 mA | 3.98 | 6.83 | 18.7 | us | `model_start`, model |
 | Comparator offset before trim | 12 mismatch samples, both comparators | -2.24 | | 12.10 | mV | `calib`, extracted core |
 | Comparator offset after trim | 12 mismatch samples, both comparators | -2.59 | | 4.00 | mV | `calib`, extracted core |
+| Calibration yield, residual within 3 mV | tt, 1,000 mismatch draws | | 100 | | % | `make records`, model |
+| Trim range left for mismatch | tt, designed offset at the reset code taken out | -36.8 | | 21.6 | mV | `make records`, model |
 | Comparator delay, turn-on | 0.196 V/ns at the terminal | 1.93 | 1.94 | 2.41 | ns | `core_delay`, extracted core |
 | Comparator delay, turn-off | 0.196 V/ns at the terminal | 2.40 | 2.40 | 2.78 | ns | `core_delay`, extracted core |
 | LDO phase margin | 0.1 and 10 mA, -20 and 85 C | 62.7 | 62.8 | 89.8 | deg | `ldo_loop`, schematic |
 | LDO unity-gain frequency | 10 mA | 1.77 | 1.93 to 2.18 | 2.33 | MHz | `ldo_loop`, schematic |
 | Bias start-up | 1 us and 100 us ramps | 0.35 | 0.38 | 0.45 | us | `bias_start`, schematic |
 | Model PCE against the transistors | tt, 10 mA | | 0.91 | | points | `model_pce`, model and extracted core |
+
+Keep the AC1-AC2 amplitude within 2.3 to 2.8 Vp. The IP has no clamp at VRECT: with the
+transmitter's drive held, the model gives VRECT 3.47 V at a coupling of 0.30 and 4.51 V at 0.40,
+above the 2.9 V to which the devices are run (`doc/runs/model_coupling.txt`).
 
 The residual offset misses its 3 mV limit on 4 of the 48 samples (3.995 mV at worst, ss_hot),
 the comparator delays miss their budgets of 1.5 ns and 2 ns, and the ripple misses its 1 mV
