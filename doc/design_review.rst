@@ -6,7 +6,8 @@ specification and the plan. A second review of the same plan added cases R2-1 to
 review of the passive-bridge change added R3-1 to R3-5, a review of the settling aid of the
 ``top`` testbench added R4-1 to R4-7, a review of the revised plan (start-up sequence, steady
 VREG, drawn core) added R5-1 to R5-10, and a review of the drawn core and of the testbenches
-that judge it added R6-1 to R6-9.
+that judge it added R6-1 to R6-9. Cases M-1 to M-5 were found while the model, its
+characterisation, the logic's testbench and its flow were built, and are shown by the runs that they name.
 Each row gives the failing case, its severity, the fix, the test or run that covers it,
 and its status in this release. Figures named here come from the runs recorded in
 ``doc/runs/`` and from CI runs (``.ci/run`` on a clean clone, both configurations of ``make

@@ -45,7 +45,7 @@ same benches and judges every row. Rows that are not met are listed, with their 
 | VREG ripple at 10 mA (stretch) | 1 mV | 6.1 mV (tt) to 28.6 mV (ss_hot), not met | `top`, four corners |
 | Start from VRECT 1.40 V, 1 mA (start_low) | DONE within 15.5 us | 9.02 (ff_hot) to 10.64 us (ss_cold) | `start_low`, four corners |
 | Comparator delay on and off, extracted | 1.5 ns and 2 ns (budget) | 1.93 and 2.40 ns at tt, up to 2.41 and 2.78 ns at ss_hot (not met) | `core_delay`, four corners |
-| Calibration logic | 0 failures, 0 unknowns | 0 and 0 | `rtl` (Icarus) |
+| Calibration logic | 0 failures, 0 unknowns | 0 failed of 29,563 checks, 0 unknowns | `rtl` (Icarus) |
 | Model PCE against the transistors at tt, 10 mA (model_pce) | 3 points | 0.91 points (model 93.57 %, transistors 92.66 %, VRECT 2.167 V against 2.175 V) | `model_pce`, tt, model and extracted core |
 | Field-on to VREG within 3 % at 1 mA on the model (model_startup) | 150 us | 3.98 us (ff_hot) to 18.7 us (ss_cold); 6.83 us at tt | `model_start`, four corners, model |
 | Logic through the stock OpenROAD flow (flow_violations, flow_slack) | 0 violations, slack at least 0 | 0 violations; worst slack 0.115 ns (hold, fast corner), setup 58.0 ns (slow) | `flow` |
@@ -101,10 +101,14 @@ CI must finish within 45 minutes on 8 cores and 240 core-minutes of CPU.
 | 2026-12-25 13:05 (clean clone, nothing else running), stopped at 53 min | be0fb26 | 8 | 14.6 min, SIGNOFF OPEN | not finished: 43 of 48 `calib` runs (none stopped, 418 s of wall time a run on shared cores) and the four 10 mA `top` points (1122 to 1167 s each) done | stopped at 53 min | not printed | stopped, to leave the session's time to the hand-in CI run |
 | 2026-12-25, the hand-in CI run of the landing | a982a1f | 8 | not on record | not on record | 89 min (5328 s) | not on record | green |
 | 2026-12-25 18:31 (clean clone, nothing else running) | f1d2fee | 8 | 8.3 min (497 s), SIGNOFF OPEN | 50.7 min (3040 s), SIGNOFF OPEN | 51.6 min (3097 s) | 349 core-minutes (20970 s) | green |
+| 2026-12-25 22:12 (clean clone, nothing else running), with the model benches, the flow and two more faults | ca44d0f | 8 | 10.4 min (626 s), SIGNOFF OPEN | 62.9 min (3776 s), SIGNOFF OPEN | 64.7 min (3884 s) | 420 core-minutes (25248 s) | green |
 
 No run of this release met 45 minutes and 240 core-minutes, so the target stays open (`ci_time`
-in `signoff/pending`). The hand-in run of a982a1f passed in 89 minutes, and the clean-clone run of
-f1d2fee in 51.6 minutes and 349 core-minutes, the best so far; the commits after f1d2fee change
+in `signoff/pending`). The run of ca44d0f adds the model benches (`model_pce` runs a `top` point
+of its own beside the block simulations, `model_start` runs at every corner), the flow and the two
+faults whose rows they rerun (`model_startup` at every corner, `logic_bench`): about 70
+core-minutes and 13 minutes of wall time more than the run of f1d2fee. The hand-in run of a982a1f passed in 89 minutes, and the clean-clone run of
+f1d2fee in 51.6 minutes and 349 core-minutes, the best so far; the commits after ca44d0f change
 only the documents and the wording of the `ci_time` row, not a deck, a configuration or a key. In f1d2fee the `calib`
 limiter ends two clock periods after CAL rises, which took a run from 219 to 172 s of one core
 (`doc/runs/speed.txt`, step D); the same limiter in `top` and a longer step in `start_low` saved
@@ -121,7 +125,7 @@ Two commands do all the set-up on a fresh machine and run the design:
 
 ```
 make sim     # the whole circuit at typical with 10 mA at VREG (one top point, extracted core)
-make test    # the offset-measurement tests and the logic testbenches
+make test    # the logic testbenches and the tests of the offset measurement, the model and its characterisation
 ```
 
 Both install the Python packages of `requirements.txt` and build the logic first, and `make sim`
