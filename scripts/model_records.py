@@ -1,9 +1,10 @@
 """Model records into doc/runs"""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from datasheet import figures, read_sections
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "doc" / "runs"
@@ -12,30 +13,7 @@ CORNERS = ("tt", "ss_cold")
 COMMAND = ["signoff", "sim", "scripts/records.toml", "model_records", "-j", "2", "--corner", ",".join(CORNERS),
            "--samples", "0", "--out", str(OUT)]
 TT_RECORDS = ("model_yield.txt", "model_coupling.txt", "model_amplitude.txt", "model_load.txt")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 COMPARED = ("t_rdy_us", "t_act_us", "t_cal_us", "t_done_us", "t_reg_us")
-
-
-def figures(path):
-    values = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def transistor_runs():
-    """The field-on figures recorded for each corner."""
-    sections, current = {}, None
-    for line in (RUNS / "field_on.txt").read_text().splitlines():
-        if line.startswith("## "):
-            current = sections.setdefault(line[3:].strip(), {})
-        elif current is not None:
-            match = FIGURE.match(line)
-            if match:
-                current[match.group(1)] = float(match.group(2))
-    return sections
 
 
 def main():
@@ -58,7 +36,7 @@ def main():
                 missing.append(str(source))
 
     # compare the model's start-up with the transistor field-on runs
-    transistors = transistor_runs()
+    transistors = read_sections(RUNS / "field_on.txt")
     lines = [header.rstrip(),
              "# start-up from field-on at 1 mA: the model (parameters from block simulations at the corner,",
              "# extracted rect_core) against the transistor runs of make field-on (doc/runs/field_on.txt,",

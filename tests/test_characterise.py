@@ -49,20 +49,16 @@ def test_log_with_every_figure_parses():
     assert characterise.take(figures, "i_q", "case") == pytest.approx(7.05227e-5)
 
 
-def test_missing_figure_fails_naming_it():
-    print("a log without i_max")
-    figures = figures_of("ldo_missing.log")
-    with pytest.raises(CharacteriseError, match="i_max is missing"):
+@pytest.mark.parametrize("case, message", [
+    ("ldo_missing.log", "i_max is missing"),
+    ("ldo_garbled.log", "i_max is garbled"),
+])
+def test_bad_figure_fails_naming_it(case, message):
+    print(f"a log with i_max missing or garbled: {case}")
+    figures = figures_of(case)
+    with pytest.raises(CharacteriseError, match=message):
         for name in LDO_FIGURES:
-            characterise.take(figures, name, "ldo_missing.log")
-
-
-def test_garbled_figure_fails_naming_it():
-    print("a log with i_max garbled")
-    figures = figures_of("ldo_garbled.log")
-    with pytest.raises(CharacteriseError, match="i_max is garbled"):
-        for name in LDO_FIGURES:
-            characterise.take(figures, name, "ldo_garbled.log")
+            characterise.take(figures, name, case)
 
 
 def test_figure_that_is_not_finite_fails():

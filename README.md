@@ -46,9 +46,9 @@ same benches and judges every row. Rows that are not met are listed, with their 
 | Start from VRECT 1.40 V, 1 mA (start_low) | DONE within 15.5 us | 9.02 (ff_hot) to 10.64 us (ss_cold) | `start_low`, four corners |
 | Comparator delay on and off, extracted | 1.5 ns and 2 ns (budget) | 1.93 and 2.40 ns at tt, up to 2.41 and 2.78 ns at ss_hot (not met) | `core_delay`, four corners |
 | Calibration logic | 0 failures, 0 unknowns | 0 failed of 29,563 checks, 0 unknowns | `rtl` (Icarus) |
-| Model PCE against the transistors at tt, 10 mA (model_pce) | 3 points | 0.91 points (model 93.57 %, transistors 92.66 %, VRECT 2.167 V against 2.175 V) | `model_pce`, tt, model and extracted core |
-| Field-on to VREG within 3 % at 1 mA on the model (model_startup) | 150 us | 3.98 us (ff_hot) to 18.7 us (ss_cold); 6.83 us at tt | `model_start`, four corners, model |
-| Logic through the stock OpenROAD flow (flow_violations, flow_slack) | 0 violations, slack at least 0 | 0 violations; worst slack 0.115 ns (hold, fast corner), setup 58.0 ns (slow) | `flow` |
+| Model PCE against the transistors at tt, 10 mA (model_pce) | 3 points | 0.91 points (model 93.57 %, transistors 92.66 %, VRECT 2.167 V against 2.175 V) | `model_pce`, tt, model and extracted core (CI run of ca44d0f) |
+| Field-on to VREG within 3 % at 1 mA on the model (model_startup) | 150 us | 3.98 us (ff_hot) to 18.7 us (ss_cold); 6.83 us at tt | `model_start`, four corners, model (CI run of ca44d0f) |
+| Logic through the stock OpenROAD flow (flow_violations, flow_slack) | 0 violations, slack at least 0 | 0 violations; worst slack 0.115 ns (hold, fast corner), setup 58.0 ns (slow) | `flow` (CI run of ca44d0f) |
 
 The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the corners with
 the plots of the main curves.
@@ -109,7 +109,9 @@ of its own beside the block simulations, `model_start` runs at every corner), th
 faults whose rows they rerun (`model_startup` at every corner, `logic_bench`): about 70
 core-minutes and 13 minutes of wall time more than the run of f1d2fee. The hand-in run of a982a1f passed in 89 minutes, and the clean-clone run of
 f1d2fee in 51.6 minutes and 349 core-minutes, the best so far; the commits after ca44d0f change
-only the documents and the wording of the `ci_time` row, not a deck, a configuration or a key. In f1d2fee the `calib`
+the documents and the wording of the `ci_time` row, fold two tests of the characterisation into one
+parametrised test, and let the records script reuse the datasheet script's log parsing; no deck,
+configuration or key changed. In f1d2fee the `calib`
 limiter ends two clock periods after CAL rises, which took a run from 219 to 172 s of one core
 (`doc/runs/speed.txt`, step D); the same limiter in `top` and a longer step in `start_low` saved
 no time and were not kept (table E there). On this machine the twelve `top` points (556 s of one
