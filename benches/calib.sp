@@ -15,7 +15,7 @@ XCORE ACD1 ACD2 VRECT VSS VDD IB1 IB2 ID1 ID2 CAL_H ACT_H
 * straps, as in the top level
 XRAC1 AC1 ACD1 Rparasitic r=0.0620  $ values of ip/skorect.sp, from the drawn straps
 XRAC2 AC2 ACD2 Rparasitic r=0.0620
-XRVRECT SP VRECT Rparasitic r=0.0084
+XRVRECT SP VRECT Rparasitic r=0.0072
 XRVSS1 S1 VSS Rparasitic r=0.0883
 XRVSS2 S2 VSS Rparasitic r=0.0883
 

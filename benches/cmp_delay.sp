@@ -40,7 +40,7 @@ VA2 A2 0 {vrect+0.05}
 RA2 A2 AC2 0.5
 
 * straps between the core and the pins, as in the top level
-RSP SP VRECT 0.0084
+RSP SP VRECT 0.0072
 RS1 S1 0 0.0883
 RS2 S2 0 0.0883
 

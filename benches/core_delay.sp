@@ -9,7 +9,7 @@
 VRS VRS 0 {vrect}
 RRS VRS VRECT 0.2
 CRECT VRECT 0 10n
-RSP SP VRECT 0.0084
+RSP SP VRECT 0.0072
 RS1 S1 0 0.0883
 RS2 S2 0 0.0883
 VDD VDD 0 {vdd}

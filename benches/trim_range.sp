@@ -75,7 +75,7 @@ VA2 A2 0 pwl(0 0 {t_up} {vr}
 + {t2} {vr} {t2+t_park} {v_top} {t2+t_sw} {v_top} {t2+t_dn} {v_bottom} {t2+t_back} {v_top} {t2+t_back+t_park} {vr})
 RA2 A2 AC2P 0.5
 XRAC2 AC2P ACD2 Rparasitic r=0.0620
-XRVRECT SP VRECT Rparasitic r=0.0084
+XRVRECT SP VRECT Rparasitic r=0.0072
 XRVSS1 S1 0 Rparasitic r=0.0883
 XRVSS2 S2 0 Rparasitic r=0.0883
 

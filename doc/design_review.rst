@@ -100,7 +100,7 @@ shifters are schematics in every run.
        and VSS, with a budget line. The drawn core must carry extracted or calculated
        resistance in the netlist that the rows simulate.
      - rows pce, function and vreg on the schematic with the drawn straps; ``make layout`` prints each strap
-     - Partly fixed. The straps leave the core for the top level, with the values of the drawn geometry (0.0622 ohm a coil leg, 0.0084 ohm VRECT, 0.0886 ohm a VSS strap), and the rows run on the extracted core with them. They are the kit's ``Rparasitic`` metal resistors at the top level, which the configuration does not list as a cell.
+     - Partly fixed. The straps leave the core for the top level, with the values of the drawn geometry (0.0620 ohm a coil leg, 0.0072 ohm VRECT, 0.0883 ohm a VSS strap), and the rows run on the extracted core with them. They are the kit's ``Rparasitic`` metal resistors at the top level, which the configuration does not list as a cell.
    * - R2-2
      - After a field loss with the host rail and RST_N still up, ACT stays high. On the field's
        return the enable latches and comparators start undefined and both switches can close,
@@ -316,7 +316,7 @@ shifters are schematics in every run.
        reach 2.05 V, the pass device is widened, with its buffer resized for the pole, so that
        VREG holds its band at the lowest VRECT.
      - rows function and vreg on the extracted core
-     - Fixed for the rows. The straps come from the drawn geometry (0.062 ohm a coil leg, 0.0084 ohm VRECT, 0.089 ohm a VSS strap) and the rows run on the extracted core, where VRECT at ss_hot, 10 mA is 1.83 V. A pass device twice as wide was tried on the schematic and not kept (phase margin 40.6 degrees at ss_hot, spikes unchanged). With 1 nF on chip at VREG, function and vreg hold at every corner with 10 mA: 0.37 % (tt), 0.69 % (ff_hot), 1.62 % (ss_cold), 2.76 % (ss_hot) (``top``, extracted core). VRECT itself still misses its 2.05 V budget at ss_hot (comparator delays, listed).
+     - Fixed for the rows. The straps come from the drawn geometry (0.062 ohm a coil leg, 0.0072 ohm VRECT, 0.088 ohm a VSS strap) and the rows run on the extracted core, where VRECT at ss_hot, 10 mA is 1.83 V. A pass device twice as wide was tried on the schematic and not kept (phase margin 40.6 degrees at ss_hot, spikes unchanged). With 1 nF on chip at VREG, function and vreg hold at every corner with 10 mA: 0.37 % (tt), 0.69 % (ff_hot), 1.62 % (ss_cold), 2.76 % (ss_hot) (``top``, extracted core). VRECT itself still misses its 2.05 V budget at ss_hot (comparator delays, listed).
    * - R5-10
      - RDY's off-threshold (about 1.2 V) lay under the bias's working floor (1.3 V), so during
        a slow field loss RDY stayed high on a bias outside its budget.

@@ -12,7 +12,7 @@ XCORE ACD1 ACD2 VRECT VSS VDD IB1 IB2 ID1 ID2 CAL_H ACT_H
 * as the kit's metal resistor
 XRAC1 AC1 ACD1 Rparasitic r=0.0620  $ TopMetal2 315.5 um x 56 um in 2 stripes, 5.63 sq x 11 mohm
 XRAC2 AC2 ACD2 Rparasitic r=0.0620  $ as XRAC1
-XRVRECT SP VRECT Rparasitic r=0.0084  $ TopMetal2 21.4 um x 28 um, 0.76 sq x 11 mohm
+XRVRECT SP VRECT Rparasitic r=0.0072  $ TopMetal2 18.2 um x 28 um, 0.65 sq x 11 mohm
 XRVSS1 S1 VSS Rparasitic r=0.0883  $ TopMetal1 313.3 um x 63.9 um in 3 stripes, 4.90 sq x 18 mohm
 XRVSS2 S2 VSS Rparasitic r=0.0883  $ as XRVSS1
 

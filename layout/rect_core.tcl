@@ -259,15 +259,19 @@ foreach area $sp_bands {
         stack 6 7 [list 114.5 [expr {$y1 + 0.5}] 123.5 [expr {$y2 - 0.5}]]
     }
 }
-# TopMetal2 wider than 30 um needs slits, so the plates are 28 um stripes 3 um apart.
+# TopMetal2 wider than 30 um needs slits, so the plates are 25.9 um stripes. TopMetal2 beside a
+# line wider than 5 um over a run of more than 50 um keeps 5 um of space, so the stripes are
+# 5.2 um apart, the first 5.2 um from the AC plates, and the bar 5.2 um above the AC plates.
+set bar_y1 [expr {$ytop + 4.2}]
+set bar_y2 [expr {$ytop + 11.8}]
 foreach side {-1 1} {
     set xc [expr {$side * $mim_x}]
-    for {set i 0} {111.8 + 31.0 * $i < $mim_outer} {incr i} {
-        set xa [expr {$side * (111.8 + 31.0 * $i)}]
-        set xb [expr {$side * (139.8 + 31.0 * $i)}]
+    for {set i 0} {112.5 + 31.1 * $i < $mim_outer} {incr i} {
+        set xa [expr {$side * (112.5 + 31.1 * $i)}]
+        set xb [expr {$side * (138.4 + 31.1 * $i)}]
         set sx1 [expr {min($xa, $xb)}]
         set sx2 [expr {max($xa, $xb)}]
-        rect m7 $sx1 $mim_bottom $sx2 [expr {$ytop + 1.0}]
+        rect m7 $sx1 $mim_bottom $sx2 $bar_y1
         foreach dx {-76.8 0.0 76.8} {
             set ux1 [expr {max($sx1, $xc + $dx - 35.0)}]
             set ux2 [expr {min($sx2, $xc + $dx + 35.0)}]
@@ -278,7 +282,7 @@ foreach side {-1 1} {
         }
     }
 }
-rect m7 [expr {-$mim_outer - 3.0}] [expr {$ytop + 1.0}] [expr {$mim_outer + 3.0}] [expr {$ytop + 8.6}]
+rect m7 [expr {-$mim_outer - 3.0}] $bar_y1 [expr {$mim_outer + 3.0}] $bar_y2
 
 # AC plates over the drain risers
 foreach side {-1 1} {
@@ -291,7 +295,7 @@ foreach side {-1 1} {
 }
 
 # bridge pins at the inner ends of the straps
-pin SP m7 -14.0 [expr {$ytop + 6.6}] 14.0 [expr {$ytop + 8.6}]
+pin SP m7 -14.0 [expr {$bar_y2 - 2.0}] 14.0 $bar_y2
 foreach side {-1 1} n {1 2} {
     set x [expr {$side * $leg}]
     pin AC$n m7 [expr {$x - 10.0}] [expr {$yn + 1.2}] [expr {$x + 10.0}] [expr {$yn + 3.2}]
@@ -861,7 +865,7 @@ wire m5 0.4 [expr {-$mim_x + 110.0}] $bar_at(VSS) [expr {$mim_x - 110.0}] $bar_a
 # The coil strap continues the two outer AC plates on TopMetal2, and the VSS strap lies under it
 # on TopMetal1 in three stripes, as wide as the space beside the hold capacitor allows. Stripes
 # stay under 35 um so that no plate needs slits.
-strap VRECT m7 {{-14.0 14.0}} [expr {$ytop + 8.6}] $core_top
+strap VRECT m7 {{-14.0 14.0}} $bar_y2 $core_top
 foreach side {-1 1} n {1 2} {
     set ac {}
     foreach dx {-47.3 -14.0} {

@@ -134,7 +134,7 @@ def test_fixed_parameters_from_the_project_files():
     assert link["esr"] == pytest.approx(0.01)
     assert link["esl"] == pytest.approx(1e-9)
     straps = characterise.strap_parameters()
-    assert straps == pytest.approx({"r_ac": 0.0620, "r_vrect": 0.0084, "r_vss": 0.0883})
+    assert straps == pytest.approx({"r_ac": 0.0620, "r_vrect": 0.0072, "r_vss": 0.0883})
     logic = characterise.logic_parameters()
     assert logic == {"sync_clocks": 2, "hi_clocks": 8, "timeout_clocks": 512, "bits": 5, "bit_clocks": 8,
                      "handover_clocks": 2, "reset_code": 16}

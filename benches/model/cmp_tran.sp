@@ -20,7 +20,7 @@ VRS VRS 0 {vrect}
 RRS VRS VRECT 0.2
 CRECT VRECT 0 10n
 VAMR VRECT VRC 0
-RSP SP VRECT 0.0084
+RSP SP VRECT 0.0072
 VS1 S1M 0 0
 RS1 S1 S1M 0.0883
 RS2 S2 0 0.0883

@@ -168,10 +168,13 @@ Other targets:
 
 `rect_core` (the bridge, both comparators and both trim DACs) is drawn by one Magic script,
 `layout/rect_core.tcl`, which places the kit's device generators and draws the wires by
-coordinates. The core measures 775.6 um by 435.4 um. The comparators and DACs are mirrored, the
+coordinates. The core measures 774.4 um by 435.4 um. The comparators and DACs are mirrored, the
 input devices of each comparator are interleaved finger by finger with a dummy at each end, the
 DAC unit sources form a common-centroid array with dummies, the bridge switches sit in guard
-rings, and the decoupling capacitors sit at the pMOS sources inside the core.
+rings, and the decoupling capacitors sit at the pMOS sources inside the core. Their TopMetal2
+plates are stripes 25.9 um wide and 5.2 um apart, so that TopMetal2 beside a line wider than
+5 um over a run of more than 50 um keeps the kit's 5 um (TM2.bR), which the kit's KLayout deck
+does not report for this core.
 
 ![rect_core](doc/rect_core.png)
 
@@ -181,7 +184,7 @@ the values that `make layout` prints from the drawn geometry:
 | Strap | Layer | Length x width | Resistance |
 |---|---|---|---|
 | AC1, AC2 | TopMetal2, 2 stripes | 315.5 um x 56 um | 0.0620 ohm |
-| VRECT | TopMetal2 | 21.4 um x 28 um | 0.0084 ohm |
+| VRECT | TopMetal2 | 18.2 um x 28 um | 0.0072 ohm |
 | VSS (S1, S2) | TopMetal1, 3 stripes | 313.3 um x 63.9 um | 0.0883 ohm |
 
 `signoff run signoff/rect_core.toml` checks the drawn core: DRC in the kit's KLayout deck, LVS
