@@ -650,8 +650,10 @@ corners.
 stripes 3 um apart, the first 4.5 um from the AC plates, and the VRECT bar lay 2 um above the
 AC plates, so TopMetal2 wider than 5 um ran more than 50 um beside other TopMetal2 at under
 5 um in 24 places (the kit's rule TM2.bR). The pitch had followed only the slit width (30 um)
-and the plain space (2 um), and the kit's KLayout deck, with its recommended rules on, reports
-none of the 24. The stripes are now 25.9 um wide at 5.2 um, the first 5.2 um from the AC
-plates, and the bar 5.2 um above them; the VRECT strap is 18.2 um long (0.0072 ohm). A
-5 um space check on the merged TopMetal2 of the new core finds two edge pairs, each a 2.1 um
-run at 2.7 um (the end of the nMOS drain riser beside the first stripe).
+and the plain space (2 um). The kit's KLayout deck (run_drc.py with its recommended rules,
+deep and flat, on the GDS of f9fe641) reports none of the 24, while a 5 um space check on the
+merged TopMetal2 of that GDS, run by hand in KLayout, finds 20 edge pairs with runs of 87 to
+283 um. The stripes are now 25.9 um wide at 5.2 um, the first 5.2 um from the AC plates, and
+the bar 5.2 um above them; the VRECT strap is 18.2 um long (0.0072 ohm). The same hand check
+on the GDS of a81fcb2 finds two edge pairs, each a 2.1 um run at 2.7 um (the end of the nMOS
+drain riser beside the first stripe), and none over 50 um; this check is not part of CI.
