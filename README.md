@@ -111,13 +111,15 @@ CI must finish within 45 minutes on 8 cores and 240 core-minutes of CPU.
 | 2026-12-26 12:48 (clean clone, nothing else running) | 2088e3b | 8 | 8.0 min (479 s), SIGNOFF OPEN | 32.3 min (1936 s), SIGNOFF OPEN | 33.1 min (1987 s) | 216 core-minutes (12965 s) | green |
 | 2026-12-26 13:31 (clean clone, empty HOME, CI=true, nothing else running) | 64318b4 | 8 | 9.6 min (576 s), SIGNOFF OPEN | 36.9 min (2213 s), SIGNOFF OPEN | 37.7 min (2260 s) | 255 core-minutes (15300 s) | green |
 | 2026-12-27 00:46 (fresh clone, empty HOME, CI=true, nothing else running) | a81fcb2 | 8 | 11.4 min (683 s), SIGNOFF OPEN | 58.1 min (3488 s), SIGNOFF OPEN | 59.5 min (3573 s) | 401 core-minutes (24043 s) | green |
+| 2026-12-27 02:06 (fresh clone, empty HOME, CI=true, nothing else running) | c283c88 | 8 | 10.8 min (649 s), SIGNOFF OPEN | 62.9 min (3776 s), SIGNOFF OPEN | 64.2 min (3852 s) | 425 core-minutes (25481 s) | green |
 
 The clean-clone run of 2088e3b met the target on this machine: 33.1 minutes and 216
 core-minutes, green. The run of 64318b4, with the same decks, took 37.7 minutes but 255
-core-minutes, and the run of a81fcb2 59.5 minutes and 401 core-minutes, so the targets are not
-met on every run (`ci_time` in `signoff/pending`); on a machine with 2 cores 216 to 401
-core-minutes mean at least 108 to 200 minutes of wall time, over CI's 120-minute limit at the
-upper end. In the run of a81fcb2 the `top` point at tt with 10 mA took 682 s beside the other
+core-minutes, the run of a81fcb2 59.5 minutes and 401 core-minutes, and the run of c283c88
+(which differs from it only in documents and the open-items list) 64.2 minutes and 425
+core-minutes, so the targets are not met on every run (`ci_time` in `signoff/pending`); on a
+machine with 2 cores 216 to 425 core-minutes mean at least 108 to 213 minutes of wall time,
+over CI's 120-minute limit at the upper end. In the run of a81fcb2 the `top` point at tt with 10 mA took 682 s beside the other
 runs, against about 6.3 minutes in the run of 2088e3b. Run after it, two at a time and nothing
 else running, the same point took 584 s on a81fcb2 and 576 s on f9fe641 (the commit before the
 layout change), so the slower run follows the machine, not the change. Against the run of ca44d0f (64.7 minutes, 420 core-minutes) no bench was
